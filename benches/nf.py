@@ -1,0 +1,83 @@
+"""nf: core noise figure at 2.4 GHz after the production trims, quads static with GIP high."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import trims  # noqa: E402
+from tools import measure, spice  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+T0_K = 290.0
+SOURCE_OHM = 50.0
+NOISE_HZ = 2.4e9
+QUAD_DEVICE = re.compile(r"^onoise_n\.xrx\.xquad\.\S+\.nsg13_lv_nmos\s*=\s*(\S+)\s*$")
+
+
+def quad_share(log_text):
+    """Fraction of the output noise power from the quad switches, from ngspice's per-device summary."""
+    total = None
+    quad = []
+    for line in log_text.splitlines():
+        if line.startswith("onoise_spectrum"):
+            total = float(line.split("=")[1])
+        match = QUAD_DEVICE.match(line)
+        if match:
+            quad.append(float(match.group(1)))
+    if total is None or not quad:
+        raise spice.SimError("no per-device noise summary for the quads")
+    return sum(v * v for v in quad) / (total * total)
+
+
+def main():
+    header, netlist, folder = trims.load_context()
+    codes = trims.production_codes(header, netlist, folder)
+    temp = trims.header_value(header, r"^\.temp\s+(\S+)\s*$")
+
+    body = "\n".join([
+        trims.alter_codes("trim", codes["trim_code"], 4, trims.header_value(header, r"^\.param\s+vdd\s*=\s*(\S+)\s*$")),
+        trims.alter_codes("aux", codes["aux_code"], 3, trims.header_value(header, r"^\.param\s+vdd\s*=\s*(\S+)\s*$")),
+        "op",
+        "let v_rfin_mv = v(pad) * 1000",
+        "let vds_cg_mv = (v(xrx.xcg) - v(pad)) * 1000",
+        'echo "v_rfin_mv = $&v_rfin_mv"',
+        'echo "vds_cg_mv = $&vds_cg_mv"',
+        f"noise v(ifip, ifin) vrf lin 1 {NOISE_HZ:g} {NOISE_HZ:g} 1",
+        "setplot noise1",
+        "let input_density = inoise_spectrum[0]^2",
+        'echo "input_density = $&input_density"',
+        "print all",
+    ])
+    # The source resistor is held at 290 K. ngspice's instance 'temp' on a
+    # resistor did not give 290 K here, so the offset goes through dtemp.
+    deck = trims.static_deck("nf: noise at 2.4 GHz, GIP high", header, netlist, body,
+                             gip_high=True, source_dtemp=T0_K - 273.15 - temp)
+    values = spice.run(deck, folder, "noise")
+    log = (Path(folder) / "noise.log").read_text()
+
+    nf_db = measure.noise_figure_db(values["input_density"], 4 * BOLTZMANN * T0_K * SOURCE_OHM)
+    share = quad_share(log)
+    factor = 10 ** (nf_db / 10)
+    without_quads = 10 * math.log10(factor * (1 - share))
+
+    print(f"nf_db = {nf_db:.3f}")
+    print(f"nf_mixer_estimate_db = {nf_db - without_quads:.3f}")
+    print(f"aux_code = {codes['aux_code']}")
+    print(f"trim_code = {codes['trim_code']}")
+    print(f"v_rfin_mv = {values['v_rfin_mv']:.1f}")
+    print(f"vds_cg_mv = {values['vds_cg_mv']:.1f}")
+    for code in (0, 4, 7):
+        print(f"cs_imbalance_code{code}_ma = {codes['imbalance'][code]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimError, measure.MeasureError, KeyError) as error:
+        print(f"nf: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,134 @@
+"""Production trim procedure: TRIM_BIAS against 25 uA at ITEST, then AUX against the design gain ratio.
+
+Both searches run at 27 C and 1.2 V, as on the tester. Every step simulates the
+same circuit text, so a mismatch sample keeps its draw from run to run.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from tools import measure, spice  # noqa: E402
+
+TRIM_TEMP_C = 27.0
+TRIM_VDD_V = 1.2
+TARGET_UA = 25.0
+TRIM_CODES = range(16)
+AUX_CODES = range(8)
+# IFIN over IFIP with GIP high at 100 MHz, tt and nominal codes (benches/nf.py run at tt)
+DESIGN_RATIO = None
+AUX_TONE_HZ = 100e6
+
+
+def at_conditions(header, temp=None, vdd=None):
+    """The corner header with its temperature and supply replaced."""
+    text = header
+    if temp is not None:
+        text, count = re.subn(r"(?m)^\.temp[ \t]+\S+[ \t]*$", f".temp {temp:g}", text)
+        if count != 1:
+            raise spice.SimError("header has no single .temp line")
+    if vdd is not None:
+        text, count = re.subn(r"(?m)^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", f".param vdd={vdd:g}", text)
+        if count != 1:
+            raise spice.SimError("header has no single .param vdd line")
+    return text
+
+
+def header_value(header, pattern):
+    match = re.search(pattern, header, re.M)
+    if not match:
+        raise spice.SimError(f"header lacks {pattern}")
+    return float(match.group(1))
+
+
+def bits(code, width):
+    return [(code >> k) & 1 for k in range(width)]
+
+
+def alter_codes(prefix, code, width, vdd):
+    return "\n".join(f"alter v{prefix}{k} dc = {bit * vdd:g}" for k, bit in enumerate(bits(code, width)))
+
+
+def load_context():
+    """Header and netlist from signoff, or written here for a corner when run by hand."""
+    head, cells = spice.context()
+    if head:
+        return head.read_text(), cells.read_text(), Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    seed = os.environ.get("SIGNOFF_SEED")
+    folder = ROOT / "build" / "bench" / corner
+    return (spice.header(corner, int(seed) if seed else None),
+            "\n".join((ROOT / "spice" / f"{c}.spice").read_text() for c in spice.CELLS), folder)
+
+
+def static_deck(title, header, netlist, body, gip_high=True, source_dtemp=0.0):
+    """The receiver with the LO static: GIP high alone, or all four phases high."""
+    phases = {"loip": True, "loin": not gip_high, "loqp": not gip_high, "loqn": not gip_high}
+    lo = "\n".join(f"R{name} lo_{'on' if on else 'off'} {name} 100" for name, on in phases.items())
+    return f"""{title}
+{header}
+{netlist}
+.include benches/rx_fixture.inc
+.param source_dtemp={source_dtemp:g}
+Vrf src 0 dc 0 ac 1
+Vbias_en bias_en 0 {{vdd}}
+Vcore_en core_en 0 {{vdd}}
+Vlo_on lo_on 0 {{vdd}}
+Vlo_off lo_off 0 0
+{lo}
+.control
+set num_threads=1
+{body}
+.endc
+.end
+"""
+
+
+def search_trim_bias(header, netlist, folder):
+    """ITEST current in uA for every TRIM_BIAS code, at 27 C and 1.2 V."""
+    head = at_conditions(header, TRIM_TEMP_C, TRIM_VDD_V)
+    steps = []
+    for code in TRIM_CODES:
+        steps.append(alter_codes("trim", code, 4, TRIM_VDD_V))
+        steps.append("op")
+        steps.append(f"let itest_ua = abs(i(vitest)) * 1e6\necho \"itest_{code} = $&itest_ua\"")
+    values = spice.run(static_deck("trim search: TRIM_BIAS", head, netlist, "\n".join(steps), gip_high=False),
+                       folder, "trim_bias")
+    currents = {code: values.get(f"itest_{code}") for code in TRIM_CODES}
+    code = measure.nearest_code(currents, TARGET_UA)
+    return code, currents
+
+
+def search_aux(header, netlist, folder, trim_code, design_ratio=None):
+    """IFIN over IFIP for every AUX code with GIP high, and the code nearest the design ratio."""
+    head = at_conditions(header, TRIM_TEMP_C, TRIM_VDD_V)
+    steps = [alter_codes("trim", trim_code, 4, TRIM_VDD_V)]
+    for code in AUX_CODES:
+        steps.append(alter_codes("aux", code, 3, TRIM_VDD_V))
+        steps.append("op")
+        # DC current the quad carries out of IFIN into XCS: the CS imbalance
+        steps.append(f"let cs_imbalance = (v(xrx.xifload.vl) - v(ifin)) / {RL_NOMINAL} + (v(ifip) - v(ifin)) / 20e3")
+        steps.append(f"let cs_imbalance_ma = cs_imbalance * 1000\necho \"imbalance_{code} = $&cs_imbalance_ma\"")
+        steps.append(f"ac lin 1 {AUX_TONE_HZ:g} {AUX_TONE_HZ:g}")
+        steps.append(f"let ratio = mag(v(ifin)) / mag(v(ifip))\necho \"ratio_{code} = $&ratio\"")
+    values = spice.run(static_deck("trim search: AUX", head, netlist, "\n".join(steps)), folder, "trim_aux")
+    ratios = {code: values.get(f"ratio_{code}") for code in AUX_CODES}
+    imbalance = {code: values.get(f"imbalance_{code}") for code in AUX_CODES}
+    target = design_ratio if design_ratio is not None else DESIGN_RATIO
+    if target is None:
+        raise spice.SimError("no design ratio for the AUX trim")
+    return measure.nearest_code(ratios, target), ratios, imbalance
+
+
+# R_L as drawn, for reading the CS imbalance from the IFIN drop
+RL_NOMINAL = 800.0
+
+
+def production_codes(header, netlist, folder):
+    trim_code, currents = search_trim_bias(header, netlist, folder)
+    aux_code, ratios, imbalance = search_aux(header, netlist, folder, trim_code)
+    return {"trim_code": trim_code, "aux_code": aux_code, "currents": currents,
+            "ratios": ratios, "imbalance": imbalance}

@@ -1,0 +1,133 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import conv_post  # noqa: E402
+import nf  # noqa: E402
+import s11_post  # noqa: E402
+import trims  # noqa: E402
+from tools import gmid, measure, spice  # noqa: E402
+
+HEADER = """* tt
+.lib /kit/cornerMOSlv.lib mos_tt
+.option seed=1 reltol=1e-4
+.temp 105
+.param vdd=1.08
+"""
+
+
+# corner header handling
+
+def test_at_conditions_replaces_temp_and_supply():
+    text = trims.at_conditions(HEADER, 27, 1.2)
+    assert ".temp 27\n" in text and ".param vdd=1.2\n" in text
+    assert ".temp 105" not in text and "vdd=1.08" not in text
+
+
+def test_at_conditions_needs_lines():
+    with pytest.raises(spice.SimError):
+        trims.at_conditions("* empty\n", 27, 1.2)
+
+
+def test_header_value():
+    assert trims.header_value(HEADER, r"^\.temp\s+(\S+)\s*$") == 105.0
+    with pytest.raises(spice.SimError):
+        trims.header_value("* none\n", r"^\.temp\s+(\S+)\s*$")
+
+
+def test_alter_codes_lsb_first():
+    lines = trims.alter_codes("trim", 8, 4, 1.2).splitlines()
+    assert lines == ["alter vtrim0 dc = 0", "alter vtrim1 dc = 0", "alter vtrim2 dc = 0", "alter vtrim3 dc = 1.2"]
+    assert trims.alter_codes("aux", 1, 3, 1.0).splitlines()[0] == "alter vaux0 dc = 1"
+
+
+# gm/ID table
+
+def test_gmid_rows_known_point():
+    kelvin = 300.0
+    gm = 1e-3
+    sid = 4 * gmid.BOLTZMANN * kelvin * gm * 0.8
+    cgg = gm / (2 * math.pi * 50e9)
+    row = gmid.table_rows([[0.5, 100e-6, gm, cgg, 0.4, 5e-5, sid]], 0.13, kelvin - 273.15)[0]
+    assert row["gm_id"] == pytest.approx(10.0)
+    assert row["id_per_w_ua_um"] == pytest.approx(100.0 / gmid.WIDTH_UM)
+    assert row["ft_ghz"] == pytest.approx(50.0)
+    assert row["gamma"] == pytest.approx(0.8)
+    assert row["gds_id"] == pytest.approx(0.5)
+
+
+def test_gmid_rejects_garbled_sweep():
+    with pytest.raises(spice.SimError):
+        gmid.parse_points("point 0.5 1e-4 1e-3\n")
+    with pytest.raises(spice.SimError):
+        gmid.table_rows([[0.5, 0.0, 1e-3, 1e-15, 0.4, 1e-5, 1e-23]], 0.13, 27)
+
+
+# noise summary
+
+def test_quad_share_from_summary():
+    log = "\n".join([
+        "onoise_spectrum = 2.0e-8",
+        "onoise_n.xrx.xquad.xm1.nsg13_lv_nmos = 6.0e-9",
+        "onoise_n.xrx.xquad.xm1.nsg13_lv_nmos_idid = 5.0e-9",
+        "onoise_n.xrx.xquad.xm2.nsg13_lv_nmos = 8.0e-9",
+        "onoise_n.xrx.xgm.xmcg.nsg13_lv_nmos = 1.0e-8",
+    ])
+    assert nf.quad_share(log) == pytest.approx((36 + 64) / 400)
+
+
+def test_quad_share_missing_summary():
+    with pytest.raises(spice.SimError):
+        nf.quad_share("onoise_spectrum = 2.0e-8\n")
+
+
+# post scripts on a known waveform
+
+def write_conv(path, gain_db, q_lead_deg, reflection):
+    time = np.linspace(0, 400e-9, 160001)
+    amplitude = conv_post.RF_PEAK_V * 10 ** (gain_db / 20)
+    if_i = amplitude * np.cos(2 * math.pi * 10e6 * time + 0.3)
+    if_q = 0.9 * amplitude * np.cos(2 * math.pi * 10e6 * time + 0.3 + math.radians(q_lead_deg))
+    incident = np.cos(2 * math.pi * 2.41e9 * time)
+    reflected = reflection * incident
+    voltage = incident + reflected
+    current = (incident - reflected) / 50
+    gate_n = 0.6 + 1e-3 * time / 400e-9
+    gate_p = 0.7 - 4e-3 * time / 400e-9
+    columns = [if_i, if_q, voltage, current, gate_n, gate_p]
+    rows = np.column_stack([c for column in columns for c in (time, column)])
+    np.savetxt(path, rows)
+
+
+def test_conv_post_known_answer(tmp_path):
+    write_conv(tmp_path / "conv.dat", 23.0, 90.0, 0.25)
+    values = conv_post.figures(tmp_path / "conv.dat")
+    assert values["gain_i_db"] == pytest.approx(23.0, abs=0.02)
+    assert values["gain_db"] == pytest.approx(23.0 + 20 * math.log10(0.9), abs=0.02)
+    assert values["quadrature_error_deg"] == pytest.approx(0.0, abs=0.1)
+    assert values["s11_lo_db"] == pytest.approx(20 * math.log10(0.25), abs=0.05)
+    assert values["cs_gate_drift_mv"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_conv_post_swapped_quadrature(tmp_path):
+    write_conv(tmp_path / "conv.dat", 20.0, -90.0, 0.1)
+    assert conv_post.figures(tmp_path / "conv.dat")["quadrature_error_deg"] == pytest.approx(180.0, abs=0.1)
+
+
+def test_conv_post_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        conv_post.figures(tmp_path / "conv.dat")
+
+
+def test_s11_post(tmp_path, capsys):
+    freqs = np.linspace(0.5e9, 2.5e9, 21)
+    s11 = -20 + 10 * (freqs / 2.5e9)
+    np.savetxt(tmp_path / "s11.dat", np.column_stack([freqs, s11]))
+    s11_post.main(tmp_path)
+    assert capsys.readouterr().out.strip() == "s11_max_db = -10.000"

@@ -1,0 +1,179 @@
+import math
+
+import numpy as np
+import pytest
+
+from tools import measure
+
+
+def uneven_time(stop, count, seed=3):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.5, 1.5, count)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time / time[-1] * stop
+
+
+# tone amplitude and phase
+
+def test_tone_known_amplitude_and_phase():
+    time = uneven_time(400e-9, 20000)
+    signal = 0.37 * np.cos(2 * math.pi * 10e6 * time + math.radians(30)) + 0.5
+    amplitude, phase = measure.tone(time, signal, 10e6, 200e-9, 400e-9)
+    assert amplitude == pytest.approx(0.37, rel=1e-3)
+    assert phase == pytest.approx(30.0, abs=0.2)
+
+
+def test_tone_ignores_other_tone():
+    time = uneven_time(400e-9, 40000)
+    signal = 0.1 * np.sin(2 * math.pi * 10e6 * time) + 0.2 * np.cos(2 * math.pi * 2.41e9 * time)
+    amplitude, phase = measure.tone(time, signal, 10e6, 200e-9, 400e-9)
+    assert amplitude == pytest.approx(0.1, rel=5e-3)
+    assert phase == pytest.approx(-90.0, abs=0.5)
+
+
+def test_tone_rejects_partial_period():
+    time = np.linspace(0, 400e-9, 5000)
+    with pytest.raises(measure.MeasureError):
+        measure.tone(time, np.cos(2 * math.pi * 10e6 * time), 10e6, 150e-9, 400e-9 - 25e-9)
+
+
+def test_tone_rejects_window_outside_data():
+    time = np.linspace(0, 300e-9, 5000)
+    with pytest.raises(measure.MeasureError):
+        measure.tone(time, np.cos(2 * math.pi * 10e6 * time), 10e6, 200e-9, 400e-9)
+
+
+# quadrature
+
+def test_quadrature_error_in_quadrature():
+    assert measure.quadrature_error_deg(10.0, 100.0) == pytest.approx(0.0)
+
+
+def test_quadrature_error_small_offset_both_signs():
+    assert measure.quadrature_error_deg(0.0, 93.0) == pytest.approx(3.0)
+    assert measure.quadrature_error_deg(0.0, 87.0) == pytest.approx(3.0)
+
+
+def test_quadrature_error_swapped_i_and_q():
+    assert measure.quadrature_error_deg(100.0, 10.0) == pytest.approx(180.0)
+
+
+def test_quadrature_error_wraps():
+    assert measure.quadrature_error_deg(170.0, -100.0) == pytest.approx(0.0)
+
+
+def test_quadrature_from_waveforms_and_swap():
+    time = uneven_time(400e-9, 30000)
+    i_signal = 0.2 * np.cos(2 * math.pi * 10e6 * time + 0.4)
+    q_signal = 0.2 * np.cos(2 * math.pi * 10e6 * time + 0.4 + math.pi / 2)
+    _, phase_i = measure.tone(time, i_signal, 10e6, 200e-9, 400e-9)
+    _, phase_q = measure.tone(time, q_signal, 10e6, 200e-9, 400e-9)
+    assert measure.quadrature_error_deg(phase_i, phase_q) < 0.5
+    assert measure.quadrature_error_deg(phase_q, phase_i) > 179.0
+
+
+# worst cases
+
+def test_weaker_both_orders():
+    assert measure.weaker(22.0, 20.5) == 20.5
+    assert measure.weaker(20.5, 22.0) == 20.5
+
+
+def test_worst_in_band_both_orders():
+    freqs = [0.4e9, 0.5e9, 1.5e9, 2.5e9, 3e9]
+    assert measure.worst_in_band(freqs, [0, -12, -9, -15, 0], 0.5e9, 2.5e9) == -9
+    assert measure.worst_in_band(freqs[::-1], [0, -15, -9, -12, 0], 0.5e9, 2.5e9) == -9
+
+
+def test_worst_in_band_edges_count():
+    freqs = [0.5e9, 1.0e9, 2.5e9]
+    assert measure.worst_in_band(freqs, [-7.0, -20.0, -30.0], 0.5e9, 2.5e9) == -7.0
+    assert measure.worst_in_band(freqs, [-30.0, -20.0, -7.5], 0.5e9, 2.5e9) == -7.5
+
+
+def test_worst_in_band_needs_points():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_in_band([1e9], [-10], 0.5e9, 2.5e9)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_in_band([1e9, 2e9], [-10, float("nan")], 0.5e9, 2.5e9)
+
+
+def test_s11_matched_open_and_short():
+    assert measure.s11_db(1.0, 1 / 50.0) < -200
+    assert measure.s11_db(1.0, 1 / 150.0) == pytest.approx(20 * math.log10(0.5))
+    assert measure.s11_db(1.0, 1 / 16.6667) == pytest.approx(20 * math.log10(0.5), abs=1e-3)
+
+
+# noise figure
+
+def test_noise_figure_3db():
+    assert measure.noise_figure_db(2e-16, 1e-16) == pytest.approx(3.0103, abs=1e-4)
+
+
+def test_noise_figure_order_matters():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figure_db(1e-16, 2e-16)
+
+
+def test_noise_figure_rejects_missing():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figure_db(float("nan"), 1e-16)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figure_db(1e-16, 0.0)
+
+
+# trim codes
+
+def test_nearest_code_from_above_and_below():
+    currents = {code: 20.0 + 0.6 * code for code in range(16)}
+    assert measure.nearest_code(currents, 25.0) == 8
+    assert measure.nearest_code(currents, 24.8) == 8
+    assert measure.nearest_code(currents, 25.3) == 9
+    falling = {code: 30.0 - 0.6 * code for code in range(16)}
+    assert measure.nearest_code(falling, 25.0) == 8
+    assert measure.nearest_code(falling, 24.7) == 9
+
+
+def test_nearest_code_clamps_at_range_ends():
+    currents = {code: 20.0 + 0.6 * code for code in range(16)}
+    assert measure.nearest_code(currents, 40.0) == 15
+    assert measure.nearest_code(currents, 10.0) == 0
+
+
+def test_nearest_code_rejects_missing_value():
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_code({0: 1.0, 1: float("nan")}, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_code({}, 1.0)
+
+
+# simulator output files
+
+def test_read_columns_good(tmp_path):
+    path = tmp_path / "w.dat"
+    rows = [f"{t:e} {t * 2:e} {t:e} {t * 3:e}" for t in np.linspace(0, 1, 20)]
+    path.write_text("\n".join(rows) + "\n")
+    time, first, second = measure.read_columns(path, 2)
+    assert second[-1] == pytest.approx(3.0)
+    assert first[10] == pytest.approx(2 * time[10])
+
+
+def test_read_columns_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "absent.dat", 2)
+
+
+def test_read_columns_garbled(tmp_path):
+    path = tmp_path / "w.dat"
+    rows = [f"{t:e} {t:e} {t:e} {t:e}" for t in np.linspace(0, 1, 20)]
+    rows[7] = "0.1 0.2 nan? 0.4"
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(path, 2)
+
+
+def test_read_columns_truncated(tmp_path):
+    path = tmp_path / "w.dat"
+    path.write_text("0 1 0 2\n1e-9 1 1e-9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(path, 2)
