@@ -13,6 +13,8 @@ gmid:
 
 include rtl/seq.mk
 
+seq: seq-cosim
+
 # receiver at tt: gain, quadrature and power
 sim:
 	$(SIGNOFF) sim signoff/umara.toml conv --corner tt

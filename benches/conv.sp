@@ -23,7 +23,7 @@ Rloqn loqn_s loqn 100
 .option method=gear
 .control
 set num_threads=1
-save v(ifip) v(ifin) v(ifqp) v(ifqn) v(src) v(rfsrc) v(vdd) vsup#branch v(xrx.xgm.gcsn) v(xrx.xgm.gcsp) v(xrx.xifload.vl)
+save v(ifip) v(ifin) v(ifqp) v(ifqn) v(src) v(rfsrc) v(vdd) vsup#branch v(xrx.xgm.gn) v(xrx.xgm.gp) v(xrx.xifload.vl)
 tran 5p 400n 0 5p
 
 * supply power over the FFT window
@@ -40,6 +40,6 @@ echo "vdd_minus_vl_mv = $&vdd_minus_vl_mv"
 let if_i = v(ifip) - v(ifin)
 let if_q = v(ifqp) - v(ifqn)
 let i_rf = (v(src) - v(rfsrc)) / 50
-wrdata conv.dat if_i if_q v(rfsrc) i_rf v(xrx.xgm.gcsn) v(xrx.xgm.gcsp)
+wrdata conv.dat if_i if_q v(rfsrc) i_rf v(xrx.xgm.gn) v(xrx.xgm.gp)
 .endc
 .end

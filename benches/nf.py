@@ -48,7 +48,7 @@ def main():
         'echo "vds_cg_mv = $&vds_cg_mv"',
         f"noise v(ifip, ifin) vrf lin 1 {NOISE_HZ:g} {NOISE_HZ:g} 1",
         "setplot noise1",
-        "let input_density = inoise_spectrum[0]^2",
+        "let input_density = inoise_spectrum^2",
         'echo "input_density = $&input_density"',
         "print all",
     ])

@@ -131,3 +131,64 @@ def test_s11_post(tmp_path, capsys):
     np.savetxt(tmp_path / "s11.dat", np.column_stack([freqs, s11]))
     s11_post.main(tmp_path)
     assert capsys.readouterr().out.strip() == "s11_max_db = -10.000"
+
+
+# wake-up
+
+import wake_post  # noqa: E402
+
+
+def write_wake(path, tau, ready_at):
+    time = np.linspace(0, 6e-6, 12001)
+    rise = np.where(time < 1e-6, 0.0, 1 - np.exp(-(time - 1e-6) / tau))
+    ready = np.where(time > ready_at, 1.2, 0.0) if ready_at else np.zeros_like(time)
+    columns = [25e-6 * rise, 0.5 * rise, 0.27 * rise, 0.6 + 0 * rise, 0.7 * rise, ready]
+    np.savetxt(path, np.column_stack([c for column in columns for c in (time, column)]))
+
+
+def test_wake_ready_after_settling(tmp_path):
+    write_wake(tmp_path / "wake.dat", 100e-9, 2.7e-6)
+    values = wake_post.figures(tmp_path / "wake.dat", 1.2)
+    assert values["t_settle_us"] == pytest.approx(0.1 * math.log(100), rel=0.02)
+    assert values["t_ready_us"] == pytest.approx(1.7, abs=1e-3)
+    assert values["t_wake_us"] == pytest.approx(1.7, abs=1e-3)
+    assert values["ready_margin_us"] > 1.0
+
+
+def test_wake_ready_before_settling(tmp_path):
+    write_wake(tmp_path / "wake.dat", 450e-9, 1.5e-6)
+    values = wake_post.figures(tmp_path / "wake.dat", 1.2)
+    assert values["t_wake_us"] == pytest.approx(0.45 * math.log(100), rel=0.02)
+    assert values["ready_margin_us"] < 0
+
+
+def test_wake_without_ready_fails(tmp_path):
+    write_wake(tmp_path / "wake.dat", 100e-9, None)
+    with pytest.raises(measure.MeasureError):
+        wake_post.figures(tmp_path / "wake.dat", 1.2)
+
+
+# reference trim
+
+import iref  # noqa: E402
+
+
+def test_iref_step_percent_picks_larger_neighbour_both_orders():
+    rising = {7: 24.0, 8: 25.0, 9: 26.5}
+    assert iref.step_percent(rising, 8) == pytest.approx(6.0)
+    falling = {7: 26.5, 8: 25.0, 9: 24.0}
+    assert iref.step_percent(falling, 8) == pytest.approx(6.0)
+    assert iref.step_percent({0: 20.0, 1: 21.0}, 0) == pytest.approx(5.0)
+
+
+def test_iref_error_percent():
+    assert iref.error_percent(26.0, 25.0) == pytest.approx(4.0)
+    assert iref.error_percent(24.0, 25.0) == pytest.approx(4.0)
+
+
+def test_iref_currents_missing_code():
+    values = {f"search_{code}": 25e-6 for code in range(15)}
+    with pytest.raises(KeyError):
+        iref.currents(values, "search")
+    values["search_15"] = 26e-6
+    assert iref.currents(values, "search")[15] == pytest.approx(26.0)

@@ -177,3 +177,52 @@ def test_read_columns_truncated(tmp_path):
     path.write_text("0 1 0 2\n1e-9 1 1e-9\n")
     with pytest.raises(measure.MeasureError):
         measure.read_columns(path, 2)
+
+
+# settling and crossings
+
+def exponential(tau, final=2.0, start=1e-6, stop=6e-6, points=6001):
+    time = np.linspace(0, stop, points)
+    signal = np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+    return time, signal
+
+
+def test_settling_time_of_exponential():
+    time, signal = exponential(200e-9)
+    settle = measure.settling_time(time, signal, 1e-6, (5.5e-6, 6e-6))
+    assert settle == pytest.approx(200e-9 * math.log(100), rel=0.01)
+
+
+def test_settling_time_falling_and_negative_final():
+    time, signal = exponential(300e-9, final=-1.5)
+    settle = measure.settling_time(time, signal, 1e-6, (5.5e-6, 6e-6))
+    assert settle == pytest.approx(300e-9 * math.log(100), rel=0.01)
+
+
+def test_settling_time_slower_signal_wins_both_orders():
+    time, fast = exponential(100e-9)
+    _, slow = exponential(400e-9)
+    first = max(measure.settling_time(time, s, 1e-6, (5.5e-6, 6e-6)) for s in (fast, slow))
+    second = max(measure.settling_time(time, s, 1e-6, (5.5e-6, 6e-6)) for s in (slow, fast))
+    assert first == second == pytest.approx(400e-9 * math.log(100), rel=0.01)
+
+
+def test_settling_time_unsettled_fails():
+    time, signal = exponential(3e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, signal, 1e-6, (5.5e-6, 6e-6))
+
+
+def test_rising_crossing():
+    time = np.linspace(0, 4e-6, 4001)
+    ready = np.where(time > 2.7e-6, 1.2, 0.0)
+    assert measure.rising_crossing(time, ready, 0.6, 1e-6) == pytest.approx(2.7e-6, abs=2e-9)
+
+
+def test_rising_crossing_ignores_falling_and_missing():
+    time = np.linspace(0, 4e-6, 4001)
+    falling = np.where(time > 2.7e-6, 0.0, 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.rising_crossing(time, falling, 0.6, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.rising_crossing(time, np.zeros_like(time), 0.6, 1e-6)

@@ -124,3 +124,40 @@ def nearest_code(values, target):
         if value is None or not math.isfinite(value):
             raise MeasureError(f"code {code} has no value")
     return min(sorted(values), key=lambda code: abs(values[code] - target))
+
+
+def settling_time(time, signal, start, final_window, tolerance=0.01):
+    """Time from start until signal stays within tolerance of its final value.
+
+    The final value is the mean over final_window (start, stop). A signal still
+    outside the band inside that window has not settled and raises.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    inside = (time >= final_window[0]) & (time <= final_window[1])
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("no points in the final window")
+    final = float(np.mean(signal[inside]))
+    if final == 0:
+        raise MeasureError("final value is zero")
+    band = tolerance * abs(final)
+    outside = np.nonzero((np.abs(signal - final) > band) & (time >= start))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if time[last] >= final_window[0]:
+        raise MeasureError("signal is not settled in the final window")
+    return float(time[last + 1] - start)
+
+
+def rising_crossing(time, signal, level, start):
+    """First time after start at which signal rises through level."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    for k in range(1, len(time)):
+        if time[k] <= start:
+            continue
+        if signal[k - 1] < level <= signal[k]:
+            share = (level - signal[k - 1]) / (signal[k] - signal[k - 1])
+            return float(time[k - 1] + share * (time[k] - time[k - 1]))
+    raise MeasureError(f"no rising crossing of {level:g} after {start:g}")

@@ -1,0 +1,125 @@
+"""Bias trim search: TRIM_BIAS code nearest 25 uA at ITEST (1.2 V, 27 C), then the error at the row's supply."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tools import measure, spice  # noqa: E402
+
+TARGET_UA = 25.0
+SEARCH_VDD = 1.2
+SEARCH_TEMP = 27.0
+CODES = range(16)
+
+
+def step_percent(currents_by_code, code):
+    """Larger current step from code to an existing neighbour, in percent of the current at code."""
+    here = currents_by_code[code]
+    if here <= 0:
+        raise ValueError(f"code {code} carries no current")
+    steps = [abs(currents_by_code[n] - here) for n in (code - 1, code + 1) if n in currents_by_code]
+    if not steps:
+        raise ValueError("no neighbouring code")
+    return 100.0 * max(steps) / here
+
+
+def error_percent(current, target):
+    return 100.0 * abs(current - target) / target
+
+
+def trim_levels(code, vdd):
+    return [vdd if (code >> bit) & 1 else 0.0 for bit in range(4)]
+
+
+def deck(header, netlist, vdd, temp):
+    """One run: every code at the search point, then every code at the row's supply and temperature."""
+    lines = [
+        "* iref trim search",
+        f".include {header}",
+        f".include {netlist}",
+        f"VDD vdd 0 {SEARCH_VDD}",
+        f"VEN en 0 {SEARCH_VDD}",
+        "VT0 t0 0 0",
+        "VT1 t1 0 0",
+        "VT2 t2 0 0",
+        "VT3 t3 0 0",
+        "VIT itest 0 0.6",
+        "XB en t0 t1 t2 t3 ibcg ibcsn ibcsp ibcm itest vdd 0 umara_bias",
+        "XLG ibcg ibcg 0 0 sg13_lv_nmos w=4u l=0.5u",
+        "XLS ibcsn ibcsn 0 0 sg13_lv_nmos w=4u l=0.5u",
+        "XLM ibcm ibcm 0 0 sg13_lv_nmos w=4u l=0.5u",
+        "XLP ibcsp ibcsp vdd vdd sg13_lv_pmos w=8u l=0.5u",
+        ".control",
+        "set num_threads=1",
+    ]
+
+    # search point, then the row's point
+    for label, supply, temperature in (("search", SEARCH_VDD, SEARCH_TEMP), ("row", vdd, temp)):
+        lines.append(f"option temp={temperature}")
+        lines.append(f"alter VDD dc = {supply}")
+        lines.append(f"alter VEN dc = {supply}")
+        for code in CODES:
+            for bit, level in enumerate(trim_levels(code, supply)):
+                lines.append(f"alter VT{bit} dc = {level}")
+            lines.append("op")
+            lines.append(f'echo "{label}_{code} = $&i(VIT)"')
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def currents(values, label):
+    found = {}
+    for code in CODES:
+        key = f"{label}_{code}"
+        if key not in values:
+            raise KeyError(f"missing {key}")
+        found[code] = values[key] * 1e6
+    return found
+
+
+def header_value(header, name):
+    """The supply (.param vdd=) or temperature (.temp) that the corner header sets."""
+    pattern = r"^\.param\s+vdd\s*=\s*(\S+)" if name == "vdd" else r"^\.temp\s+(\S+)"
+    found = re.findall(pattern, Path(header).read_text(), re.M | re.I)
+    if not found:
+        raise ValueError(f"the header sets no {name}")
+    return found[-1]
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not (header and netlist and folder):
+        print("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set", file=sys.stderr)
+        return 2
+    try:
+        vdd = float(os.environ.get("SIGNOFF_VDD") or header_value(header, "vdd"))
+        temp = float(os.environ.get("SIGNOFF_TEMP") or header_value(header, "temp"))
+    except (OSError, ValueError) as error:
+        print(f"iref failed: {error}", file=sys.stderr)
+        return 2
+
+    try:
+        values = spice.run(deck(Path(header).resolve(), Path(netlist).resolve(), vdd, temp),
+                           folder, "iref")
+        search = currents(values, "search")
+        row = currents(values, "row")
+        code = measure.nearest_code(search, TARGET_UA)
+        step = step_percent(search, code)
+    except (spice.SimError, measure.MeasureError, KeyError, ValueError) as error:
+        print(f"iref failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"trim_code = {code}")
+    print(f"itest_search_ua = {search[code]:.4f}")
+    print(f"itest_ua = {row[code]:.4f}")
+    print(f"error_pct = {error_percent(row[code], TARGET_UA):.4f}")
+    print(f"step_pct = {step:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
