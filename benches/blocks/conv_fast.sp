@@ -1,0 +1,45 @@
+conv_fast: conversion gain at a 50 MHz IF, short run for design iterations
+.include benches/rx_fixture.inc
+
+* -40 dBm available at 2.41 GHz, so 6.325 mV peak EMF
+Vrf src 0 dc 0 sin(0 6.325m 2.45e9)
+Vbias_en bias_en 0 {vdd}
+Vcore_en core_en 0 {vdd}
+
+* LO at 2.4 GHz, 25% pulses with 20 ps edges through 100 ohm. Vhold keeps all
+* four phases high until 0.5 ns, so the operating point is the running average
+* and the CS gates start settled.
+.param tlo={1/2.4e9} tedge=20p tstart=1n
+Vhold hold 0 pulse({vdd} 0 0.5n {tedge} {tedge} 1 2)
+Vloip loip_s hold pulse(0 {vdd} {tstart} {tedge} {tedge} {tlo/4-tedge} {tlo})
+Vloqp loqp_s hold pulse(0 {vdd} {tstart+tlo/4} {tedge} {tedge} {tlo/4-tedge} {tlo})
+Vloin loin_s hold pulse(0 {vdd} {tstart+tlo/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
+Vloqn loqn_s hold pulse(0 {vdd} {tstart+3*tlo/4} {tedge} {tedge} {tlo/4-tedge} {tlo})
+Rloip loip_s loip 100
+Rloin loin_s loin 100
+Rloqp loqp_s loqp 100
+Rloqn loqn_s loqn 100
+
+.option method=gear
+.control
+set num_threads=1
+save v(ifip) v(ifin) v(ifqp) v(ifqn) v(src) v(rfsrc) v(vdd) vsup#branch v(xrx.xgm.gn) v(xrx.xgm.gp) v(xrx.xifload.vl)
+tran 5p 80n 0 5p
+
+* supply power over the FFT window
+meas tran isup_avg avg i(vsup) from=40n to=80n
+meas tran vsup_avg avg v(vdd) from=40n to=80n
+let power_mw = -isup_avg * vsup_avg * 1000
+echo "power_mw = $&power_mw"
+
+* headroom of the CMFB PMOS
+meas tran vl_avg avg v(xrx.xifload.vl) from=40n to=80n
+let vdd_minus_vl_mv = (vsup_avg - vl_avg) * 1000
+echo "vdd_minus_vl_mv = $&vdd_minus_vl_mv"
+
+let if_i = v(ifip) - v(ifin)
+let if_q = v(ifqp) - v(ifqn)
+let i_rf = (v(src) - v(rfsrc)) / 50
+wrdata conv_fast.dat if_i if_q v(rfsrc) i_rf v(xrx.xgm.gn) v(xrx.xgm.gp)
+.endc
+.end

@@ -1,0 +1,106 @@
+* umara_lobuf at 2.4 GHz: duty, overlap, edges, power and power-down current
+.option method=gear
+.param period=416.667p edge=20p
+.param width={period/4-edge}
+
+VDD vdd 0 {vdd}
+VEN en 0 {vdd}
+XLO loip loin loqp loqn gip gin gqp gqn en vdd 0 umara_lobuf
+
+* LO phases, 25 % at the 50 % level, through 100 ohm
+VLOIP srcip 0 pulse(0 {vdd} 0 {edge} {edge} {width} {period})
+VLOQP srcqp 0 pulse(0 {vdd} {period/4} {edge} {edge} {width} {period})
+VLOIN srcin 0 pulse(0 {vdd} {period/2} {edge} {edge} {width} {period})
+VLOQN srcqn 0 pulse(0 {vdd} {3*period/4} {edge} {edge} {width} {period})
+RLOIP srcip loip 100
+RLOQP srcqp loqp 100
+RLOIN srcin loin 100
+RLOQN srcqn loqn 100
+
+* power-down copy, EN and LO low
+VDDPD vddpd 0 {vdd}
+XPD 0 0 0 0 pdip pdin pdqp pdqn 0 vddpd 0 umara_lobuf
+
+.control
+tran 0.5p 3.5n
+let supply = v(vdd)[0]
+let half = supply / 2
+let low = 0.1 * supply
+let high = 0.9 * supply
+let period = 416.667e-12
+
+* 50 % crossings of the sixth pulse of every phase, and the seventh of GIP
+meas tran up_ip when v(gip)=$&half rise=6
+meas tran down_ip when v(gip)=$&half fall=6
+meas tran up_qp when v(gqp)=$&half rise=6
+meas tran down_qp when v(gqp)=$&half fall=6
+meas tran up_in when v(gin)=$&half rise=6
+meas tran down_in when v(gin)=$&half fall=6
+meas tran up_qn when v(gqn)=$&half rise=6
+meas tran down_qn when v(gqn)=$&half fall=6
+meas tran next_ip when v(gip)=$&half rise=7
+
+let duty_ip = 100 * (down_ip - up_ip) / period
+let duty_qp = 100 * (down_qp - up_qp) / period
+let duty_in = 100 * (down_in - up_in) / period
+let duty_qn = 100 * (down_qn - up_qn) / period
+let duty_pct = duty_ip
+if abs(duty_qp - 25) > abs(duty_pct - 25)
+  let duty_pct = duty_qp
+end
+if abs(duty_in - 25) > abs(duty_pct - 25)
+  let duty_pct = duty_in
+end
+if abs(duty_qn - 25) > abs(duty_pct - 25)
+  let duty_pct = duty_qn
+end
+
+* overlap of each phase with the next one, positive when both are above 50 %
+let overlap_ps = 1e12 * (down_ip - up_qp)
+if 1e12 * (down_qp - up_in) > overlap_ps
+  let overlap_ps = 1e12 * (down_qp - up_in)
+end
+if 1e12 * (down_in - up_qn) > overlap_ps
+  let overlap_ps = 1e12 * (down_in - up_qn)
+end
+if 1e12 * (down_qn - next_ip) > overlap_ps
+  let overlap_ps = 1e12 * (down_qn - next_ip)
+end
+
+* 10 to 90 % edges at the switch gates, slowest of the four
+meas tran rise_ip trig v(gip) val=$&low rise=6 targ v(gip) val=$&high rise=6
+meas tran fall_ip trig v(gip) val=$&high fall=6 targ v(gip) val=$&low fall=6
+meas tran rise_qp trig v(gqp) val=$&low rise=6 targ v(gqp) val=$&high rise=6
+meas tran fall_qp trig v(gqp) val=$&high fall=6 targ v(gqp) val=$&low fall=6
+meas tran rise_in trig v(gin) val=$&low rise=6 targ v(gin) val=$&high rise=6
+meas tran fall_in trig v(gin) val=$&high fall=6 targ v(gin) val=$&low fall=6
+meas tran rise_qn trig v(gqn) val=$&low rise=6 targ v(gqn) val=$&high rise=6
+meas tran fall_qn trig v(gqn) val=$&high fall=6 targ v(gqn) val=$&low fall=6
+let rise_ps = 1e12 * max(max(rise_ip, rise_qp), max(rise_in, rise_qn))
+let fall_ps = 1e12 * max(max(fall_ip, fall_qp), max(fall_in, fall_qn))
+
+* supply over the last three LO cycles
+meas tran supply_current avg i(vdd) from=2.25n to=3.5n
+meas tran idle_current avg i(vddpd) from=2.25n to=3.5n
+let power_mw = -1000 * supply * supply_current
+let ipd_ua = -1e6 * idle_current
+
+echo "duty_pct = $&duty_pct"
+echo "overlap_ps = $&overlap_ps"
+echo "rise_ps = $&rise_ps"
+echo "fall_ps = $&fall_ps"
+echo "power_mw = $&power_mw"
+echo "ipd_ua = $&ipd_ua"
+echo "duty_ip_pct = $&duty_ip"
+echo "duty_qp_pct = $&duty_qp"
+echo "duty_in_pct = $&duty_in"
+echo "duty_qn_pct = $&duty_qn"
+.endc
+
+* stand-ins: quad gate charge per phase (240 fF at tt) plus 13 fF of wire
+CGIP gip 0 253f
+CGQP gqp 0 253f
+CGIN gin 0 253f
+CGQN gqn 0 253f
+
+.end

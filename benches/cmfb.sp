@@ -1,0 +1,75 @@
+cmfb: IF common-mode loop gain of the whole receiver, broken at the OTA output
+.include benches/rx_fixture.inc
+
+Vrf src 0 dc 0
+Vbias_en bias_en 0 {vdd}
+Vcore_en core_en 0 {vdd}
+
+* all four phases high, the running average
+Vlo lo 0 {vdd}
+Rloip lo loip 100
+Rloin lo loin 100
+Rloqp lo loqp 100
+Rloqn lo loqn 100
+
+* loop break
+* The link between the OTA output and the feedback PMOS gate is opened with
+* m = 1e-9 below. The inductor keeps the DC path and the capacitor drives the
+* gate from the AC source. XDUMMY, a copy of XMCMFB (keep the sizes equal)
+* whose drain follows VL, gives the OTA back its real load, Miller part
+* included (within 1.5 degrees of a two-injection measurement at tt and ff_hot).
+LBREAK xrx.xifload.ota xrx.xifload.gate 1e6
+CBREAK xrx.xifload.gate inject 1
+VINJECT inject 0 dc 0 ac 1
+XDUMMY dummy xrx.xifload.ota vdd vdd sg13_lv_pmos w=72u l=0.18u ng=48
+EDUMMY dummy 0 xrx.xifload.vl 0 1
+
+.control
+alter @n.xrx.xifload.xrlink.nr1[m] = 1e-9
+op
+let supply = v(vdd)
+let ota = v(xrx.xifload.ota)
+let ota_margin = ota
+if supply - ota < ota_margin
+  let ota_margin = supply - ota
+end
+let ota_margin_mv = 1000 * ota_margin
+let vdd_minus_vl_mv = 1000 * (supply - v(xrx.xifload.vl))
+echo "ota_margin_mv = $&ota_margin_mv"
+echo "vdd_minus_vl_mv = $&vdd_minus_vl_mv"
+
+ac dec 40 1k 20g
+let loop = -v(xrx.xifload.ota) / v(xrx.xifload.gate)
+let mag = abs(loop)
+let phase = cph(loop) * 180 / pi
+let points = length(mag)
+let k = 0
+let crossing = -1
+while k < points - 1
+  if mag[k] >= 1
+    if mag[k+1] < 1
+      let crossing = k
+      break
+    end
+  end
+  let k = k + 1
+end
+
+* no crossing means a loop that is railed, open or unstable, so no figure is printed
+if crossing < 0
+  let low_gain = mag[0]
+  echo "Error: the CMFB loop gain never crosses 0 dB (gain $&low_gain at 1 kHz)"
+else
+  let share = ln(mag[crossing]) / (ln(mag[crossing]) - ln(mag[crossing+1]))
+  let f_unity = exp(ln(frequency[crossing]) + share * (ln(frequency[crossing+1]) - ln(frequency[crossing])))
+  let phase_unity = phase[crossing] + share * (phase[crossing+1] - phase[crossing])
+  let phase_margin_deg = 180 + phase_unity
+  let f_unity_mhz = real(f_unity) / 1e6
+  let loop_gain_1khz_db = db(mag[0])
+  echo "phase_margin_deg = $&phase_margin_deg"
+  echo "f_unity_mhz = $&f_unity_mhz"
+  echo "loop_gain_1khz_db = $&loop_gain_1khz_db"
+end
+.endc
+
+.end

@@ -1,0 +1,105 @@
+* umara_gm: common-gate match, current-reuse common-source sense, bleed, AUX slices
+.subckt umara_gm RFIN XCG XCS IBCG IBCSN IBCSP AUX0 AUX1 AUX2 EN VDD VSS
+
+* enable and AUX inverters
+XMENN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic inverter, minimum
+XMENP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ logic inverter, minimum
+XMA0N AUX0B AUX0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic inverter, minimum
+XMA0P AUX0B AUX0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ logic inverter, minimum
+XMA1N AUX1B AUX1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic inverter, minimum
+XMA1P AUX1B AUX1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ logic inverter, minimum
+XMA2N AUX2B AUX2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic inverter, minimum
+XMA2P AUX2B AUX2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ logic inverter, minimum
+
+* IBCG diode and its two mirrors
+XMDG IBCG IBCG VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 $ gm/ID 12 at L 0.5 um, tt table; long L for mirror match
+XMNB PB IBCG VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 $ 1:1 with the IBCG diode
+XMNF PR IBCG VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 $ 1:1 with the IBCG diode
+
+* bleed into XCG, 35 units of the PB diode
+XRPB VDD PBS VSS rppd w=1u l=30.7u $ 8 kohm, 0.2 V degeneration at 25 uA
+XMPB PB PB PBS VDD sg13_lv_pmos w=2.8u l=0.3u ng=1 $ gm/ID 7.5 at L 0.3 um, between the 0.25 and 0.35 um rows of the tt table
+XCPB PB VDD cap_cmim w=25.8u l=25.8u $ 1 pF, about 10 ns with the diode; keeps the reference noise out of the 35x copy
+XRBL VDD BLS VSS rppd w=35u l=30.7u $ 35 units of the PB resistor, 0.23 kohm
+XMBL XCG PB BLS VDD sg13_lv_pmos w=98u l=0.3u ng=35 $ 35/36 of I_CG, 0.88 to 0.96 after its Vds error; with GIP high V_DS of M_CG stays above 120 mV at ff_hot, where the reference runs at 1.6 times its 27 C current
+* More degeneration does not fit: at ss_hot the bleed then leaves saturation and V_DS of M_CG with GIP high falls to 50 to 90 mV.
+
+* CG replica, 1/36 of M_CG and 36 x R_B
+XMPR PR PR VDD VDD sg13_lv_pmos w=6u l=0.3u ng=1 $ gm/ID 10 at L 0.3 um, between the 0.25 and 0.35 um rows of the tt table; no degeneration for headroom
+XMPF VGR PR VDD VDD sg13_lv_pmos w=6u l=0.3u ng=1 $ 1:1 feed into the replica
+XMR VGR VGR RS VSS sg13_lv_nmos w=5.1u l=0.13u ng=1 $ one finger of M_CG
+XRR RS VSS VSS rppd w=1u l=41.5u $ 36 x R_B, 10.8 kohm
+
+* CG gate filter
+XRISO VGR VGC VSS rppd w=0.5u l=38.6u $ 20 kohm, with CDEC a 60 ns filter on the replica noise
+XCDEC VGC VSS cap_cmim w=44.7u l=44.7u $ 3 pF, gate AC ground at 2.4 GHz
+
+* common gate and input termination
+XMCG XCG VGC RFIN VSS sg13_lv_nmos w=183.6u l=0.13u ng=36 $ gm/ID 16 at L 0.13 um, tt table; gm+gmb 16.2 mS at 0.92 mA
+XRB RFIN VSS VSS rppd w=6u l=6.65u $ R_B 300 ohm
+
+* CS bias diodes
+XMDN IBCSN IBCSN VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 $ one finger of an N unit, 25 uA
+XMDP IBCSP IBCSP VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 $ one finger of a P unit, 25 uA; pin at 0.28 V at ss_hot with the bias block
+
+* CS main pair, 13 units of 10 fingers each side
+* We keep both devices narrow and dense: their gate and overlap capacitance, with the Miller gain
+* to XCS, sets S11 at ss_cold, and at a fixed S11 more current buys more than more width.
+XCCN RFIN GN cap_cmim w=51u l=51u $ 3.9 pF, keeps 95% of the RF at the gate
+XRGN IBCSN GN VSS rppd w=0.5u l=7.5u $ 4 kohm, tau 16 ns with the coupling capacitor
+XMCSN XCS GN VSS VSS sg13_lv_nmos w=117u l=0.13u ng=130 $ gm/ID 9.4 at L 0.13 um, tt table (gamma 0.98); 25 uA per 0.9 um finger
+XCCP RFIN GP cap_cmim w=51u l=51u $ 3.9 pF, keeps 95% of the RF at the gate
+XRGP IBCSP GP VSS rppd w=0.5u l=7.5u $ 4 kohm, tau 16 ns with the coupling capacitor
+XMCSP XCS GP VDD VDD sg13_lv_pmos w=97.5u l=0.13u ng=130 $ gm/ID 5.9 at L 0.13 um, tt table (gamma 2.4); no denser, since the bias block's IBCSP sink is already 2% short at ss_hot
+
+* AUX slices: each bit switches an N and a P slice together so the CS stays balanced.
+* Each slice has its own coupling capacitor, because a series switch at the gate would add its noise.
+* The slice gate resistors are 15 kohm: their noise reaches RFIN through the coupling capacitor, on or off.
+XT0NN IBCSN AUX0 SN0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
+XT0NP IBCSN AUX0B SN0 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
+XT0NO SN0 AUX0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ slice off clamp
+XC0N RFIN G0N cap_cmim w=14.2u l=14.2u $ 1/13 of CCN
+XR0N SN0 G0N VSS rppd w=0.5u l=29.3u $ 15 kohm, tau 4.5 ns with the coupling capacitor
+XM0N XCS G0N VSS VSS sg13_lv_nmos w=9u l=0.13u ng=10 $ one N unit, 6% of g_CS
+XT0PN IBCSP AUX0 SP0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
+XT0PP IBCSP AUX0B SP0 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
+XT0PO SP0 AUX0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ slice off clamp
+XC0P RFIN G0P cap_cmim w=14.2u l=14.2u $ 1/13 of CCP
+XR0P SP0 G0P VSS rppd w=0.5u l=29.3u $ 15 kohm, tau 4.5 ns with the coupling capacitor
+XM0P XCS G0P VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=10 $ one P unit
+
+XT1NN IBCSN AUX1 SN1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
+XT1NP IBCSN AUX1B SN1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
+XT1NO SN1 AUX1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ slice off clamp
+XC1N RFIN G1N cap_cmim w=20u l=20u $ 2/13 of CCN
+XR1N SN1 G1N VSS rppd w=0.5u l=29.3u $ 15 kohm, tau 9 ns with the coupling capacitor
+XM1N XCS G1N VSS VSS sg13_lv_nmos w=18u l=0.13u ng=20 $ two N units
+XT1PN IBCSP AUX1 SP1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
+XT1PP IBCSP AUX1B SP1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
+XT1PO SP1 AUX1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ slice off clamp
+XC1P RFIN G1P cap_cmim w=20u l=20u $ 2/13 of CCP
+XR1P SP1 G1P VSS rppd w=0.5u l=29.3u $ 15 kohm, tau 9 ns with the coupling capacitor
+XM1P XCS G1P VDD VDD sg13_lv_pmos w=15u l=0.13u ng=20 $ two P units
+
+XT2NN IBCSN AUX2 SN2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
+XT2NP IBCSN AUX2B SN2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
+XT2NO SN2 AUX2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ slice off clamp
+XC2N RFIN G2N cap_cmim w=28.3u l=28.3u $ 4/13 of CCN
+XR2N SN2 G2N VSS rppd w=0.5u l=29.3u $ 15 kohm, tau 18 ns with the coupling capacitor
+XM2N XCS G2N VSS VSS sg13_lv_nmos w=36u l=0.13u ng=40 $ four N units
+XT2PN IBCSP AUX2 SP2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
+XT2PP IBCSP AUX2B SP2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
+XT2PO SP2 AUX2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ slice off clamp
+XC2P RFIN G2P cap_cmim w=28.3u l=28.3u $ 4/13 of CCP
+XR2P SP2 G2P VSS rppd w=0.5u l=29.3u $ 15 kohm, tau 18 ns with the coupling capacitor
+XM2P XCS G2P VDD VDD sg13_lv_pmos w=30u l=0.13u ng=40 $ four P units
+
+* power-down clamps; the CS gates follow their bias nodes through the gate resistors
+XMKG IBCG ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ clamp, no DC when on
+XMKB PB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ clamp, bleed off
+XMKF PR EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ clamp, replica feed off
+XMKR VGR ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ clamp
+XMKC VGC ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ clamp, CG gate off in power-down
+XMKN IBCSN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ clamp
+XMKP IBCSP EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ clamp
+.ends umara_gm
