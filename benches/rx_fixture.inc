@@ -4,14 +4,15 @@
 
 Vsup vdd 0 {vdd}
 
-* nominal codes, TRIM_BIAS 8 and AUX 4
-Vtrim0 trim0 0 0
-Vtrim1 trim1 0 0
-Vtrim2 trim2 0 0
-Vtrim3 trim3 0 {vdd}
-Vaux0 aux0 0 0
-Vaux1 aux1 0 0
-Vaux2 aux2 0 {vdd}
+* trim codes, nominal TRIM_BIAS 8 and AUX 4 unless a bench sets the fused ones
+.param trim_code=8 aux_code=4
+Vtrim0 trim0 0 {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
+Vtrim1 trim1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+Vtrim2 trim2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
+Vtrim3 trim3 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
+Vaux0 aux0 0 {vdd*(floor(aux_code/1)-2*floor(aux_code/2))}
+Vaux1 aux1 0 {vdd*(floor(aux_code/2)-2*floor(aux_code/4))}
+Vaux2 aux2 0 {vdd*(floor(aux_code/4)-2*floor(aux_code/8))}
 
 * tester holds ITEST at 0.6 V
 Vitest itest 0 0.6

@@ -192,3 +192,24 @@ def test_iref_currents_missing_code():
         iref.currents(values, "search")
     values["search_15"] = 26e-6
     assert iref.currents(values, "search")[15] == pytest.approx(26.0)
+
+
+# fused codes in a deck
+
+import trimmed  # noqa: E402
+
+
+def test_trimmed_deck_sets_codes_after_fixture():
+    deck = "title\n.include benches/rx_fixture.inc\n.model m d_cosim simulation=\"$ROOT/x.so\"\n.end\n"
+    text = trimmed.trimmed_deck(deck, "* header", "* cells", {"trim_code": 12, "aux_code": 3})
+    lines = text.splitlines()
+    assert lines[0] == "title"
+    fixture = lines.index(".include benches/rx_fixture.inc")
+    assert lines[fixture + 1] == ".param trim_code=12 aux_code=3"
+    assert lines.index("* header") < fixture and lines.index("* cells") < fixture
+    assert "$ROOT" not in text and str(trimmed.ROOT) + "/x.so" in text
+
+
+def test_trimmed_deck_needs_fixture():
+    with pytest.raises(spice.SimError):
+        trimmed.trimmed_deck("title\nR1 a 0 1k\n.end\n", "* h", "* c", {"trim_code": 8, "aux_code": 4})

@@ -1,0 +1,56 @@
+"""Run a receiver deck at the codes that production trim fuses for this part.
+
+usage: trimmed.py DECK [POST_MODULE]
+
+The trims are searched at 27 C and 1.2 V on the same circuit, mismatch sample
+included, and the deck then runs at the corner with those codes. POST_MODULE is
+a bench post script whose figures(path, ...) or main(folder) reads what the
+deck wrote.
+"""
+
+import importlib
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import trims  # noqa: E402
+from tools import measure, spice  # noqa: E402
+
+
+def trimmed_deck(deck_text, header, netlist, codes):
+    title, body = deck_text.split("\n", 1)
+    body = body.replace("$ROOT", str(ROOT))
+    fused = f".param trim_code={codes['trim_code']} aux_code={codes['aux_code']}"
+    if "\n.include benches/rx_fixture.inc\n" not in "\n" + body:
+        raise spice.SimError("deck does not include the receiver fixture")
+    body = body.replace(".include benches/rx_fixture.inc", ".include benches/rx_fixture.inc\n" + fused, 1)
+    return f"{title}\n{header}\n{netlist}\n{body}"
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print(__doc__.split("\n\n")[1], file=sys.stderr)
+        return 2
+    deck = Path(argv[1])
+    header, netlist, folder = trims.load_context()
+    codes = trims.production_codes(header, netlist, folder)
+    values = spice.run(trimmed_deck(deck.read_text(), header, netlist, codes), folder, deck.stem)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    print(f"trim_code = {codes['trim_code']}")
+    print(f"aux_code = {codes['aux_code']}")
+    if len(argv) == 3:
+        post = importlib.import_module(Path(argv[2]).stem)
+        post.main(folder)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (spice.SimError, measure.MeasureError) as error:
+        print(f"{Path(sys.argv[1]).stem if len(sys.argv) > 1 else 'trimmed'}: {error}", file=sys.stderr)
+        sys.exit(1)
