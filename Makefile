@@ -13,7 +13,7 @@ gmid:
 
 include rtl/seq.mk
 
-seq: seq-cosim
+seq: seq-cosim seq-cells
 
 # receiver at tt: gain, quadrature and power
 sim:

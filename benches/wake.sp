@@ -37,7 +37,9 @@ save v(ifip) v(ifin) v(ifqp) v(ifqn) v(pad) v(ready) vitest#branch v(xrx.xcg) v(
 tran 1n 6u
 meas tran vcg_end avg v(xrx.xcg) from=5.5u to=6u
 meas tran vrfin_end avg v(pad) from=5.5u to=6u
+let v_rfin_mv = vrfin_end * 1000
 let vds_cg_mv = (vcg_end - vrfin_end) * 1000
+echo "v_rfin_mv = $&v_rfin_mv"
 echo "vds_cg_mv = $&vds_cg_mv"
 let if_cm = (v(ifip) + v(ifin) + v(ifqp) + v(ifqn)) / 4
 wrdata wake.dat vitest#branch if_cm v(pad) v(xrx.xgm.gn) v(xrx.xgm.gp) v(ready)

@@ -63,8 +63,8 @@ in use.
        no current in ipd.
      - moderate
      - The clock is gated in power-down except for the synchronizer.
-     - row power_down_current; open until the synthesised sequencer runs in
-       ipd at transistor level
+     - row power_down_current, with the synthesised sequencer as sg13g2 cells
+       at transistor level and CLK running in the ipd bench
    * - DR8
      - READY came 30 cycles after release, not 28.
      - minor
@@ -94,9 +94,10 @@ in use.
      - Match, gain and wake-up are judged at nominal codes, which a trimmed
        part does not use.
      - serious
-     - nf applies the production trims. s11, conv, wake and cmfb still run at
-       nominal codes.
-     - open, on the pending list
+     - s11, conv, nf, wake and cmfb first run the production trim search at
+       27 C and 1.2 V on the same circuit and mismatch sample, then run at the
+       corner with the fused codes.
+     - every row of those benches; they print trim_code and aux_code
    * - DR13
      - The wake row passes when READY rises before the receiver settles, or
        never rises.
