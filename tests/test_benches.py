@@ -89,11 +89,11 @@ def test_quad_share_missing_summary():
 
 # post scripts on a known waveform
 
-def write_conv(path, gain_db, q_lead_deg, reflection):
+def write_conv(path, gain_db, q_offset_deg, reflection):
     time = np.linspace(0, 400e-9, 160001)
     amplitude = conv_post.RF_PEAK_V * 10 ** (gain_db / 20)
     if_i = amplitude * np.cos(2 * math.pi * 10e6 * time + 0.3)
-    if_q = 0.9 * amplitude * np.cos(2 * math.pi * 10e6 * time + 0.3 + math.radians(q_lead_deg))
+    if_q = 0.9 * amplitude * np.cos(2 * math.pi * 10e6 * time + 0.3 + math.radians(q_offset_deg))
     incident = np.cos(2 * math.pi * 2.41e9 * time)
     reflected = reflection * incident
     voltage = incident + reflected

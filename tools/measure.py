@@ -67,13 +67,13 @@ def wrap_degrees(angle):
     return (angle + 180.0) % 360.0 - 180.0
 
 
-def quadrature_error_deg(phase_i, phase_q, lead=90.0):
-    """Distance of Q's phase lead over I from `lead`, as a magnitude.
+def quadrature_error_deg(phase_i, phase_q, expected=90.0):
+    """Distance of Q's phase, taken from I's, from `expected`, as a magnitude.
 
-    With RF above the LO and GQP a quarter period after GIP, Q leads I by 90
-    degrees. Swapped I and Q give 180.
+    With RF above the LO and GQP a quarter period after GIP, Q is 90 degrees
+    ahead of I. Swapped I and Q give 180.
     """
-    return abs(wrap_degrees(phase_q - phase_i - lead))
+    return abs(wrap_degrees(phase_q - phase_i - expected))
 
 
 def weaker(first, second):
