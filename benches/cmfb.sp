@@ -21,10 +21,13 @@ Rloqn lo loqn 100
 LBREAK xrx.xifload.ota xrx.xifload.gate 1e6
 CBREAK xrx.xifload.gate inject 1
 VINJECT inject 0 dc 0 ac 1
-XDUMMY dummy xrx.xifload.ota vdd vdd sg13_lv_pmos w=72u l=0.18u ng=48
+XDUMMY dummy xrx.xifload.ota vdd vdd sg13_lv_pmos w=216u l=0.18u ng=144
 EDUMMY dummy 0 xrx.xifload.vl 0 1
 
 .control
+* The kit scales resistor mismatch with 1/sqrt(m), so at m = 1e-9 a mismatch
+* sample draws a negative length. We switch the link's own mismatch off first.
+alter @n.xrx.xifload.xrlink.nr1[sw_mman] = 0
 alter @n.xrx.xifload.xrlink.nr1[m] = 1e-9
 op
 let supply = v(vdd)

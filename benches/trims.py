@@ -19,7 +19,7 @@ TARGET_UA = 25.0
 TRIM_CODES = range(16)
 AUX_CODES = range(8)
 # IFIN over IFIP with GIP high at 100 MHz, tt and nominal codes (benches/nf.py run at tt)
-DESIGN_RATIO = 2.73
+DESIGN_RATIO = 3.04
 AUX_TONE_HZ = 100e6
 
 

@@ -6,17 +6,17 @@ XMENP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u    ; logic, minimum
 XMENN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; logic, minimum
 
 * loads
-XRLIP VL IFIP VSS rppd w=4u l=12.1u     ; R_L 800 ohm, 3 squares of 260 ohm plus ends
-XRLIN VL IFIN VSS rppd w=4u l=12.1u     ; R_L 800 ohm
-XRLQP VL IFQP VSS rppd w=4u l=12.1u     ; R_L 800 ohm
-XRLQN VL IFQN VSS rppd w=4u l=12.1u     ; R_L 800 ohm
-XCLIP IFIP VSS cap_cmim w=58u l=58u     ; C_L 5 pF, IF pole near 35 MHz with the external 1 pF
+XRLIP VL IFIP VSS rppd w=4u l=24.4u     ; R_L 1.6 kohm, 6 squares of 260 ohm plus ends; 1 dB more gain than 0.8 kohm, since the RF shunt at XCG and XCS caps it
+XRLIN VL IFIN VSS rppd w=4u l=24.4u     ; R_L 1.6 kohm
+XRLQP VL IFQP VSS rppd w=4u l=24.4u     ; R_L 1.6 kohm
+XRLQN VL IFQN VSS rppd w=4u l=24.4u     ; R_L 1.6 kohm
+XCLIP IFIP VSS cap_cmim w=58u l=58u     ; C_L 5 pF, IF pole near 19 MHz with R_L and the external 1 pF
 XCLIN IFIN VSS cap_cmim w=58u l=58u     ; C_L 5 pF
 XCLQP IFQP VSS cap_cmim w=58u l=58u     ; C_L 5 pF
 XCLQN IFQN VSS cap_cmim w=58u l=58u     ; C_L 5 pF
 
 * common-mode sense
-XRSIP IFIP VCM VSS rppd w=0.5u l=157u   ; 80 kohm, 160 kohm across a pair costs 0.1 dB beside R_L
+XRSIP IFIP VCM VSS rppd w=0.5u l=157u   ; 80 kohm, 160 kohm across a pair costs 0.2 dB beside R_L
 XRSIN IFIN VCM VSS rppd w=0.5u l=157u   ; 80 kohm
 XRSQP IFQP VCM VSS rppd w=0.5u l=157u   ; 80 kohm
 XRSQN IFQN VCM VSS rppd w=0.5u l=157u   ; 80 kohm
@@ -27,12 +27,14 @@ XCSQN IFQN VCM cap_cmim w=7u l=7u       ; 75 fF
 
 * bias mirrors from IBCM
 XMBIAS IBCM IBCM VSS VSS sg13_lv_nmos w=4u l=1u ng=2      ; 25 uA diode, gm/ID 9 at L 1 um, tt table; pin at 0.44 V
-XMSINK VL IBCM VSS VSS sg13_lv_nmos w=96u l=1u ng=48      ; 0.6 mA sink, 24 x the diode, above the worst CS surplus
+XMSINK VL IBCM VSS VSS sg13_lv_nmos w=192u l=1u ng=96     ; 1.2 mA sink, 48 x the diode; the CS stage can push 0.9 mA into the IF nodes in a mismatch sample at tt
 XMSHS VCM IBCM VSS VSS sg13_lv_nmos w=2u l=1u ng=1        ; 12.5 uA level shift of the sense node
 XMSHR VREFS IBCM VSS VSS sg13_lv_nmos w=2u l=1u ng=1      ; 12.5 uA level shift of the reference
 XMPB PBIAS IBCM VSS VSS sg13_lv_nmos w=2u l=1u ng=1       ; 12.5 uA into the PMOS diode
 XMPD PBIAS PBIAS VDD VDD sg13_lv_pmos w=8u l=1u ng=4      ; gm/ID 10 at L 1 um, tt table, so the tail stays saturated at 0.25 V
-XMTAIL TAIL PBIAS VDD VDD sg13_lv_pmos w=32u l=1u ng=16   ; 50 uA tail, 4 x the diode
+XMTAIL TAIL PBIAS VDD VDD sg13_lv_pmos w=16u l=1u ng=8    ; 25 uA tail, 2 x the diode
+XMFP FBIAS PBIAS VDD VDD sg13_lv_pmos w=8u l=1u ng=4      ; 12.5 uA into the fold sink diode
+XMCP CBIAS PBIAS VDD VDD sg13_lv_pmos w=8u l=1u ng=4      ; 12.5 uA into the cascode bias
 XMREF VCMREF PBIAS VDD VDD sg13_lv_pmos w=16u l=1u ng=8   ; 25 uA, replica 12.5 plus shift 12.5
 
 * VCMREF replica
@@ -50,19 +52,38 @@ XRSR4 VCMREF VREFS VSS rppd w=0.5u l=157u
 * error amplifier
 * We compare both inputs 0.25 V below the IF common mode, because a PMOS pair
 * at 0.5 to 0.7 V would leave its tail no headroom at 1.08 V.
-XM1 D1 VREFS TAIL TAIL sg13_lv_pmos w=10u l=0.5u ng=2     ; gm/ID 10 at L 0.5 um, tt table, own well; wider costs phase margin
-XM2 D2 VCM TAIL TAIL sg13_lv_pmos w=10u l=0.5u ng=2       ; 25 uA, matched to XM1
-XMD1 D1 D1 VSS VSS sg13_lv_nmos w=6u l=0.25u ng=3          ; diode load, gm/ID 18 at L 0.25 um, tt table; short L for the D-node pole
-XMD2 D2 D2 VSS VSS sg13_lv_nmos w=6u l=0.25u ng=3          ; diode load
-XMX1 D1 D2 VSS VSS sg13_lv_nmos w=4u l=0.25u ng=2          ; cross-coupled at 2/3 of the diode, triples the gain
-XMX2 D2 D1 VSS VSS sg13_lv_nmos w=4u l=0.25u ng=2          ; cross-coupled
-XMOUT OTA D2 VSS VSS sg13_lv_nmos w=10u l=0.25u ng=5        ; 5/3 x the diode share, a copy of the XM2 current
-XMPO OTA OTA VDD VDD sg13_lv_pmos w=3u l=0.18u ng=2        ; output diode; L 0.18 um keeps the OTA-node pole near 230 MHz
+* The IF common mode sees only 100 to 250 ohm (the CS output through the
+* quads), so the loop gain has to come from the OTA: a folded cascode whose
+* high-impedance output drives the feedback PMOS gate directly.
+XM1 F1 VCM TAIL TAIL sg13_lv_pmos w=20u l=0.5u ng=4       ; 12.5 uA, gm/ID 17 at L 0.5 um, tt table, own well
+XM2 F2 VREFS TAIL TAIL sg13_lv_pmos w=20u l=0.5u ng=4     ; matched to XM1
+
+* fold sinks and cascodes
+* XMCB copies the cascode V_GS above XRCB, so the fold nodes sit at about
+* 12.5 uA x 12 kohm, 0.15 to 0.23 V over the corners, and the output can
+* still go down to 0.35 V.
+XMFD FBIAS FBIAS VSS VSS sg13_lv_nmos w=8u l=1u ng=4      ; 12.5 uA, gm/ID 16 at L 1 um, tt table; saturated at 0.1 V
+XMF1 F1 FBIAS VSS VSS sg13_lv_nmos w=12u l=1u ng=6        ; 18.75 uA, 1.5 x the diode
+XMF2 F2 FBIAS VSS VSS sg13_lv_nmos w=12u l=1u ng=6        ; 18.75 uA
+XMCB CBIAS CBIAS CSRC VSS sg13_lv_nmos w=4u l=0.5u ng=2   ; 12.5 uA at the cascodes' density, gm/ID 15 at L 0.5 um, tt table
+XRCB CSRC VSS VSS rppd w=0.5u l=23u                        ; 12 kohm
+XMC1 X1 CBIAS F1 VSS sg13_lv_nmos w=2u l=0.5u ng=1        ; 6.25 uA, gm/ID 15 at L 0.5 um, tt table
+XMC2 OTA CBIAS F2 VSS sg13_lv_nmos w=2u l=0.5u ng=1       ; 6.25 uA
+XML1 X1 X1 VDD VDD sg13_lv_pmos w=8u l=1u ng=4            ; mirror load, gm/ID 12.5 at L 1 um, tt table (gds/ID 0.075)
+XML2 OTA X1 VDD VDD sg13_lv_pmos w=8u l=1u ng=4           ; long L, its gds sets the OTA gain, 43 to 48 dB
+
+* compensation
+* The OTA output is the dominant pole. XRZ puts a zero near 10 MHz over the
+* IF common-mode pole (4 x 6 pF against the CS output), so ss_hot, where the
+* path from the gate to the sense node has 17 dB more gain than at ss_cold,
+* keeps its phase margin.
+XCC OTA CZ cap_cmim w=36.6u l=36.6u                        ; 2 pF
+XRZ CZ VDD VSS rppd w=0.5u l=15.5u                         ; 8 kohm
 
 * feedback PMOS
 * The cmfb bench opens the loop here by scaling the link's m to 1e-9.
 XRLINK OTA GATE VSS rppd w=1u l=2u                         ; 580 ohm link
-XMCMFB VL GATE VDD VDD sg13_lv_pmos w=72u l=0.18u ng=48    ; 24 x XMPO, 0.6 mA balanced, gm/ID 9.5 at L 0.18 um, tt table
+XMCMFB VL GATE VDD VDD sg13_lv_pmos w=216u l=0.18u ng=144  ; 0.45 mA at tt, gm/ID 15 at L 0.18 um, tt table; wide so the gate stays at 0.46 V at ss_hot, where it carries 1.6 mA at 0.2 V
 
 * power-down
 XMOFFB IBCM ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; bias diode to VSS
