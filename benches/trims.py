@@ -18,8 +18,10 @@ TRIM_VDD_V = 1.2
 TARGET_UA = 25.0
 TRIM_CODES = range(16)
 AUX_CODES = range(8)
-# IFIN over IFIP with GIP high at 100 MHz, tt and nominal codes (benches/nf.py run at tt)
-DESIGN_RATIO = 3.04
+# IFIN over IFIP with GIP high at 100 MHz at code 4, from the AUX search of the
+# nf bench at tt with the nominal design (ratio_4 in its trim_aux.log). It moves
+# with R_L and the CS output resistance, so it is taken again after such changes.
+DESIGN_RATIO = 2.89
 AUX_TONE_HZ = 100e6
 
 

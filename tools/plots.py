@@ -20,6 +20,17 @@ from tools import measure  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
 
+def finish(fig, axis, labels, path):
+    xlabel, ylabel, title = labels
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
 def s11(runs, out):
     fig, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
     for corner in CORNERS:
@@ -28,13 +39,7 @@ def s11(runs, out):
             frequency, value = measure.read_columns(path, 1)
             axis.plot(frequency / 1e9, value, label=corner)
     axis.axhline(-8, color="k", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("S11 (dB)")
-    axis.set_title("Input match, all LO phases high")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out / "s11.png")
+    finish(fig, axis, ("frequency (GHz)", "S11 (dB)", "Input match, all LO phases high"), out / "s11.png")
 
 
 def conv(runs, out):
@@ -44,13 +49,7 @@ def conv(runs, out):
     axis.plot(time * 1e9, if_i * 1e3, label="I (IFIP - IFIN)")
     axis.plot(time * 1e9, if_q * 1e3, label="Q (IFQP - IFQN)")
     axis.axvspan(200, 400, color="0.9")
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("IF (mV)")
-    axis.set_title("IF outputs, -40 dBm at 2.41 GHz, LO 2.4 GHz, tt")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out / "conv_if.png")
+    finish(fig, axis, ("time (ns)", "IF (mV)", "IF outputs, -40 dBm at 2.41 GHz, LO 2.4 GHz, tt"), out / "conv_if.png")
 
 
 def wake(runs, out):

@@ -24,7 +24,7 @@ In total 9.6 dB are lost in current division and 1.8 dB in the input match. The 
 0.45 Z_BB g / (1 + 0.2 Z_BB Y), with Y the shunt admittance at XCG and XCS, so it saturates near 2.2 g / Y as R_L grows.
 The same saturation is why 10 MHz gives only 1.5 dB more than 50 MHz, not the 4 dB of the IF pole.
 The CG path suffers most: XCG swings with the summed current, but carries only the CG share.
-The LO drive is not a loss. The switch gates are above 0.95 V for only 19 % of the period, but ideal 25 % gate pulses gave
+The LO drive is not a loss. The switch gates are above 0.9 V for only 19 % of the period, but ideal 25 % gate pulses gave
 the same gain (12.34 dB against 12.37 dB).
 
 The XCS swing also sets S11 with the LO running. The CS gate-drain overlap (about 130 fF) sees a gain of about -3.4 to XCS,
@@ -45,11 +45,26 @@ run. nf is at tt with the AUX design ratio set to the variant's own code 4 ratio
 | 4 | R_L 1.6 kohm | 14.91 (10 MHz) | -6.56 | 4.11 | yes |
 | 5 | R_L 1.2 kohm and CS-side switches 144 um | 14.95 (10 MHz) | -6.31 | | no, S11 worse |
 | 6 | R_L 1.6 kohm and C_L 3.3 pF | 15.01 (10 MHz) | -6.51 | | no, 0.1 dB only |
-| 7 | R_L 1.6 kohm and 100 fF from RFIN to XCG, against the CS Miller capacitance with the LO running | | | 4.17 | no, static S11 at ss_cold -7.9 dB |
+| 7 | R_L 1.6 kohm and 100 fF from RFIN to XCG, against the CS Miller capacitance with the LO running | | | | no, static S11 at ss_cold -7.9 dB (-8.4 without) |
+| 8 | R_L 1.6 kohm and CG-side switches 72 um (folded-cascode CMFB) | 14.51 (10 MHz) | -6.66 | | no |
+| 9 | R_L 1.6 kohm and CG-side switches 32 um (folded-cascode CMFB) | 15.21 (10 MHz) | -6.47 | 4.09 | not yet, static S11 at ss_hot -6.84 dB against -7.02 dB |
 
-With R_L at 1.6 kohm, V_DS of M_CG with GIP high is 162, 173, 202 and 156 mV at tt, ss_cold, ss_hot and ff_hot.
+The attempts above ran with the first CMFB amplifier. With the folded-cascode CMFB now in umara_ifload, R_L 1.6 kohm
+gives 14.91 dB and -6.56 dB at 10 MHz against 13.91 dB and -6.59 dB at 0.8 kohm (tt).
+At ss_hot it gives 14.82 dB and -6.68 dB against 11.12 dB and -6.66 dB, a larger step than at tt that the full conv
+run at ss_hot should confirm. In conv_fast at tt it gives 13.11 dB and -7.17 dB.
+The static rows hold:
+
+| Corner | nf, dB (0.8 / 1.6 kohm) | V_DS of M_CG with GIP high, mV | S11 static, dB | CMFB phase margin, degrees |
+|---|---|---|---|---|
+| tt | 4.14 / 4.11 | 161 | -9.68 | 88 |
+| ss_cold | 3.98 / 4.10 | 173 | -8.46 | 78 |
+| ss_hot | 5.52 / 5.41 | 202 | -7.02 (unchanged, already failing) | 97 |
+| ff_hot | 4.83 / 4.80 | 155 | -9.70 | 83 |
+
 The AUX ratio at code 4 moves with R_L (IFIN over IFIP depends on the IF node impedance beside the CS output resistance),
-so the trim's design ratio must be taken again from the tt run whenever R_L changes.
+so the trim's design ratio is taken again from the tt run: 2.89 with R_L at 1.6 kohm. With the old ratio the trim picks
+code 6 at tt.
 
 ## What is left
 
