@@ -21,7 +21,7 @@ AUX_CODES = range(8)
 # IFIN over IFIP with GIP high at 100 MHz at code 4, from the AUX search of the
 # nf bench at tt with the nominal design (ratio_4 in its trim_aux.log). It moves
 # with R_L and the CS output resistance, so it is taken again after such changes.
-DESIGN_RATIO = 2.89
+DESIGN_RATIO = 3.06
 AUX_TONE_HZ = 100e6
 
 

@@ -105,3 +105,11 @@ in use.
      - wake prints t_ready_us and ready_margin_us, and t_wake_us is the later
        of settling and READY. A missing READY leaves no figure, which fails.
      - rows wake_up and ready_after_settling
+   * - DR14
+     - Found in the first build: the CS bias diodes are single fingers
+       mirrored 130 times, so mismatch unbalances M_CSN and M_CSP by up to
+       0.25 mA. With GIP high this lands on one IF node, M_CG drops to 96 mV
+       and the noise figure of one sample reaches 8.2 dB.
+     - serious
+     - Not fixed yet. A larger bias chain or a servo on the P bias is needed.
+     - row noise_figure_mismatch, on the pending list

@@ -6,17 +6,17 @@ XMENP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u    ; logic, minimum
 XMENN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; logic, minimum
 
 * loads
-XRLIP VL IFIP VSS rppd w=4u l=24.4u     ; R_L 1.6 kohm, 6 squares of 260 ohm plus ends; 1 dB more gain than 0.8 kohm, since the RF shunt at XCG and XCS caps it
-XRLIN VL IFIN VSS rppd w=4u l=24.4u     ; R_L 1.6 kohm
-XRLQP VL IFQP VSS rppd w=4u l=24.4u     ; R_L 1.6 kohm
-XRLQN VL IFQN VSS rppd w=4u l=24.4u     ; R_L 1.6 kohm
-XCLIP IFIP VSS cap_cmim w=58u l=58u     ; C_L 5 pF, IF pole near 19 MHz with R_L and the external 1 pF
+XRLIP VL IFIP VSS rppd w=4u l=12.1u     ; R_L 800 ohm, 3 squares of 260 ohm plus ends; 1.6 kohm gave 1 dB more gain but railed the CMFB PMOS at ss_hot
+XRLIN VL IFIN VSS rppd w=4u l=12.1u     ; R_L 800 ohm
+XRLQP VL IFQP VSS rppd w=4u l=12.1u     ; R_L 800 ohm
+XRLQN VL IFQN VSS rppd w=4u l=12.1u     ; R_L 800 ohm
+XCLIP IFIP VSS cap_cmim w=58u l=58u     ; C_L 5 pF, IF pole near 35 MHz with R_L and the external 1 pF
 XCLIN IFIN VSS cap_cmim w=58u l=58u     ; C_L 5 pF
 XCLQP IFQP VSS cap_cmim w=58u l=58u     ; C_L 5 pF
 XCLQN IFQN VSS cap_cmim w=58u l=58u     ; C_L 5 pF
 
 * common-mode sense
-XRSIP IFIP VCM VSS rppd w=0.5u l=157u   ; 80 kohm, 160 kohm across a pair costs 0.2 dB beside R_L
+XRSIP IFIP VCM VSS rppd w=0.5u l=157u   ; 80 kohm, 160 kohm across a pair costs 0.1 dB beside R_L
 XRSIN IFIN VCM VSS rppd w=0.5u l=157u   ; 80 kohm
 XRSQP IFQP VCM VSS rppd w=0.5u l=157u   ; 80 kohm
 XRSQN IFQN VCM VSS rppd w=0.5u l=157u   ; 80 kohm

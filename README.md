@@ -28,9 +28,10 @@ RESULTS_TABLE
 ## Use
 
 Simulate the receiver at the typical corner and print its gain, quadrature
-error and power (about 15 minutes of one core):
+error and power (the production trim search, then a 400 ns transient with the
+LO running, about 15 minutes of one core):
 
-    make seq && make sim
+    make sim
 
 Run the tests:
 
