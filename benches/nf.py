@@ -37,10 +37,11 @@ def main():
     header, netlist, folder = trims.load_context()
     codes = trims.production_codes(header, netlist, folder)
     temp = trims.header_value(header, r"^\.temp\s+(\S+)\s*$")
+    vdd = trims.header_value(header, r"^\.param\s+vdd\s*=\s*(\S+)\s*$")
 
     body = "\n".join([
-        trims.alter_codes("trim", codes["trim_code"], 4, trims.header_value(header, r"^\.param\s+vdd\s*=\s*(\S+)\s*$")),
-        trims.alter_codes("aux", codes["aux_code"], 3, trims.header_value(header, r"^\.param\s+vdd\s*=\s*(\S+)\s*$")),
+        trims.alter_codes("trim", codes["trim_code"], 4, vdd),
+        trims.alter_codes("aux", codes["aux_code"], 3, vdd),
         "op",
         "let v_rfin_mv = v(pad) * 1000",
         "let vds_cg_mv = (v(xrx.xcg) - v(pad)) * 1000",
@@ -60,6 +61,7 @@ def main():
     log = (Path(folder) / "noise.log").read_text()
 
     nf_db = measure.noise_figure_db(values["input_density"], 4 * BOLTZMANN * T0_K * SOURCE_OHM)
+    # the switches' share is an estimate: the quads are static in this run
     share = quad_share(log)
     factor = 10 ** (nf_db / 10)
     without_quads = 10 * math.log10(factor * (1 - share))

@@ -9,7 +9,6 @@ deck wrote.
 """
 
 import importlib
-import os
 import sys
 from pathlib import Path
 
