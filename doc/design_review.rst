@@ -113,3 +113,31 @@ in use.
      - serious
      - Not fixed yet. A larger bias chain or a servo on the P bias is needed.
      - row noise_figure_mismatch, on the pending list
+
+Changes from the plan
+---------------------
+
+The first build moved the following away from the operating point of the plan.
+They have not been through a review of their own yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Item
+     - Plan
+     - As built, and why
+   * - CS current
+     - about 2.1 mA, g_CS about 40 mS
+     - about 4.2 mA at code 4, for the noise figure (doc/failures/gm-noise-figure.md)
+   * - Quad switches
+     - eight equal switches
+     - 192 um on the XCS side and 48 um on the XCG side, to keep the XCS
+       swing and its Miller capacitance at RFIN down
+   * - Bleed
+     - about 0.8 I_CG
+     - 35/36 of the replica current, about 0.9 I_CG, for DR1 at ff_hot
+   * - CMFB
+     - OTA driving a PMOS into VL
+     - folded cascode driving the PMOS gate directly, and a constant sink of
+       48 x IBCM from VL (DR10, doc/failures/umara_ifload-cmfb-loop-gain.md)

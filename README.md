@@ -23,7 +23,46 @@ sequencer brings the macro out of power-down.
 
 ## Results
 
-RESULTS_TABLE
+The table is signoff's `spec/table.md` from `signoff run signoff/umara.toml` in `.ci/run` on a clean clone of commit 6c289fe (schematic with estimated wire loads, production trims applied at every corner). Its verdict was SIGNOFF OPEN: every failing item is listed in `signoff/pending`. A missed row is a row of the specification that this first cut does not meet yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Input match S11, worst from 0.5 to 2.5 GHz, 0.3 pF pad at RFIN | at most -8 | -6.87 | dB | ss_hot | -9.981 | -6.87 | missed on the schematic |
+| Conversion gain, weaker of I and Q, 2.41 GHz RF, 2.4 GHz LO, 10 MHz IF | at least 16 | 9.8103 | dB | ss_cold | 9.8103 | 15.484 | missed on the schematic |
+| Core noise figure at 2.4 GHz after trim, .noise with the quads static | at most 4.5 | 5.523 | dB | ss_hot | 3.98 | 5.523 | missed on the schematic |
+| Core noise figure after trim, mismatch samples at typical | at most 4.5 | 8.179 | dB | tt sample 8 | 4.068 | 8.179 | missed on the schematic |
+| Reference current error after trim at 27 C, every process and supply, mismatch included | at most 4 | 2.1332 | % | ss_cold temp=27 vdd=1.08 sample 4 | 0.0128 | 2.1332 | met on the schematic |
+| Bias currents and IF common mode within 1% of final after PD release, LO static | at most 2 | 1.6992 | us | ss_cold | 1.6991 | 1.6992 | met on the schematic |
+| Supply current in power-down, LO inputs held low | at most 10 | 6.4156 | uA | ff_hot | 6.4156 | 6.4156 | met on the schematic |
+| Supply power with the LO running at 2.4 GHz | at most 20 | 15.373 | mW | tt | 15.373 | 15.373 | met on the schematic |
+| Input IP3 from the model | at least -10 |  | dBm |  |  |  | not measured (stretch) |
+| Noise figure gained by the auxiliary path, from the model | at least 2 |  | dB |  |  |  | not measured (stretch) |
+| I and Q outputs at 10 MHz in quadrature, typical corner | at most 10 | 0.0005 | deg | tt | 0.0005 | 0.0005 | met on the schematic |
+| I and Q outputs at 10 MHz in quadrature, every corner | at most 10 | 0.075 | deg | ss_hot | 0 | 0.075 | met on the schematic |
+| Phase margin of the IF common-mode feedback loop | at least 45 | 85.328 | deg | ss_hot | 85.328 | 101.22 | met on the schematic |
+| Reference start-up from the zero-current state | at most 2 | 0.25427 | us | ss_hot | 0.16583 | 0.25427 | met on the schematic |
+| Model conversion gain against the transistors | at most 1 |  | dB |  |  |  | not measured |
+| Self-checking sequencer bench failures | at most 0 |  |  |  |  |  | not measured |
+| Unknown sequencer outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing violations of the sequencer | at most 0 |  |  |  |  |  | not measured |
+| Worst setup and hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup and hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| V_DS of M_CG with all four LO phases high | at least 120 | 200.66 | mV | ss_cold | 200.66 | 265.18 | met on the schematic |
+| V_DS of M_CG with GIP high, as in the noise run | at least 120 | 176.3 | mV | ss_cold | 176.3 | 208.7 | met on the schematic |
+| V_DS of M_CG at the end of wake-up | at least 120 | 200.66 | mV | ss_cold | 200.66 | 265.18 | met on the schematic |
+| VDD minus VL with the LO running | at least 150 | 301.79 | mV | ss_hot | 301.79 | 746.59 | met on the schematic |
+| CMFB OTA output distance from the nearer rail | at least 100 | 395.41 | mV | ss_hot | 395.41 | 527.83 | met on the schematic |
+| Movement of either CS gate over the FFT window | at most 2 | 0.0693 | mV | ss_hot | 0.0072 | 0.0693 | met on the schematic |
+| S11 at 2.41 GHz with the LO running at 2.4 GHz, from the conv transient | at most -8 | -5.9115 | dB | ff_hot | -7.4839 | -5.9115 | missed on the schematic |
+| READY rises no earlier than bias and IF common mode settle | at least 0 | 0.2984 | us | ss_cold | 0.2984 | 0.5968 | met on the schematic |
+| Supply current in power-down at every corner, LO inputs held low | at most 10 | 6.4156 | uA | ff_hot | 0.59666 | 6.4156 | met on the schematic |
+| CMFB OTA output distance from the nearer rail, mismatch samples | at least 100 | 427.1 | mV | tt sample 5 | 427.1 | 585.37 | met on the schematic |
+
+In short, at tt the receiver converts 2.41 GHz to I and Q at 10 MHz with
+13.9 dB of gain and 0.0005 degrees of quadrature error, a noise figure of
+4.14 dB after trim, S11 of -9.7 dB and 15.4 mW. Conversion gain, the noise
+figure at 105 C and over mismatch, S11 at ss_hot and S11 with the LO running
+are not met yet. The datasheet in `doc/datasheet.md` explains why.
 
 ## Use
 

@@ -63,12 +63,46 @@ designed balance against process and mismatch.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic with estimated wire loads, in the signoff run of commit 6c289fe (`.ci/run` on a clean clone). Each is the worst over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V, 105 C) unless the row names one corner.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| Conversion gain (dB) | 13.9 | 9.8 | 15.5 | 14.8 | at least 16 |
+| Noise figure after trim (dB) | 4.14 | 3.98 | 5.52 | 4.83 | at most 4.5 |
+| S11, all LO phases high (dB) | -9.7 | -8.6 | -6.9 | -10.0 | at most -8 |
+| S11 at 2.41 GHz, LO running (dB) | -6.6 | -7.5 | -6.2 | -5.9 | at most -8 |
+| Quadrature error (deg) | 0.0005 | | 0.075 (worst) | | at most 10 |
+| Wake-up to settled and READY (us) | 1.70 | 1.70 | 1.70 | 1.70 | at most 2 |
+| Power-down current (uA) | 0.6 (least) | | | 6.4 | at most 10 at ff_hot |
+| Active power (mW) | 15.4 | | | | at most 20 at tt |
+| CMFB phase margin (deg) | 100 | 99 | 85 | 101 | at least 45 |
+| Reference start-up (us) | 0.17 | 0.19 | 0.25 | 0.17 | at most 2 |
+
+The reference current after trim is within 2.13% of 25 uA at 27 C over tt, ss and ff, 1.08 to 1.32 V and 8 mismatch samples (limit 4%). Over the same 8 samples at tt the noise figure ranges from 4.07 to 8.18 dB, so that row is not met.
 
 ## Curves
 
-PLOTS
+The plots are made by `tools/plots.py` from the run folders of the same signoff run.
+
+![S11 with all LO phases high](plots/s11.png)
+
+![IF outputs at tt](plots/conv_if.png)
+
+![Wake-up: IF common mode and READY](plots/wake.png)
 
 ## Known limitations
 
-LIMITATIONS
+This is a first cut at schematic level with estimated wire loads. No block is
+drawn yet, and every figure above comes from the schematic. The rows below are
+not met and stand on the pending list with their figures.
+
+- Conversion gain is about 14 dB at tt against 16 dB. With the LO running, the
+  quads turn the IF voltage back into an RF swing at XCG and XCS, and the
+  capacitance and output conductance there take about 40% of the RF current
+  (doc/failures/conversion-gain.md).
+- The noise figure meets 4.5 dB at tt and ss_cold but not at 105 C, where the CS
+  devices and the quad switches, with little overdrive at 1.08 V, dominate.
+- With mismatch, the CS bias can unbalance M_CSN and M_CSP by a quarter of a
+  milliampere. In the static noise run this starves M_CG (DR14).
+- Static S11 misses -8 dB at ss_hot, and S11 with the LO running misses it at
+  every corner, because the CS gate-drain capacitance sees the XCS swing.
