@@ -23,6 +23,8 @@ AUX_CODES = range(8)
 # with R_L and the CS output resistance, so it is taken again after such changes.
 DESIGN_RATIO = 3.06
 AUX_TONE_HZ = 100e6
+# R_L as drawn, for reading the CS imbalance from the IFIN drop
+RL_NOMINAL = 800.0
 
 
 def at_conditions(header, temp=None, vdd=None):
@@ -123,10 +125,6 @@ def search_aux(header, netlist, folder, trim_code, design_ratio=None):
     if target is None:
         raise spice.SimError("no design ratio for the AUX trim")
     return measure.nearest_code(ratios, target), ratios, imbalance
-
-
-# R_L as drawn, for reading the CS imbalance from the IFIN drop
-RL_NOMINAL = 800.0
 
 
 def production_codes(header, netlist, folder):
