@@ -62,7 +62,7 @@ In short, at tt the receiver converts 2.41 GHz to I and Q at 10 MHz with
 13.9 dB of gain and 0.0005 degrees of quadrature error, a noise figure of
 4.14 dB after trim, S11 of -9.7 dB and 15.4 mW. Conversion gain, the noise
 figure at 105 C and over mismatch, S11 at ss_hot and S11 with the LO running
-are not met yet. The datasheet in `doc/datasheet.md` explains why.
+are not met yet. The datasheet explains why, under Known limitations.
 
 ## Use
 
