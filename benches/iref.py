@@ -1,11 +1,12 @@
 """Bias trim search: TRIM_BIAS code nearest 25 uA at ITEST (1.2 V, 27 C), then the error at the row's supply."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import trims  # noqa: E402
 from tools import measure, spice  # noqa: E402
 
 TARGET_UA = 25.0
@@ -27,10 +28,6 @@ def step_percent(currents_by_code, code):
 
 def error_percent(current, target):
     return 100.0 * abs(current - target) / target
-
-
-def trim_levels(code, vdd):
-    return [vdd if (code >> bit) & 1 else 0.0 for bit in range(4)]
 
 
 def deck(header, netlist, vdd, temp):
@@ -61,8 +58,8 @@ def deck(header, netlist, vdd, temp):
         lines.append(f"alter VDD dc = {supply}")
         lines.append(f"alter VEN dc = {supply}")
         for code in CODES:
-            for bit, level in enumerate(trim_levels(code, supply)):
-                lines.append(f"alter VT{bit} dc = {level}")
+            for bit, level in enumerate(trims.bits(code, 4)):
+                lines.append(f"alter VT{bit} dc = {level * supply}")
             lines.append("op")
             lines.append(f'echo "{label}_{code} = $&i(VIT)"')
     lines += [".endc", ".end", ""]
@@ -79,15 +76,6 @@ def currents(values, label):
     return found
 
 
-def header_value(header, name):
-    """The supply (.param vdd=) or temperature (.temp) that the corner header sets."""
-    pattern = r"^\.param\s+vdd\s*=\s*(\S+)" if name == "vdd" else r"^\.temp\s+(\S+)"
-    found = re.findall(pattern, Path(header).read_text(), re.M | re.I)
-    if not found:
-        raise ValueError(f"the header sets no {name}")
-    return found[-1]
-
-
 def main():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -96,9 +84,10 @@ def main():
         print("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set", file=sys.stderr)
         return 2
     try:
-        vdd = float(os.environ.get("SIGNOFF_VDD") or header_value(header, "vdd"))
-        temp = float(os.environ.get("SIGNOFF_TEMP") or header_value(header, "temp"))
-    except (OSError, ValueError) as error:
+        text = Path(header).read_text()
+        vdd = float(os.environ.get("SIGNOFF_VDD") or trims.header_value(text, r"^\.param\s+vdd\s*=\s*(\S+)\s*$"))
+        temp = float(os.environ.get("SIGNOFF_TEMP") or trims.header_value(text, r"^\.temp\s+(\S+)\s*$"))
+    except (OSError, ValueError, spice.SimError) as error:
         print(f"iref failed: {error}", file=sys.stderr)
         return 2
 

@@ -4,8 +4,7 @@ usage: trimmed.py DECK [POST_MODULE]
 
 The trims are searched at 27 C and 1.2 V on the same circuit, mismatch sample
 included, and the deck then runs at the corner with those codes. POST_MODULE is
-a bench post script whose figures(path, ...) or main(folder) reads what the
-deck wrote.
+a bench post script in benches/ whose main(folder) reads what the deck wrote.
 """
 
 import importlib

@@ -26,7 +26,10 @@ def figures(path, supply):
 
 
 def main(folder):
-    supply = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    # the READY threshold follows the corner's supply, so it must be given
+    if "SIGNOFF_VDD" not in os.environ:
+        raise measure.MeasureError("SIGNOFF_VDD is not set")
+    supply = float(os.environ["SIGNOFF_VDD"])
     for name, value in figures(Path(folder) / "wake.dat", supply).items():
         print(f"{name} = {value:.4f}")
 

@@ -213,3 +213,10 @@ def test_trimmed_deck_sets_codes_after_fixture():
 def test_trimmed_deck_needs_fixture():
     with pytest.raises(spice.SimError):
         trimmed.trimmed_deck("title\nR1 a 0 1k\n.end\n", "* h", "* c", {"trim_code": 8, "aux_code": 4})
+
+
+def test_wake_main_needs_supply(tmp_path, monkeypatch):
+    write_wake(tmp_path / "wake.dat", 100e-9, 2.7e-6)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(measure.MeasureError):
+        wake_post.main(tmp_path)
