@@ -21,7 +21,7 @@ Rloqn lo loqn 100
 LBREAK xrx.xifload.ota xrx.xifload.gate 1e6
 CBREAK xrx.xifload.gate inject 1
 VINJECT inject 0 dc 0 ac 1
-XDUMMY dummy xrx.xifload.ota vdd vdd sg13_lv_pmos w=216u l=0.18u ng=144
+XDUMMY dummy xrx.xifload.ota vdd vdd sg13_lv_pmos w=576u l=0.18u ng=384
 EDUMMY dummy 0 xrx.xifload.vl 0 1
 
 .control
@@ -30,6 +30,8 @@ EDUMMY dummy 0 xrx.xifload.vl 0 1
 alter @n.xrx.xifload.xrlink.nr1[sw_mman] = 0
 alter @n.xrx.xifload.xrlink.nr1[m] = 1e-9
 op
+
+* OTA output distance from the nearer rail, printed only
 let supply = v(vdd)
 let ota = v(xrx.xifload.ota)
 let ota_margin = ota
@@ -40,6 +42,24 @@ let ota_margin_mv = 1000 * ota_margin
 let vdd_minus_vl_mv = 1000 * (supply - v(xrx.xifload.vl))
 echo "ota_margin_mv = $&ota_margin_mv"
 echo "vdd_minus_vl_mv = $&vdd_minus_vl_mv"
+
+* saturation margins of the OTA output and the feedback PMOS
+* PSP gives a PMOS its vds and vdss as source-drain values, so we take both as
+* magnitudes. A negative margin means the device is in triode.
+let sat_margin_xmc2_mv = 1000 * (abs(@n.xrx.xifload.xmc2.nsg13_lv_nmos[vds]) - abs(@n.xrx.xifload.xmc2.nsg13_lv_nmos[vdss]))
+let sat_margin_xml2_mv = 1000 * (abs(@n.xrx.xifload.xml2.nsg13_lv_pmos[vds]) - abs(@n.xrx.xifload.xml2.nsg13_lv_pmos[vdss]))
+let sat_margin_cmfb_mv = 1000 * (abs(@n.xrx.xifload.xmcmfb.nsg13_lv_pmos[vds]) - abs(@n.xrx.xifload.xmcmfb.nsg13_lv_pmos[vdss]))
+let ota_sat_margin_mv = sat_margin_xmc2_mv
+if sat_margin_xml2_mv < ota_sat_margin_mv
+  let ota_sat_margin_mv = sat_margin_xml2_mv
+end
+if sat_margin_cmfb_mv < ota_sat_margin_mv
+  let ota_sat_margin_mv = sat_margin_cmfb_mv
+end
+echo "sat_margin_xmc2_mv = $&sat_margin_xmc2_mv"
+echo "sat_margin_xml2_mv = $&sat_margin_xml2_mv"
+echo "sat_margin_cmfb_mv = $&sat_margin_cmfb_mv"
+echo "ota_sat_margin_mv = $&ota_sat_margin_mv"
 
 ac dec 40 1k 20g
 let loop = -v(xrx.xifload.ota) / v(xrx.xifload.gate)

@@ -27,7 +27,7 @@ XCSQN IFQN VCM cap_cmim w=7u l=7u       ; 75 fF
 
 * bias mirrors from IBCM
 XMBIAS IBCM IBCM VSS VSS sg13_lv_nmos w=4u l=1u ng=2      ; 25 uA diode, gm/ID 9 at L 1 um, tt table; pin at 0.44 V
-XMSINK VL IBCM VSS VSS sg13_lv_nmos w=192u l=1u ng=96     ; 1.2 mA sink, 48 x the diode; the CS stage can push 0.9 mA into the IF nodes in a mismatch sample at tt
+XMSINK VL IBCM VSS VSS sg13_lv_nmos w=160u l=1u ng=80     ; 1 mA sink, 40 x the diode; the CS P half runs up to 0.35 mA above the N half at ss_cold
 XMSHS VCM IBCM VSS VSS sg13_lv_nmos w=2u l=1u ng=1        ; 12.5 uA level shift of the sense node
 XMSHR VREFS IBCM VSS VSS sg13_lv_nmos w=2u l=1u ng=1      ; 12.5 uA level shift of the reference
 XMPB PBIAS IBCM VSS VSS sg13_lv_nmos w=2u l=1u ng=1       ; 12.5 uA into the PMOS diode
@@ -38,12 +38,12 @@ XMCP CBIAS PBIAS VDD VDD sg13_lv_pmos w=8u l=1u ng=4      ; 12.5 uA into the cas
 XMREF VCMREF PBIAS VDD VDD sg13_lv_pmos w=16u l=1u ng=8   ; 25 uA, replica 12.5 plus shift 12.5
 
 * VCMREF replica
-* XRREP copies V(RFIN), the constant-gm current times rppd, scaled up to 0.49 V
+* XRREP copies V(RFIN), the constant-gm current times rppd, scaled up to 0.44 V
 * at tt, so VCMREF also holds M_CG's V_DS margin and moves with I x R like the
 * core. A 0.13 um switch replica turned off at 1.08 V and 105 C once its source
 * rose to 0.6 V and railed VCMREF, so the replica is long and wide.
 XMSW VCMREF VDD VRB VSS sg13_lv_nmos w=8u l=1u ng=4       ; switch replica, gate at VDD, 13 mV at tt, 29 mV at ss_hot
-XRREP VRB VSS VSS rppd w=1u l=124u                         ; 32 kohm, 0.49 V at tt
+XRREP VRB VSS VSS rppd w=1u l=110u                         ; 28 kohm, 0.44 V at tt; at 32 kohm the common mode left the feedback PMOS in triode at ss_hot
 XRSR1 VCMREF VREFS VSS rppd w=0.5u l=157u                  ; 4 x 80 kohm in parallel, the 0.25 V shift of VCM
 XRSR2 VCMREF VREFS VSS rppd w=0.5u l=157u
 XRSR3 VCMREF VREFS VSS rppd w=0.5u l=157u
@@ -83,7 +83,7 @@ XRZ CZ VDD VSS rppd w=0.5u l=15.5u                         ; 8 kohm
 * feedback PMOS
 * The cmfb bench opens the loop here by scaling the link's m to 1e-9.
 XRLINK OTA GATE VSS rppd w=1u l=2u                         ; 580 ohm link
-XMCMFB VL GATE VDD VDD sg13_lv_pmos w=216u l=0.18u ng=144  ; 0.45 mA at tt, gm/ID 15 at L 0.18 um, tt table; wide so the gate stays at 0.46 V at ss_hot, where it carries 1.6 mA at 0.2 V
+XMCMFB VL GATE VDD VDD sg13_lv_pmos w=576u l=0.18u ng=384  ; wide for its V_DSsat: at ss_hot it carries 2.3 mA with 0.28 V across it
 
 * power-down
 XMOFFB IBCM ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; bias diode to VSS

@@ -220,3 +220,59 @@ def test_wake_main_needs_supply(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(measure.MeasureError):
         wake_post.main(tmp_path)
+
+
+# CMFB saturation margins, the cmfb deck's own lines on three known devices
+
+def margin_lines():
+    lines = (ROOT / "benches" / "cmfb.sp").read_text().splitlines()
+    start = lines.index("* saturation margins of the OTA output and the feedback PMOS")
+    end = lines.index("", start)
+    return "\n".join(lines[start:end])
+
+
+def margin_figures(folder, vds_xmc2, vsd_cmfb, devices=("xmc2", "xml2", "xmcmfb")):
+    cells = {
+        "xmc2": f"Vdc2 dc2 0 {vds_xmc2}\nXMC2 dc2 gn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1",
+        "xml2": "Vdl2 dl2 0 0.9\nXML2 dl2 gp vdd vdd sg13_lv_pmos w=8u l=1u ng=4",
+        "xmcmfb": f"Vdfb dfb 0 {1.2 - vsd_cmfb}\nXMCMFB dfb gp vdd vdd sg13_lv_pmos w=216u l=0.18u ng=144",
+    }
+    deck = "\n".join([
+        "cmfb margin lines",
+        spice.header("tt"),
+        ".subckt ifload vdd",
+        "Vgn gn 0 0.37",
+        "Vgp gp 0 0.72",
+        *(cells[name] for name in devices),
+        ".ends",
+        ".subckt rx vdd",
+        "Xifload vdd ifload",
+        ".ends",
+        "Vsup vdd 0 1.2",
+        "Xrx vdd rx",
+        ".control",
+        "op",
+        margin_lines(),
+        ".endc",
+        ".end",
+    ])
+    return spice.run(deck, folder, "margins")
+
+
+def test_cmfb_margins_known_devices(tmp_path):
+    high = margin_figures(tmp_path / "high", 0.6, 0.05)
+    low = margin_figures(tmp_path / "low", 0.4, 0.05)
+
+    # V_DSsat barely moves with V_DS, so the margin follows the drain 1:1, in mV
+    assert high["sat_margin_xmc2_mv"] - low["sat_margin_xmc2_mv"] == pytest.approx(200, abs=5)
+
+    # moderate inversion: V_DSsat between 4 U_T and 0.25 V
+    assert 350 < high["sat_margin_xmc2_mv"] < 500
+    assert 300 - 250 < high["sat_margin_xml2_mv"] < 300 - 100
+    assert high["sat_margin_cmfb_mv"] < 0
+    assert high["ota_sat_margin_mv"] == high["sat_margin_cmfb_mv"]
+
+
+def test_cmfb_margins_need_every_device(tmp_path):
+    with pytest.raises(spice.SimError):
+        margin_figures(tmp_path, 0.6, 0.05, devices=("xmc2", "xml2"))

@@ -22,6 +22,14 @@ VDDPD vddpd 0 {vdd}
 XPD 0 0 0 0 pdip pdin pdqp pdqn 0 vddpd 0 umara_lobuf
 
 .control
+* V_th of a switch at the common mode, for the on-time below
+op
+let vth_op = @n.xquad.xmip1.nsg13_lv_nmos[vth]
+let von_op = v(cm) + vth_op
+let vth_op_mv = 1000 * vth_op
+set von = "$&von_op"
+set vth_mv = "$&vth_op_mv"
+
 tran 0.5p 3.5n
 let supply = v(vdd)[0]
 let half = supply / 2
@@ -85,6 +93,14 @@ meas tran idle_current avg i(vddpd) from=2.25n to=3.5n
 let power_mw = -1000 * supply * supply_current
 let ipd_ua = -1e6 * idle_current
 
+* time each GIP pulse keeps the switch above V_S + V_th
+meas tran on_up when v(gip)=$von rise=6
+meas tran on_down when v(gip)=$von fall=6
+let on_time_ps = 1e12 * (on_down - on_up)
+let on_share_pct = 100 * (on_down - on_up) / period
+echo "vth_mv = $vth_mv"
+echo "on_time_ps = $&on_time_ps"
+echo "on_share_pct = $&on_share_pct"
 echo "duty_pct = $&duty_pct"
 echo "overlap_ps = $&overlap_ps"
 echo "rise_ps = $&rise_ps"
@@ -97,10 +113,13 @@ echo "duty_in_pct = $&duty_in"
 echo "duty_qn_pct = $&duty_qn"
 .endc
 
-* stand-ins: quad gate charge per phase (240 fF at tt) plus 13 fF of wire
-CGIP gip 0 253f
-CGQP gqp 0 253f
-CGIN gin 0 253f
-CGQN gqn 0 253f
+* the quads as load, RF and IF nodes held at the common mode, plus 13 fF of wire per gate
+.param vcm=0.5
+VCM cm 0 {vcm}
+XQUAD cm cm gip gin gqp gqn cm cm cm cm 0 umara_quad
+CWIP gip 0 13f
+CWQP gqp 0 13f
+CWIN gin 0 13f
+CWQN gqn 0 13f
 
 .end
