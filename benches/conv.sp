@@ -20,20 +20,26 @@ Rloin loin_s loin 100
 Rloqp loqp_s loqp 100
 Rloqn loqn_s loqn 100
 
+* FFT window for every figure, and the run ends with it. conv_post.py reads it
+* from the deck that ran. It opens once the CS gates have settled and holds one
+* IF period.
+.csparam fft_start=40e-9
+.csparam fft_stop=140e-9
+
 .option method=gear
 .control
 set num_threads=1
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(src) v(rfsrc) v(vdd) vsup#branch v(xrx.xgm.gn) v(xrx.xgm.gp) v(xrx.xifload.vl)
-tran 5p 400n 0 5p
+tran 5p $&fft_stop 0 5p
 
 * supply power over the FFT window
-meas tran isup_avg avg i(vsup) from=200n to=400n
-meas tran vsup_avg avg v(vdd) from=200n to=400n
+meas tran isup_avg avg i(vsup) from=$&fft_start to=$&fft_stop
+meas tran vsup_avg avg v(vdd) from=$&fft_start to=$&fft_stop
 let power_mw = -isup_avg * vsup_avg * 1000
 echo "power_mw = $&power_mw"
 
 * headroom of the CMFB PMOS
-meas tran vl_avg avg v(xrx.xifload.vl) from=200n to=400n
+meas tran vl_avg avg v(xrx.xifload.vl) from=$&fft_start to=$&fft_stop
 let vdd_minus_vl_mv = (vsup_avg - vl_avg) * 1000
 echo "vdd_minus_vl_mv = $&vdd_minus_vl_mv"
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before and during the first build. Each row is a
 failing case that held for the plan, what we changed, and the bench or row that
 now covers it. Rows DR1 to DR8 come from the first review, DR9 to DR13 from the
-second. Severity is serious where a binding row could pass on a part that fails
+second, DR14 to DR20 from the review of the first build, and DR21 to DR27 from
+the review of the proposed transconductor isolation, which was not built. Severity is serious where a binding row could pass on a part that fails
 in use.
 
 .. list-table::
@@ -30,13 +31,13 @@ in use.
      - VCMREF is a V(RFIN) replica plus a switch-replica drop, and the bleed
        cuts the load drop.
      - rows cmfb_pmos_headroom (conv, at least 150 mV) and cmfb_ota_margin
-       (cmfb, at least 100 mV)
+       (cmfb, V_DS minus V_DSsat of XMC2, XML2 and XMCMFB at least 50 mV)
    * - DR3
      - The conv FFT window fell inside the CS gate settling after an operating
        point taken with the LO low.
      - serious
      - Operating point with all four phases high, CS gate bias tau at most
-       20 ns, 400 ns run with the FFT over the last 200 ns.
+       20 ns. The run holds the settling time plus one 10 MHz period (DR20).
      - row cs_gate_settled (at most 2 mV over the window); CI prints its wall
        time
    * - DR4
@@ -111,8 +112,107 @@ in use.
        0.25 mA. With GIP high this lands on one IF node, M_CG drops to 96 mV
        and the noise figure of one sample reaches 8.2 dB.
      - serious
-     - Not fixed yet. A larger bias chain or a servo on the P bias is needed.
-     - row noise_figure_mismatch, on the pending list
+     - Each CS gate now takes its bias from a diode of 8 fingers at 200 uA,
+       fed through 1:8 mirrors at L 1 um from the 25 uA lines.
+     - row noise_figure_mismatch; nf prints the CS imbalance and vds_cg_mv in
+       every sample
+   * - DR15
+     - Found in the first build: the gain budget treated the quads as ideal
+       commutators. With no DC through them they are transparent, XCS and XCG
+       swing several times the pad voltage, and the admittance there takes
+       the signal current.
+     - serious
+     - The gain is budgeted in Y and R_on. The interface is unchanged (DR16).
+     - benches/blocks/gm_port.sp prints Y at XCG and XCS and R_on per corner;
+       row conversion_gain, on the pending list
+   * - DR16
+     - Shorter switches and longer transconductors cannot reach 17.5 dB; the
+       CS drains alone are half of Y at XCS.
+     - serious
+     - Two ways of isolating the drains were tried and a third was reviewed
+       (DR21 to DR27), none fits 1.08 V. Switches go to L 0.18 um for the slow
+       corners.
+     - doc/failures/transconductor-isolation.md; rows conversion_gain and
+       s11_lo_running, on the pending list
+   * - DR17
+     - S11 with the LO running gets worse as the gain rises, through the CS
+       gate-drain capacitance and the XCS swing. The static s11 bench cannot
+       see it.
+     - serious
+     - Not fixed; it needs the isolation of DR16.
+     - row s11_lo_running at a 2.4 GHz LO; 0.5 and 1.5 GHz not run yet
+       (pending)
+   * - DR18
+     - The CMFB margin row measured the OTA output against the rail. At
+       ss_hot the output cascode and the feedback PMOS were in triode while
+       the row read 395 mV.
+     - serious
+     - The row reads V_DS minus V_DSsat of XMC2, XML2 and XMCMFB. The feedback
+       PMOS is 576 um wide, the VL sink 40 x IBCM, and VCMREF 0.05 V lower at
+       tt (0.07 V at ss_hot).
+     - rows cmfb_ota_margin (every corner) and cmfb_ota_margin_mismatch (8
+       samples at tt), at least 50 mV
+   * - DR19
+     - Long switches load the LO buffers. At L 0.35 um the edges take the
+       whole pulse and power and leakage break their budgets.
+     - moderate
+     - Switches at L 0.18 um, 48 and 144 um wide, so each phase sees 192 um
+       of gate against 240 um before.
+     - benches/blocks/lobuf.sp with the quads as load prints the on-time
+       above V_S + V_th; rows active_power and power_down_current
+   * - DR20
+     - conv took 15 minutes of one core per corner.
+     - moderate
+     - conv runs its settling time plus one 10 MHz period.
+     - CI prints its wall time
+   * - DR21
+     - Review of the proposed isolation: a cascode on M_CG raises the quad
+       common mode by 0.1 to 0.19 V, and at ss_hot and ss_cold the switches
+       then lose more than the cascodes gain.
+     - serious
+     - Proposal not built. The next interface keeps the common mode.
+     - doc/failures/transconductor-isolation.md
+   * - DR22
+     - Review: with I x R offsets that scale by 1.35 at 105 C, the CG stack,
+       the P stack, the bleed and the CMFB PMOS do not fit in 1.08 V at
+       ss_hot, and M_CSN falls into triode at ss_cold.
+     - serious
+     - Proposal not built. A new stack must be written out as a table of
+       V_DSsat plus 30 mV per device at ss_hot before it is sized.
+     - doc/failures/transconductor-isolation.md
+   * - DR23
+     - Review: with cascoded transconductors and a servo nulling the R_L
+       current, the CMFB plant becomes an integrator and the loop has about
+       no phase margin.
+     - serious
+     - Proposal not built.
+     - a future interface runs the cmfb bench with every loop closed
+   * - DR24
+     - Review: a servo that starts from VDD in power-down slews for 0.9 to
+       2.2 us and overruns the wake-up row.
+     - serious
+     - Proposal not built. A servo would need a feed-forward bias and only a
+       limited correction.
+     - a future interface runs wake at ss_cold and ss_hot
+   * - DR25
+     - Review: the cascodes add about 0.12 to F at 27 C (XMCP 0.24 of its
+       own noise through its source capacitance).
+     - moderate
+     - Proposal not built.
+     - row noise_figure
+   * - DR26
+     - Review: with GIP high a servo leaves 2 x I_XCG x R_L plus 4 x its
+       offset between IFIP and IFIN.
+     - minor
+     - Proposal not built.
+     - nf prints vds_cg_mv
+   * - DR27
+     - Review: a 1.4 times larger gate load would take the power to 16.8 to
+       18.9 mW against the 17 mW target.
+     - minor
+     - The switches were made smaller as they became longer, so the gate load
+       per phase fell.
+     - row active_power
 
 Changes from the plan
 ---------------------
@@ -132,8 +232,9 @@ They have not been through a review of their own yet.
      - about 4.2 mA at code 4, for the noise figure (doc/failures/gm-noise-figure.md)
    * - Quad switches
      - eight equal switches
-     - 192 um on the XCS side and 48 um on the XCG side, to keep the XCS
-       swing and its Miller capacitance at RFIN down
+     - L 0.18 um, 144 um on the XCS side and 48 um on the XCG side, to keep
+       the XCS swing and its Miller capacitance at RFIN down while the LO
+       buffers still open them at ss_cold
    * - Bleed
      - about 0.8 I_CG
      - 35/36 of the replica current, about 0.9 I_CG, for DR1 at ff_hot

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -89,25 +90,42 @@ def test_quad_share_missing_summary():
 
 # post scripts on a known waveform
 
-def write_conv(path, gain_db, q_offset_deg, reflection):
-    time = np.linspace(0, 400e-9, 160001)
-    amplitude = conv_post.RF_PEAK_V * 10 ** (gain_db / 20)
+CONV_DECK = ROOT / "benches" / "conv.sp"
+
+
+def conv_output(capsys):
+    lines = capsys.readouterr().out.splitlines()
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+
+
+def write_conv(folder, gain_db, q_offset_deg, reflection):
+    """The deck and its data, with every signal off its final value until just before the window."""
+    start, stop = conv_post.deck_window(CONV_DECK)
+    time = np.linspace(0, stop, int(round(stop / 2.5e-12)) + 1)
+    settling = time < 0.9 * start
+    amplitude = conv_post.RF_PEAK_V * 10 ** (gain_db / 20) * np.where(settling, 3.0, 1.0)
     if_i = amplitude * np.cos(2 * math.pi * 10e6 * time + 0.3)
     if_q = 0.9 * amplitude * np.cos(2 * math.pi * 10e6 * time + 0.3 + math.radians(q_offset_deg))
     incident = np.cos(2 * math.pi * 2.41e9 * time)
-    reflected = reflection * incident
+    reflected = np.where(settling, 0.9, reflection) * incident
     voltage = incident + reflected
     current = (incident - reflected) / 50
-    gate_n = 0.6 + 1e-3 * time / 400e-9
-    gate_p = 0.7 - 4e-3 * time / 400e-9
+
+    # 0.25 mV and 1 mV between the window halves, and a 50 mV step before it
+    ramp = (time - start) / (stop - start)
+    gate_n = 0.6 + 0.5e-3 * ramp + np.where(settling, 0.05, 0.0)
+    gate_p = 0.7 - 2e-3 * ramp - np.where(settling, 0.05, 0.0)
+
     columns = [if_i, if_q, voltage, current, gate_n, gate_p]
     rows = np.column_stack([c for column in columns for c in (time, column)])
-    np.savetxt(path, rows)
+    np.savetxt(folder / "conv.dat", rows)
+    (folder / "conv.sp").write_text(CONV_DECK.read_text())
 
 
-def test_conv_post_known_answer(tmp_path):
-    write_conv(tmp_path / "conv.dat", 23.0, 90.0, 0.25)
-    values = conv_post.figures(tmp_path / "conv.dat")
+def test_conv_post_known_answer(tmp_path, capsys):
+    write_conv(tmp_path, 23.0, 90.0, 0.25)
+    conv_post.main(tmp_path)
+    values = conv_output(capsys)
     assert values["gain_i_db"] == pytest.approx(23.0, abs=0.02)
     assert values["gain_db"] == pytest.approx(23.0 + 20 * math.log10(0.9), abs=0.02)
     assert values["quadrature_error_deg"] == pytest.approx(0.0, abs=0.1)
@@ -115,14 +133,42 @@ def test_conv_post_known_answer(tmp_path):
     assert values["cs_gate_drift_mv"] == pytest.approx(1.0, abs=0.02)
 
 
-def test_conv_post_swapped_quadrature(tmp_path):
-    write_conv(tmp_path / "conv.dat", 20.0, -90.0, 0.1)
-    assert conv_post.figures(tmp_path / "conv.dat")["quadrature_error_deg"] == pytest.approx(180.0, abs=0.1)
+def test_conv_post_swapped_quadrature(tmp_path, capsys):
+    write_conv(tmp_path, 20.0, -90.0, 0.1)
+    conv_post.main(tmp_path)
+    assert conv_output(capsys)["quadrature_error_deg"] == pytest.approx(180.0, abs=0.1)
 
 
 def test_conv_post_missing_file(tmp_path):
     with pytest.raises(measure.MeasureError):
-        conv_post.figures(tmp_path / "conv.dat")
+        conv_post.main(tmp_path)
+    write_conv(tmp_path, 20.0, 90.0, 0.1)
+    (tmp_path / "conv.sp").unlink()
+    with pytest.raises(measure.MeasureError):
+        conv_post.main(tmp_path)
+
+
+def test_conv_post_deck_without_window(tmp_path):
+    write_conv(tmp_path, 20.0, 90.0, 0.1)
+    deck = tmp_path / "conv.sp"
+    deck.write_text(deck.read_text().replace(".csparam fft_stop", "* fft_stop"))
+    with pytest.raises(measure.MeasureError):
+        conv_post.main(tmp_path)
+    deck.write_text(re.sub(r"fft_start=\S+", "fft_start=40n", CONV_DECK.read_text()))
+    with pytest.raises(measure.MeasureError):
+        conv_post.main(tmp_path)
+
+
+def test_conv_deck_runs_and_averages_over_its_window():
+    start, stop = conv_post.deck_window(CONV_DECK)
+    for frequency in (conv_post.IF_HZ, conv_post.RF_HZ):
+        periods = (stop - start) * frequency
+        assert periods >= 1 and periods == pytest.approx(round(periods), abs=1e-6)
+    lines = [line.strip() for line in CONV_DECK.read_text().splitlines()]
+    assert [line for line in lines if line.startswith("tran ")] == ["tran 5p $&fft_stop 0 5p"]
+    averages = [line for line in lines if line.startswith("meas ")]
+    assert len(averages) == 3
+    assert all(line.endswith(" from=$&fft_start to=$&fft_stop") for line in averages)
 
 
 def test_s11_post(tmp_path, capsys):

@@ -8,9 +8,9 @@ import conv_post  # noqa: E402
 
 conv_post.RF_HZ = 2.45e9
 conv_post.IF_HZ = 50e6
-conv_post.WINDOW_S = (40e-9, 80e-9)
+WINDOW_S = (40e-9, 80e-9)
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else ".")
-    for name, value in conv_post.figures(folder / "conv_fast.dat").items():
+    for name, value in conv_post.figures(folder / "conv_fast.dat", WINDOW_S).items():
         print(f"{name} = {value:.4f}")

@@ -67,10 +67,15 @@ are not met yet. The datasheet explains why, under Known limitations.
 ## Use
 
 Simulate the receiver at the typical corner and print its gain, quadrature
-error and power (the production trim search, then a 400 ns transient with the
-LO running, about 15 minutes of one core):
+error and power (the production trim search, then a 140 ns transient with the
+LO running):
 
     make sim
+
+The signoff sim run of conv at tt took 10 minutes of one core on this machine.
+`signoff sim` exits with status 1 when any row misses its limit, whether or not
+it is pending, so make ends with "Error 1" as long as the conversion gain and S11
+with the LO running are missed at tt.
 
 Run the tests:
 
