@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid seq sim test signoff clean
+.PHONY: all gmid seq sim s11-lo test signoff clean
 
 all: gmid seq
 
@@ -18,6 +18,15 @@ seq: seq-cosim seq-cells
 # receiver at tt: gain, quadrature and power
 sim:
 	$(SIGNOFF) sim signoff/umara.toml conv --corner tt
+
+# S11 with the LO running at 0.5 and 1.5 GHz, tt, two runs in parallel with make -j2
+S11_LO_HZ := 0.5e9 1.5e9
+s11-lo: $(addprefix s11-lo-,$(S11_LO_HZ))
+
+s11-lo-%:
+	mkdir -p build/conv_lo
+	$(PYTHON) benches/conv_lo.py $* > build/conv_lo/$*.txt
+	cat build/conv_lo/$*.txt
 
 test:
 	$(PYTHON) -m pytest -q tests

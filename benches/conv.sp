@@ -1,15 +1,17 @@
 conv: conversion gain, quadrature and power with the LO running
 .include benches/rx_fixture.inc
 
-* -40 dBm available at 2.41 GHz, so 6.325 mV peak EMF
-Vrf src 0 dc 0 sin(0 6.325m 2.41e9)
+* -40 dBm available 10 MHz above the LO, so 6.325 mV peak EMF.
+* conv_post.py reads f_lo from the deck that ran.
+.param f_lo=2.4e9
+Vrf src 0 dc 0 sin(0 6.325m {f_lo+10e6})
 Vbias_en bias_en 0 {vdd}
 Vcore_en core_en 0 {vdd}
 
-* LO at 2.4 GHz, 25% pulses with 20 ps edges through 100 ohm. Vhold keeps all
+* LO, 25% pulses with 20 ps edges through 100 ohm. Vhold keeps all
 * four phases high until 0.5 ns, so the operating point is the running average
 * and the CS gates start settled.
-.param tlo={1/2.4e9} tedge=20p tstart=1n
+.param tlo={1/f_lo} tedge=20p tstart=1n
 Vhold hold 0 pulse({vdd} 0 0.5n {tedge} {tedge} 1 2)
 Vloip loip_s hold pulse(0 {vdd} {tstart} {tedge} {tedge} {tlo/4-tedge} {tlo})
 Vloqp loqp_s hold pulse(0 {vdd} {tstart+tlo/4} {tedge} {tedge} {tlo/4-tedge} {tlo})

@@ -16,24 +16,38 @@ IF_HZ = 10e6
 RF_PEAK_V = (2 * 50 * 1e-7) ** 0.5
 
 
-def deck_window(path):
-    """FFT window (start, stop) in seconds from the deck's .csparam fft_start and fft_stop."""
+def deck_values(path, pattern, names):
+    """Numbers from the deck that ran, one line each: `pattern` holds {name}."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise measure.MeasureError(f"cannot read {path}: {error}") from error
-    limits = []
-    for name in ("fft_start", "fft_stop"):
-        found = re.findall(rf"(?mi)^\.csparam[ \t]+{name}[ \t]*=[ \t]*(\S+)[ \t]*$", text)
+    values = []
+    for name in names:
+        found = re.findall(pattern.format(name=name), text)
         if len(found) != 1:
-            raise measure.MeasureError(f"{path}: {len(found)} .csparam {name} lines, expected one")
+            raise measure.MeasureError(f"{path}: {len(found)} lines setting {name}, expected one")
         try:
-            limits.append(float(found[0]))
+            values.append(float(found[0]))
         except ValueError as error:
-            raise measure.MeasureError(f"{path}: {name} = {found[0]} is not a number in seconds") from error
+            raise measure.MeasureError(f"{path}: {name} = {found[0]} is not a number") from error
+    return values
+
+
+def deck_window(path):
+    """FFT window (start, stop) in seconds from the deck's .csparam fft_start and fft_stop."""
+    limits = deck_values(path, r"(?mi)^\.csparam[ \t]+{name}[ \t]*=[ \t]*(\S+)[ \t]*$", ("fft_start", "fft_stop"))
     if not 0 <= limits[0] < limits[1]:
         raise measure.MeasureError(f"{path}: window {limits[0]:g} to {limits[1]:g}")
     return tuple(limits)
+
+
+def deck_rf_hz(path):
+    """RF frequency, 10 MHz above the deck's .param f_lo."""
+    (lo_hz,) = deck_values(path, r"(?mi)^\.param[ \t]+{name}[ \t]*=[ \t]*(\S+)[ \t]*$", ("f_lo",))
+    if lo_hz <= IF_HZ:
+        raise measure.MeasureError(f"{path}: f_lo = {lo_hz:g} Hz")
+    return lo_hz + IF_HZ
 
 
 def window_mean(time, signal, start, stop):
@@ -41,15 +55,15 @@ def window_mean(time, signal, start, stop):
     return float(np.mean(np.interp(grid, time, signal)))
 
 
-def figures(path, window):
+def figures(path, window, rf_hz=RF_HZ):
     time, if_i, if_q, v_port, i_port, gate_n, gate_p = measure.read_columns(path, 6)
     amp_i, phase_i = measure.tone(time, if_i, IF_HZ, *window)
     amp_q, phase_q = measure.tone(time, if_q, IF_HZ, *window)
     gain_i = 20 * np.log10(amp_i / RF_PEAK_V)
     gain_q = 20 * np.log10(amp_q / RF_PEAK_V)
 
-    v_amp, v_phase = measure.tone(time, v_port, RF_HZ, *window)
-    i_amp, i_phase = measure.tone(time, i_port, RF_HZ, *window)
+    v_amp, v_phase = measure.tone(time, v_port, rf_hz, *window)
+    i_amp, i_phase = measure.tone(time, i_port, rf_hz, *window)
     voltage = v_amp * np.exp(1j * np.radians(v_phase))
     current = i_amp * np.exp(1j * np.radians(i_phase))
 
@@ -70,7 +84,8 @@ def figures(path, window):
 
 def main(folder):
     folder = Path(folder)
-    for name, value in figures(folder / "conv.dat", deck_window(folder / "conv.sp")).items():
+    deck = folder / "conv.sp"
+    for name, value in figures(folder / "conv.dat", deck_window(deck), deck_rf_hz(deck)).items():
         print(f"{name} = {value:.4f}")
 
 

@@ -98,7 +98,7 @@ def conv_output(capsys):
     return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
 
 
-def write_conv(folder, gain_db, q_offset_deg, reflection):
+def write_conv(folder, gain_db, q_offset_deg, reflection, lo_hz=2.4e9):
     """The deck and its data, with every signal off its final value until just before the window."""
     start, stop = conv_post.deck_window(CONV_DECK)
     time = np.linspace(0, stop, int(round(stop / 2.5e-12)) + 1)
@@ -106,7 +106,7 @@ def write_conv(folder, gain_db, q_offset_deg, reflection):
     amplitude = conv_post.RF_PEAK_V * 10 ** (gain_db / 20) * np.where(settling, 3.0, 1.0)
     if_i = amplitude * np.cos(2 * math.pi * 10e6 * time + 0.3)
     if_q = 0.9 * amplitude * np.cos(2 * math.pi * 10e6 * time + 0.3 + math.radians(q_offset_deg))
-    incident = np.cos(2 * math.pi * 2.41e9 * time)
+    incident = np.cos(2 * math.pi * (lo_hz + 10e6) * time)
     reflected = np.where(settling, 0.9, reflection) * incident
     voltage = incident + reflected
     current = (incident - reflected) / 50
@@ -119,7 +119,8 @@ def write_conv(folder, gain_db, q_offset_deg, reflection):
     columns = [if_i, if_q, voltage, current, gate_n, gate_p]
     rows = np.column_stack([c for column in columns for c in (time, column)])
     np.savetxt(folder / "conv.dat", rows)
-    (folder / "conv.sp").write_text(CONV_DECK.read_text())
+    deck = re.sub(r"(?m)^\.param f_lo=\S+$", f".param f_lo={lo_hz:g}", CONV_DECK.read_text())
+    (folder / "conv.sp").write_text(deck)
 
 
 def test_conv_post_known_answer(tmp_path, capsys):
@@ -131,6 +132,27 @@ def test_conv_post_known_answer(tmp_path, capsys):
     assert values["quadrature_error_deg"] == pytest.approx(0.0, abs=0.1)
     assert values["s11_lo_db"] == pytest.approx(20 * math.log10(0.25), abs=0.05)
     assert values["cs_gate_drift_mv"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_conv_post_reads_the_lo_of_its_deck(tmp_path, capsys):
+    # S11 at 0.51 GHz: a fit at 2.41 GHz would see no incident wave
+    write_conv(tmp_path, 18.0, 90.0, 0.5, lo_hz=0.5e9)
+    conv_post.main(tmp_path)
+    values = conv_output(capsys)
+    assert values["s11_lo_db"] == pytest.approx(20 * math.log10(0.5), abs=0.05)
+    assert values["gain_i_db"] == pytest.approx(18.0, abs=0.02)
+    assert conv_post.deck_rf_hz(tmp_path / "conv.sp") == pytest.approx(0.51e9)
+
+
+def test_conv_post_deck_without_lo(tmp_path):
+    write_conv(tmp_path, 20.0, 90.0, 0.1)
+    deck = tmp_path / "conv.sp"
+    deck.write_text(deck.read_text().replace(".param f_lo=", ".param flo="))
+    with pytest.raises(measure.MeasureError):
+        conv_post.main(tmp_path)
+    deck.write_text(deck.read_text().replace(".param flo=2.4e+09", ".param f_lo=2.4GHz"))
+    with pytest.raises(measure.MeasureError):
+        conv_post.main(tmp_path)
 
 
 def test_conv_post_swapped_quadrature(tmp_path, capsys):
