@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid seq sim s11-lo test signoff clean
+.PHONY: all gmid seq layout layout-plot sim s11-lo test signoff clean
 
-all: gmid seq
+all: gmid seq layout
 
 gmid:
 	$(PYTHON) tools/gmid.py
@@ -14,6 +14,17 @@ gmid:
 include rtl/seq.mk
 
 seq: seq-cosim seq-cells
+
+# drawn blocks: gdstk, with the kit's transistor PCells from the klayout module
+KLAYOUT ?= klayout
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	$(PYTHON) layout/umara_quad.py build/layout/umara_quad.gds
+
+layout-plot: layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/umara_quad_png.py -rd gds=build/layout/umara_quad.gds \
+		-rd png=doc/plots/umara_quad_layout.png
 
 # receiver at tt: gain, quadrature and power
 sim:

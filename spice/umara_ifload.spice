@@ -27,7 +27,7 @@ XCSQN IFQN VCM cap_cmim w=7u l=7u       ; 75 fF
 
 * bias mirrors from IBCM
 XMBIAS IBCM IBCM VSS VSS sg13_lv_nmos w=4u l=1u ng=2      ; 25 uA diode, gm/ID 9 at L 1 um, tt table; pin at 0.44 V
-XMSINK VL IBCM VSS VSS sg13_lv_nmos w=160u l=1u ng=80     ; 1 mA sink, 40 x the diode; the CS P half runs up to 0.35 mA above the N half at ss_cold
+XMSINK VL IBCM VSS VSS sg13_lv_nmos w=192u l=1u ng=96     ; 1.2 mA sink, 48 x the diode; the CS P half runs 0.43 mA above the N half at ss_cold, and at 40 x one mismatch sample there opened the loop
 XMSHS VCM IBCM VSS VSS sg13_lv_nmos w=2u l=1u ng=1        ; 12.5 uA level shift of the sense node
 XMSHR VREFS IBCM VSS VSS sg13_lv_nmos w=2u l=1u ng=1      ; 12.5 uA level shift of the reference
 XMPB PBIAS IBCM VSS VSS sg13_lv_nmos w=2u l=1u ng=1       ; 12.5 uA into the PMOS diode
@@ -83,7 +83,7 @@ XRZ CZ VDD VSS rppd w=0.5u l=15.5u                         ; 8 kohm
 * feedback PMOS
 * The cmfb bench opens the loop here by scaling the link's m to 1e-9.
 XRLINK OTA GATE VSS rppd w=1u l=2u                         ; 580 ohm link
-XMCMFB VL GATE VDD VDD sg13_lv_pmos w=576u l=0.18u ng=384  ; wide for its V_DSsat: at ss_hot it carries 2.3 mA with 0.28 V across it
+XMCMFB VL GATE VDD VDD sg13_lv_pmos w=576u l=0.18u ng=384  ; wide for its V_DSsat: at ss_hot it carries about 2 mA with 0.26 V across it
 
 * power-down
 XMOFFB IBCM ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; bias diode to VSS

@@ -90,11 +90,42 @@ The plots are made by `tools/plots.py` from the run folders of the same signoff 
 
 ![Wake-up: IF common mode and READY](plots/wake.png)
 
+## Layout
+
+The switching quads (umara_quad) are the first block drawn. `layout/umara_quad.py`
+places the kit's nmos PCells in groups of six 4 um fingers and reads every size
+from `spice/umara_quad.spice`. Each quad has three CS rows and one CG row, and in
+every row the two switches of a pair sit in ABBA order with two dummy fingers at
+each end. Neighbouring rows are mirrored so that they share a gate channel. The
+Q quad is the mirror image of the I quad, and XCS and XCG run on Metal3 along the
+centre line between them, XCS down to the bottom edge and XCG up to the top. The
+IF outputs leave at the top and the LO gates at the bottom. A ptap ring and a
+stripe down the centre hold the substrate at VSS. The block measures 47.4 um by
+24.7 um.
+
+`signoff run signoff/umara_quad.toml` checks DRC and LVS and measures the
+on-resistance of one switch on each side with its gate at VDD and 0.45 V at
+source and drain (`benches/quad_ron.sp`). The extracted netlist includes the
+wire resistance, which adds about 2.6 ohm to a CS switch and 5.6 ohm to a CG
+switch, mostly in the Via2 cuts and the Metal3 trunks out to the ports.
+
+| On-resistance (ohm) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| CS side, schematic | 14.5 | 45.1 | 10.5 |
+| CS side, extracted | 17.1 | 47.7 | 13.1 |
+| CG side, schematic | 43.6 | 135.2 | 31.4 |
+| CG side, extracted | 49.2 | 140.9 | 37.0 |
+
+The picture is made by `make layout-plot` (`layout/umara_quad_png.py`).
+
+![umara_quad layout](plots/umara_quad_layout.png)
+
 ## Known limitations
 
-This is a first cut at schematic level with estimated wire loads. No block is
-drawn yet, and every figure above comes from the schematic. The rows below are
-not met and stand on the pending list with their figures.
+This is a first cut at schematic level with estimated wire loads. Only the
+switching quads are drawn so far, and every figure above comes from the
+schematic. The rows below are not met and stand on the pending list with their
+figures.
 
 - Conversion gain is about 14 dB at tt against 16 dB. With the LO running, the
   quads turn the IF voltage back into an RF swing at XCG and XCS, and the
