@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid seq layout layout-plot sim s11-lo test signoff clean
+.PHONY: all gmid seq layout layout-plot sim s11-lo crossed test signoff clean
 
 all: gmid seq layout
 
@@ -38,6 +38,11 @@ s11-lo-%:
 	mkdir -p build/conv_lo
 	$(PYTHON) benches/conv_lo.py $* > build/conv_lo/$*.txt
 	cat build/conv_lo/$*.txt
+
+# short block benches at crossings of process, passives, supply and temperature,
+# by hand only, 7 minutes with three runs at a time; figures in build/crossed/tables.md
+crossed:
+	$(PYTHON) tools/crossed.py
 
 test:
 	$(PYTHON) -m pytest -q tests

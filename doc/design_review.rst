@@ -148,10 +148,12 @@ in use.
        the row read 395 mV.
      - serious
      - The row reads V_DS minus V_DSsat of XMC2, XML2 and XMCMFB. The feedback
-       PMOS is 576 um wide, the VL sink 40 x IBCM, and VCMREF 0.05 V lower at
-       tt (0.07 V at ss_hot).
+       PMOS is 576 um wide and VCMREF 0.05 V lower at tt (0.07 V at ss_hot),
+       so VL has room at ss_hot. A 40 x VL sink opened the loop in one ss_cold
+       mismatch sample, so it stays at 48 x IBCM.
      - rows cmfb_ota_margin (every corner) and cmfb_ota_margin_mismatch (8
-       samples at tt), at least 50 mV
+       samples at tt, ss_cold and ss_hot), at least 50 mV; at ss_hot two
+       samples hold only 39 to 50 mV (pending)
    * - DR19
      - Long switches load the LO buffers. At L 0.35 um the edges take the
        whole pulse and power and leakage break their budgets.

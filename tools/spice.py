@@ -3,7 +3,8 @@
 Inside signoff's command benches the corner header and the cell netlist come
 from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Outside signoff (block benches,
 `make sim`, gm/ID sweeps) we write the same header ourselves from the corners
-in signoff/umara.limits.toml.
+in signoff/umara.limits.toml, or for any crossing of process, passives, supply
+and temperature (`make crossed`).
 """
 
 import argparse
@@ -43,28 +44,46 @@ def corners():
     return {c["name"]: c for c in data["corner"]}
 
 
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
+
+
 def header(corner, seed=None, vdd=None, temp=None):
     """Model and option lines for one corner, as signoff writes them."""
     c = corners()[corner]
+    return crossing_header(corner, c.get("process", "tt"),
+                           vdd if vdd is not None else c["vdd"],
+                           temp if temp is not None else c["temp"],
+                           c.get("res", "typ"), c.get("cap", "typ"), c.get("hbt", "typ"), seed)
+
+
+def crossing_header(name, process, vdd, temp, res="typ", cap="typ", hbt="typ", seed=None,
+                    options="reltol=1e-4"):
+    """Model and option lines for any process, passive corners, supply and temperature."""
+    if process not in PROCESSES:
+        raise SimError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
+    for part, value in (("res", res), ("cap", cap), ("hbt", hbt)):
+        if value not in PASSIVES:
+            raise SimError(f"{part} {value!r} is not one of {', '.join(PASSIVES)}")
     models = pdk_models() / "models"
-    process = c.get("process", "tt")
-    res = c.get("res", "typ")
-    cap = c.get("cap", "typ")
-    hbt = c.get("hbt", "typ")
     tail = "_mismatch" if seed else ""
+
+    # The kit has diode sections for tt, ss and ff alone, so the skewed corners take
+    # the typical diode, as signoff does.
+    diode = process if process in ("ss", "ff") else "tt"
     lines = [
-        f"* {corner}" + (f" sample {seed}" if seed else ""),
+        f"* {name}" + (f" sample {seed}" if seed else ""),
         f".lib {models}/cornerMOSlv.lib mos_{process}{tail}",
         f".lib {models}/cornerMOShv.lib mos_{process}{tail}",
         f".lib {models}/cornerRES.lib res_{res}{tail}",
         f".lib {models}/cornerCAP.lib cap_{cap}{tail}",
         f".lib {models}/cornerHBT.lib hbt_{hbt}{tail}",
-        f".lib {models}/cornerDIO.lib dio_{'tt' if process == 'tt' else process}",
+        f".lib {models}/cornerDIO.lib dio_{diode}",
         f".include {models}/sg13g2_bondpad.lib",
         f".include {Path(os.environ['PDK_ROOT'])}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-        f".option seed={seed or 1} reltol=1e-4",
-        f".temp {temp if temp is not None else c['temp']}",
-        f".param vdd={vdd if vdd is not None else c['vdd']}",
+        f".option seed={seed or 1} {options}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
     ]
     return "\n".join(lines) + "\n"
 
