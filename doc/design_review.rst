@@ -4,8 +4,10 @@ Design review
 The plan was reviewed twice before and during the first build. Each row is a
 failing case that held for the plan, what we changed, and the bench or row that
 now covers it. Rows DR1 to DR8 come from the first review, DR9 to DR13 from the
-second, DR14 to DR20 from the review of the first build, and DR21 to DR27 from
-the review of the proposed transconductor isolation, which was not built. Severity is serious where a binding row could pass on a part that fails
+second, DR14 to DR20 from the review of the first build, DR21 to DR27 from the
+review of the proposed transconductor isolation, and DR28 to DR34 from the
+review of the proposed replica servo for the CS P bias. Neither proposal was
+built. Severity is serious where a binding row could pass on a part that fails
 in use.
 
 .. list-table::
@@ -215,6 +217,51 @@ in use.
      - The switches were made smaller as they became longer, so the gate load
        per phase fell.
      - row active_power
+   * - DR28
+     - Review of the proposed replica servo for the CS P bias: behind the
+       4 kohm gate resistors the coupling capacitors give no dominant pole,
+       so the inner loop crosses unity at 1.4 to 4.4 GHz with 11 to 44
+       degrees.
+     - serious
+     - Servo not built. It needs 2 to 5 pF from BP to VDD.
+     - a future servo bench sweeps to 20 GHz at AUX codes 0 and 7
+   * - DR29
+     - Review: a loop break at the replica node leaves the positive outer
+       loop through XCS closed, so the printed margin proves nothing.
+     - serious
+     - Servo not built. Break at BP with a double injection.
+     - a future servo bench
+   * - DR30
+     - Review: at ss_hot the servo pair's input range tops out at 0.43 to
+       0.53 V against a 0.55 V common mode; its tail starves and the P half
+       turns off.
+     - serious
+     - Servo not built. Wider pair, low-V_DSsat tail or shifted inputs.
+     - a future servo bench prints the pair and tail margins
+   * - DR31
+     - Review: from the pair cut-off state only 1 uA lifts BP, so recovery
+       takes 1.5 to 4.6 us.
+     - moderate
+     - Servo not built. Hold BP at VDD until the bias line is live.
+     - startup and wake with the servo
+   * - DR32
+     - Review: the operating point needed source stepping everywhere, a sign
+       of a second DC state; taking the reference from XCS makes the outer
+       loop positive.
+     - moderate
+     - Servo not built. Reference it to VCMREF, not to XCS.
+     - operating points from both rails; wake end state
+   * - DR33
+     - Review: with GIP high the outer loop gain reaches 0.57.
+     - minor
+     - Servo not built.
+     - the future servo bench with GIP high
+   * - DR34
+     - Review: the replica at 0.2 mA does not see the source-rail drop of the
+       main devices at 4 mA; 1 ohm gives 0.1 mA of imbalance.
+     - minor
+     - Servo not built. Kelvin-connect the replica sources.
+     - extracted umara_gm, when drawn
 
 Changes from the plan
 ---------------------

@@ -144,17 +144,6 @@ def test_conv_post_reads_the_lo_of_its_deck(tmp_path, capsys):
     assert conv_post.deck_rf_hz(tmp_path / "conv.sp") == pytest.approx(0.51e9)
 
 
-def test_conv_post_deck_without_lo(tmp_path):
-    write_conv(tmp_path, 20.0, 90.0, 0.1)
-    deck = tmp_path / "conv.sp"
-    deck.write_text(deck.read_text().replace(".param f_lo=", ".param flo="))
-    with pytest.raises(measure.MeasureError):
-        conv_post.main(tmp_path)
-    deck.write_text(deck.read_text().replace(".param flo=2.4e+09", ".param f_lo=2.4GHz"))
-    with pytest.raises(measure.MeasureError):
-        conv_post.main(tmp_path)
-
-
 def test_conv_post_swapped_quadrature(tmp_path, capsys):
     write_conv(tmp_path, 20.0, -90.0, 0.1)
     conv_post.main(tmp_path)
@@ -170,13 +159,17 @@ def test_conv_post_missing_file(tmp_path):
         conv_post.main(tmp_path)
 
 
-def test_conv_post_deck_without_window(tmp_path):
+@pytest.mark.parametrize("line, garbled", [
+    (".csparam fft_stop", "* fft_stop"),
+    (".csparam fft_start=40e-9", ".csparam fft_start=40n"),
+    (".param f_lo=", ".param flo="),
+    (".param f_lo=2.4e+09", ".param f_lo=2.4GHz"),
+])
+def test_conv_post_deck_lines_missing_or_garbled(tmp_path, line, garbled):
     write_conv(tmp_path, 20.0, 90.0, 0.1)
     deck = tmp_path / "conv.sp"
-    deck.write_text(deck.read_text().replace(".csparam fft_stop", "* fft_stop"))
-    with pytest.raises(measure.MeasureError):
-        conv_post.main(tmp_path)
-    deck.write_text(re.sub(r"fft_start=\S+", "fft_start=40n", CONV_DECK.read_text()))
+    assert line in deck.read_text()
+    deck.write_text(deck.read_text().replace(line, garbled))
     with pytest.raises(measure.MeasureError):
         conv_post.main(tmp_path)
 

@@ -30,6 +30,12 @@ cmfb bench with the production trims, `signoff sim ... cmfb --samples 0` unless 
 ## What is left
 
 Two of 8 mismatch samples at ss_hot hold 39 to 50 mV, still saturated, and the noise figure of one tt sample needs the
-higher common mode of attempt 4. Both come from the N to P balance moving with the common mode. A bias diode whose
-V_DS follows the IF common mode (a replica of the CS halves held at the common mode by a small amplifier) would
-remove the imbalance at every corner. It adds a loop, so it is a change of architecture and waits for its review.
+higher common mode of attempt 4. Both come from the N to P balance moving with the common mode.
+
+We tried a replica of the CS halves (8 N and 8 P fingers) whose drain node a small OTA holds at the common mode
+(XCS filtered) by setting the P gate bias. At the operating point with all four phases high it balanced N and P to
++0.009, +0.023, +0.071 and 0.000 mA at tt, ss_cold, ss_hot and ff_hot. Without a pull-up on its output it latched at
+ss_cold with the P half on, and every operating point of the trim search needed source stepping. Its review
+(doc/design_review.rst, DR28 to DR34) found no dominant pole behind the gate resistors, a positive outer loop
+through XCS that the planned loop break would not open, and an input range that runs out at ss_hot. It was not
+built. A second try should reference VCMREF, put 2 to 5 pF on its output and break the loop at its output.

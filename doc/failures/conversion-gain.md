@@ -66,6 +66,16 @@ The AUX ratio at code 4 moves with R_L (IFIN over IFIP depends on the IF node im
 so the trim's design ratio is taken again from the tt run: 2.89 with R_L at 1.6 kohm. With the old ratio the trim picks
 code 6 at tt.
 
+## Switch length
+
+At ss_cold the LO buffers hold a 0.13 um switch gate above V_S + V_th for only 26 ps of the 417 ps period
+(`benches/blocks/lobuf.sp` with the quads as load), so the gain there was 4 dB below tt. At L 0.18 um the threshold
+is about 40 mV lower, and with the CS side cut from 192 to 144 um the gate load per phase fell from 240 to 192 um.
+The on-time at ss_cold rose to 40 ps, and in the signoff run before the quads were drawn the conv bench gave 14.4 dB
+at tt, 13.0 at ss_cold, 15.9 at ss_hot and 14.8 at ff_hot, against 13.9, 9.8, 15.5 and 14.8 before. S11 with the LO
+running lost 0.3 dB at tt (-6.27 dB) and at ff_hot (-5.67 dB), because XCS swings more against the smaller
+switches. The trials that led there are candidates 5 to 8 in doc/failures/transconductor-isolation.md.
+
 ## What is left
 
 Above 1.6 kohm R_L buys less than 0.3 dB per step. The next decibels need less shunt at XCS, which costs S11 with the
