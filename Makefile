@@ -21,13 +21,16 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
 	$(PYTHON) layout/umara_quad.py build/layout/umara_quad.gds
+	$(PYTHON) layout/umara_gm.py build/layout/umara_gm.gds
 
 layout-plot: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/umara_quad_png.py -rd gds=build/layout/umara_quad.gds \
 		-rd png=doc/plots/umara_quad_layout.png
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/umara_quad_png.py -rd gds=build/layout/umara_gm.gds \
+		-rd png=doc/plots/umara_gm_layout.png
 
-# receiver at tt: gain, quadrature and power
-sim:
+# receiver at tt: gain, quadrature and power, with the quads extracted
+sim: layout
 	$(SIGNOFF) sim signoff/umara.toml conv --corner tt
 
 # S11 with the LO running at 0.5 and 1.5 GHz, tt, two runs in parallel with make -j2

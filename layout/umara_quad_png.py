@@ -1,4 +1,4 @@
-# Picture of the umara_quad layout for the datasheet (klayout -zz -r, after make layout)
+# Picture of a drawn layout for the datasheet (klayout -zz -r, after make layout)
 import os
 from pathlib import Path
 

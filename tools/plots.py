@@ -15,6 +15,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import conv_post  # noqa: E402
 from tools import measure  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
@@ -43,12 +45,13 @@ def s11(runs, out):
 
 
 def conv(runs, out):
-    path = runs / "conv" / "tt" / "conv.dat"
-    time, if_i, if_q, *_ = measure.read_columns(path, 6)
+    folder = runs / "conv" / "tt"
+    time, if_i, if_q, *_ = measure.read_columns(folder / "conv.dat", 6)
+    start, stop = conv_post.deck_window(folder / "conv.sp")
     fig, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
     axis.plot(time * 1e9, if_i * 1e3, label="I (IFIP - IFIN)")
     axis.plot(time * 1e9, if_q * 1e3, label="Q (IFQP - IFQN)")
-    axis.axvspan(200, 400, color="0.9")
+    axis.axvspan(start * 1e9, stop * 1e9, color="0.9", label="FFT window")
     finish(fig, axis, ("time (ns)", "IF (mV)", "IF outputs, -40 dBm at 2.41 GHz, LO 2.4 GHz, tt"), out / "conv_if.png")
 
 

@@ -87,6 +87,12 @@ Draw the switching quads into `build/layout/umara_quad.gds` and check them
     make layout
     signoff run signoff/umara_quad.toml
 
+Two longer runs stay outside CI. `make -j2 s11-lo` runs conv at tt with the LO
+at 0.5 and 1.5 GHz, for S11 with the LO running across the band, and
+`make crossed` runs the shortest bench of each block at crossings of process,
+passives, supply and temperature that the locked corners leave out
+(doc/crossed-corners.md).
+
 The project needs `signoff`, the sign-off command installed on the design
 machines, with ngspice 45, Verilator, Yosys, KLayout and the IHP SG13G2 kit under
 `$PDK_ROOT`. `signoff run signoff/umara.toml` runs every bench at every corner

@@ -1,5 +1,7 @@
 # Block benches at crossed corners
 
+These runs were made on commit 7425279, with the quads as schematics and a VL sink of 40 x IBCM.
+
 The four locked corners pair the slow transistors with worst-case passives at 1.08 V and the fast
 transistors with best-case passives at 1.32 V and 105 C. We ran the shortest bench of each analog
 block once at twelve crossings of process, passives, supply and temperature that these corners
@@ -127,7 +129,9 @@ negative overlap is a gap between one phase falling and the next rising.
   (2.6 nA), so the whole VL sink current (0.69 mA) comes from the IF nodes through R_L, and VL sits
   at 256 mV, below the IF common mode of 380 mV. The common mode stays 22 mV above VCMREF (358 mV),
   and the loop has no PMOS current left to reduce. At 1.08 V and otherwise the same crossing the
-  loop holds 71.5 deg and 239 mV.
+  loop holds 71.5 deg and 239 mV. Mended: the VL sink went back to 48 x IBCM, and the cmfb bench at
+  ff, 1.32 V, -40 C, bcs (`signoff sim signoff/umara.toml cmfb --corner ff_hot --at temp=-40`) then
+  gave 72.7 deg and an OTA saturation margin of 194 mV.
 - No other run failed and no other figure missed its row. The closest were S11 of -8.10 dB at sf,
   1.08 V, 105 C, typ (at most -8 dB) and V_DS of M_CG of 140 mV at ff, 1.08 V, -40 C, bcs (at
   least 120 mV).

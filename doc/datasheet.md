@@ -14,7 +14,7 @@ of each IF pair in phase and cancels in the differential output.
 |---|---|---|
 | RFIN | input | RF input, through an external DC block (see below) |
 | LOIP, LOIN, LOQP, LOQN | input | 25% LO pulses, CMOS levels, phases 0, 180, 90 and 270 degrees |
-| IFIP, IFIN, IFQP, IFQN | output | IF outputs, about 0.5 V common mode, pulled to VSS in power-down |
+| IFIP, IFIN, IFQP, IFQN | output | IF outputs, common mode 0.32 to 0.67 V over the corners (0.45 V at tt), pulled to VSS in power-down |
 | TRIM3..TRIM0 | input | TRIM_BIAS, static from fuses, code 8 nominal |
 | AUX2..AUX0 | input | CS gain trim, static from fuses, code 4 nominal |
 | ITEST | output | 1:1 copy of the reference current, held at 0.6 V by the tester |
@@ -63,22 +63,48 @@ designed balance against process and mismatch.
 
 ## Results
 
-All figures come from the schematic with estimated wire loads, in the signoff run of commit 6c289fe (`.ci/run` on a clean clone). Each is the worst over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V, 105 C) unless the row names one corner.
+The figures come from the signoff run of commit d238db2 on this machine
+(`signoff run signoff/umara.toml`). The switching quads are simulated from their
+extracted layout (capacitance only), every other block from its schematic with
+estimated wire loads. Each figure is the worst over the corners tt (1.2 V, 27 C),
+ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V, 105 C)
+unless the row names one corner.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Conversion gain (dB) | 13.9 | 9.8 | 15.5 | 14.8 | at least 16 |
-| Noise figure after trim (dB) | 4.14 | 3.98 | 5.52 | 4.83 | at most 4.5 |
-| S11, all LO phases high (dB) | -9.7 | -8.6 | -6.9 | -10.0 | at most -8 |
-| S11 at 2.41 GHz, LO running (dB) | -6.6 | -7.5 | -6.2 | -5.9 | at most -8 |
-| Quadrature error (deg) | 0.0005 | | 0.075 (worst) | | at most 10 |
+| Conversion gain (dB) | 13.3 | 11.1 | 13.8 | 13.8 | at least 16 |
+| Noise figure after trim (dB) | 4.12 | 3.57 | 5.42 | 4.90 | at most 4.5 |
+| S11, all LO phases high (dB) | -9.8 | -8.8 | -7.5 | -10.1 | at most -8 |
+| S11 at 2.41 GHz, LO running (dB) | -6.8 | -7.5 | -6.6 | -6.1 | at most -8 |
+| Quadrature error (deg) | 0.0014 | 0.005 | 0.74 | 0.007 | at most 10 |
 | Wake-up to settled and READY (us) | 1.70 | 1.70 | 1.70 | 1.70 | at most 2 |
-| Power-down current (uA) | 0.6 (least) | | | 6.4 | at most 10 at ff_hot |
-| Active power (mW) | 15.4 | | | | at most 20 at tt |
-| CMFB phase margin (deg) | 100 | 99 | 85 | 101 | at least 45 |
+| Power-down current (uA) | 0.6 (least) | | | 8.9 | at most 10 at ff_hot |
+| Active power (mW) | 16.9 | | | | at most 20 at tt |
+| CMFB phase margin (deg) | 95 | 95 | 122 | 95 | at least 45 |
+| CMFB saturation margin (mV) | 298 | 329 | 53 | 185 | at least 50 |
 | Reference start-up (us) | 0.17 | 0.19 | 0.25 | 0.17 | at most 2 |
 
-The reference current after trim is within 2.13% of 25 uA at 27 C over tt, ss and ff, 1.08 to 1.32 V and 8 mismatch samples (limit 4%). Over the same 8 samples at tt the noise figure ranges from 4.07 to 8.18 dB, so that row is not met.
+The reference current after trim is within 2.13% of 25 uA at 27 C over tt, ss
+and ff, 1.08 to 1.32 V and 8 mismatch samples (limit 4%). Over 8 mismatch samples
+at tt the noise figure ranges from 4.01 to 4.53 dB, so one sample misses the row
+by 0.03 dB. The CMFB saturation margin holds 252 mV or more over 8 samples at tt
+and at ss_cold, but at ss_hot three of 8 samples put the feedback PMOS in triode
+(-51 mV at worst).
+
+Drawn, the quads cost 1.1 dB of gain at tt against their schematic (14.4 dB from
+`signoff sim` of conv at tt on the same circuit with the quads as schematics),
+because their XCG, XCS and IF wiring adds to the admittance that the transparent
+quads see.
+
+`make -j2 s11-lo` ran conv at tt with the LO at 0.5 and 1.5 GHz on the schematic
+netlists of commit a14b317 (the make target runs outside signoff, so the quads are
+not extracted there):
+
+| LO (GHz) | Conversion gain (dB) | S11 with the LO running (dB) |
+|---|---|---|
+| 0.5 | 21.1 | -9.8 |
+| 1.5 | 17.3 | -7.5 |
+| 2.4 (the conv bench, same schematic netlists) | 14.4 | -6.3 |
 
 ## Curves
 
@@ -93,7 +119,8 @@ The plots are made by `tools/plots.py` from the run folders of the same signoff 
 ## Layout
 
 The switching quads (umara_quad) are the first block drawn. `layout/umara_quad.py`
-places the kit's nmos PCells in groups of six 4 um fingers and reads every size
+is a gdstk script that takes only the transistors from the kit's nmos PCell and
+places them in groups of six 4 um fingers and reads every size
 from `spice/umara_quad.spice`. Each quad has three CS rows and one CG row, and in
 every row the two switches of a pair sit in ABBA order with two dummy fingers at
 each end. Neighbouring rows are mirrored so that they share a gate channel. The
@@ -116,24 +143,87 @@ switch, mostly in the Via2 cuts and the Metal3 trunks out to the ports.
 | CG side, schematic | 43.6 | 135.2 | 31.4 |
 | CG side, extracted | 49.2 | 140.9 | 37.0 |
 
-The picture is made by `make layout-plot` (`layout/umara_quad_png.py`).
+The pictures are made by `make layout-plot` (`layout/umara_quad_png.py`).
 
 ![umara_quad layout](plots/umara_quad_layout.png)
 
+### Transconductor
+
+The transconductor (umara_gm) is drawn the same way by `layout/umara_gm.py`, with
+the kit's nmos, pmos, rppd and cmim PCells and every size read from
+`spice/umara_gm.spice`. Its devices stand in six rows. From the bottom these are
+the bias NMOS, the bias PMOS (logic inverters, switches and clamps of both), the
+8 x PMOS mirror, the NMOS RF row, the PMOS RF row and the resistors. The coupling
+capacitors, XCDEC and XCPB form a row on top, and the slice capacitors stand in
+columns left of the resistors.
+
+The CS devices are drawn as units of 10 fingers, 13 for the main device and 1, 2
+and 4 for the AUX slices, in the same common-centroid order in the N and the P row
+(M main, 0 to 2 the slices):
+
+    MMM2M 1M2M0 MM2M1 M2MMM
+
+A tie stands between groups of five and a two-finger dummy at each end. The N and
+P units are stacked, so XCS is one Metal2 track between the two RF rows, and XCG
+lies next to it between M_CG and the bleed PMOS. M_CG is split in three with ties
+between the pieces, its replica XMR is beside it and R_B at its end, and XCDEC
+sits above it. The bleed resistor is over the bleed PMOS, and the bias mirrors are
+in ABBA order.
+
+Each row has its gates on one side and its sources and drains on the other. A
+Metal1 stub takes each terminal to its net's Metal2 track in the channel between
+two rows, and Metal3 spines join the tracks of a net and reach its capacitor
+plates. The supplies have wide tracks and several spines. A port is labelled on
+the track where most of its pins land, so RFIN is on the M_CG sources and VSS on
+the CS sources. The block measures 182.7 um by 224.1 um.
+
+`signoff run signoff/umara_gm.toml` checks DRC and LVS and measures the CG
+transconductance at 2.4 GHz on the block alone (`benches/gm_alone.sp`). The bias
+lines are ideal 25 uA sources scaled with temperature, XCG and XCS are held at
+V(RFIN) + 0.23 V, and RFIN is driven from 50 ohm through the DC block and the pad.
+The deck also prints S11 of the block alone.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| g_CG (mS), schematic | 17.08 | 13.67 | 20.74 |
+| g_CG (mS), extracted | 16.49 | 13.26 | 19.93 |
+| S11 at 2.4 GHz (dB), schematic | -10.46 | -9.57 | -10.57 |
+| S11 at 2.4 GHz (dB), extracted | -8.18 | -7.49 | -8.50 |
+
+The wiring takes 3 to 4% of g_CG, mostly in the VSS return that the CS sources
+share with M_CG and in the RFIN wiring. S11 suffers more, because the extracted
+netlist adds about 400 fF at RFIN. Most of it sits on the CS gate nets (gate
+straps, tracks and spines, and about 90 fF of bottom plates), which reach RFIN
+through the coupling capacitors. The receiver benches still simulate the
+schematic of umara_gm, so this is not yet in the receiver's S11.
+
+![umara_gm layout](plots/umara_gm_layout.png)
+
 ## Known limitations
 
-This is a first cut at schematic level with estimated wire loads. Only the
-switching quads are drawn so far, and every figure above comes from the
-schematic. The rows below are not met and stand on the pending list with their
-figures.
+The switching quads and the transconductor are drawn. The receiver benches
+simulate the quads' extracted netlist with capacitance only, because with the
+wire resistance the conv transient ran 30 times slower; the on-resistance row of
+the quads alone includes it. The transconductor is simulated from its schematic
+in the receiver benches, because its drawn RFIN wiring still adds about 400 fF
+and costs 2 dB of S11 (above). The other blocks are schematics with estimated
+wire loads, and the estimated routes between blocks stay until the top is drawn. The rows below are
+not met and stand on the pending list with their figures.
 
-- Conversion gain is about 14 dB at tt against 16 dB. With the LO running, the
-  quads turn the IF voltage back into an RF swing at XCG and XCS, and the
-  capacitance and output conductance there take about 40% of the RF current
-  (doc/failures/conversion-gain.md).
+- Conversion gain misses 16 dB at every corner. With the LO running, the quads
+  turn the IF voltage back into an RF swing at XCG and XCS, and the capacitance
+  and output conductance there take the current before the switches. Cascoding
+  the transconductors does not fit 1.08 V
+  (doc/failures/transconductor-isolation.md).
 - The noise figure meets 4.5 dB at tt and ss_cold but not at 105 C, where the CS
-  devices and the quad switches, with little overdrive at 1.08 V, dominate.
-- With mismatch, the CS bias can unbalance M_CSN and M_CSP by a quarter of a
-  milliampere. In the static noise run this starves M_CG (DR14).
+  devices and the switches dominate F - 1.
+- With mismatch, one tt sample of eight misses 4.5 dB by a few hundredths: its
+  AUX trim reads a squeezed M_CG with GIP held high and fuses a low code.
 - Static S11 misses -8 dB at ss_hot, and S11 with the LO running misses it at
-  every corner, because the CS gate-drain capacitance sees the XCS swing.
+  every corner with a 2.4 GHz LO, because the CS gate-drain capacitance sees the
+  XCS swing. With the LO at 0.5 GHz it meets the row (below).
+- At ss_hot the CMFB feedback PMOS is saturated at the nominal point, but the CS
+  N half runs above the P half there, and in some mismatch samples the PMOS
+  enters triode (doc/failures/cmfb-saturation-margin.md).
+- The model, the sequencer's bench and flow, and the layout of the
+  transconductors are not built yet.
