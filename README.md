@@ -72,7 +72,7 @@ LO running):
 
     make sim
 
-The signoff sim run of conv at tt took 10 minutes of one core on this machine.
+With the quads extracted, the signoff sim run of conv at tt took 25 minutes of one core on this machine, with other runs beside it.
 `signoff sim` exits with status 1 when any row misses its limit, whether or not
 it is pending, so make ends with "Error 1" as long as the conversion gain and S11
 with the LO running are missed at tt.
