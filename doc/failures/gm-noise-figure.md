@@ -5,7 +5,10 @@ Cause: the kit's PMOS has a channel noise of gamma 1.3 to 2.2 against gm (tt tab
 and at L 0.13 um the gate overlap (about 0.4 fF/um per side) dominates the CS input capacitance. The overlap to XCS is multiplied by
 g_CS times the XCS impedance, so S11 at ss_cold, not the current, limits the CS size. At 1.08 V the switches have little overdrive,
 and at 105 C every excess term grows by 1.26.
-Now: 4.03 dB at tt, 4.07 at ss_cold, 4.98 at ss_hot, 4.73 at ff_hot, S11 -8.22 dB at worst (ss_cold). ss_hot and ff_hot still fail.
+Then: 4.03 dB at tt, 4.07 at ss_cold, 4.98 at ss_hot, 4.73 at ff_hot, S11 -8.22 dB at worst (ss_cold). ss_hot and ff_hot still failed.
+Now, with the L 0.18 um switches, the 8-finger CS bias diodes, the lower VCMREF and the quads extracted (signoff run of d238db2):
+4.12 dB at tt, 3.57 at ss_cold, 5.42 at ss_hot, 4.90 at ff_hot. At ss_hot the CS devices give about 1.5 of F - 1 and R_B 0.2.
+With the schematic quads the same circuit gave 5.20 dB at ss_hot, where the AUX trim fused code 5 instead of 4.
 With the bias block in place of the ideal bias lines: 4.09, 4.12, 5.00, 4.83 dB.
 
 Attempts, nf_db at tt / worst corner, S11 at its worst corner:
