@@ -1,17 +1,12 @@
 # umara_gm layout, sized from spice/umara_gm.spice (python3 layout/umara_gm.py [out.gds])
-import os
 import statistics
 import sys
-import tempfile
 from functools import cache
 from pathlib import Path
 
 import gdstk
-import klayout.db
 
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-sys.path += [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+from kit import pcell, rect
 
 SPICE = Path("spice/umara_gm.spice")
 OUTPUT = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/umara_gm.gds")
@@ -67,11 +62,6 @@ CAP_ROW = ["XCCN", "XCCP", "XCDEC", "XCPB"]
 SLICE_CAPS = [["XC2N"], ["XC2P"], ["XC1N", "XC0N"], ["XC1P", "XC0P"]]
 
 
-def rect(cell, layer, x1, x2, y1, y2):
-    cell.add(gdstk.rectangle((min(x1, x2), min(y1, y2)), (max(x1, x2), max(y1, y2)),
-                             layer=layer[0], datatype=layer[1]))
-
-
 def cuts(cell, layer, x1, x2, y1, y2, size, pitch):
     """As many cuts as fit in the box, centred."""
     nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
@@ -107,24 +97,6 @@ for line in SPICE.read_text().splitlines():
     params = {key: float(value.rstrip("u")) for key, value in (field.split("=") for field in fields[index + 1:])}
     devices[fields[0]] = dict(kind=MODELS[fields[index]], nets=fields[1:index], **params)
 assert len(devices) == 87, f"expected 87 devices in {SPICE}, found {len(devices)}"
-
-
-# IHP PCells, one at a time
-@cache
-def pcell(kind, **params):
-    # gdstk reads no layout from memory, so the PCell goes through a scratch GDS
-    layout = klayout.db.Layout()
-    layout.dbu = 0.001
-    values = {key: f"{value:g}u" if key in ("w", "l") else str(value) for key, value in params.items()}
-    layout.create_cell(kind, "SG13_dev", values)
-    options = klayout.db.SaveLayoutOptions()
-    options.write_context_info = False
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "pcell.gds")
-        layout.write(path, options)
-        (cell,) = gdstk.read_gds(path).top_level()
-    cell.name = "_".join([kind] + [f"{key}{value:g}" for key, value in params.items()]).replace(".", "p")
-    return cell
 
 
 # Row items in their own frame: v = 0 at the active edge on the gate side, gates at v < 0.

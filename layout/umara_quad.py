@@ -1,18 +1,12 @@
 # umara_quad layout, sized from spice/umara_quad.spice (python3 layout/umara_quad.py [out.gds])
 import math
-import os
 import re
 import sys
-import tempfile
-from functools import cache
 from pathlib import Path
 
 import gdstk
-import klayout.db
 
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-sys.path += [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+from kit import pcell, rect
 
 SPICE = Path("spice/umara_quad.spice")
 OUTPUT = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/umara_quad.gds")
@@ -28,10 +22,6 @@ CUT, VIA = 0.16, 0.19
 
 ACTIV, POLY, CONT, PSD, METAL1, VIA1, METAL2, VIA2, METAL3 = (
     (number, 0) for number in (1, 5, 6, 14, 8, 19, 10, 29, 30))
-
-
-def rect(cell, layer, x1, x2, y1, y2):
-    cell.add(gdstk.rectangle((x1, y1), (x2, y2), layer=layer[0], datatype=layer[1]))
 
 
 def cuts(cell, layer, x, y, size, nx=1, ny=1, pitch=0.41):
@@ -75,21 +65,8 @@ row_sides = ["XCS"] * (cs_fingers // cg_fingers) + ["XCG"]
 
 
 # IHP PCells, one at a time
-@cache
 def nmos(fingers):
-    # gdstk reads no layout from memory, so the PCell goes through a scratch GDS
-    pcell = klayout.db.Layout()
-    pcell.dbu = 0.001
-    params = {"w": f"{fingers * finger:g}u", "l": f"{length:g}u", "ng": str(fingers)}
-    pcell.create_cell("nmos", "SG13_dev", params)
-    options = klayout.db.SaveLayoutOptions()
-    options.write_context_info = False
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "nmos.gds")
-        pcell.write(path, options)
-        (cell,) = gdstk.read_gds(path).top_level()
-    cell.name = f"nmos_ng{fingers}"
-    return cell
+    return pcell("nmos", w=fingers * finger, l=length, ng=fingers)
 
 
 unit = nmos(group)
