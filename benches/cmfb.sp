@@ -31,7 +31,7 @@ alter @n.xrx.xifload.xrlink.nr1[sw_mman] = 0
 alter @n.xrx.xifload.xrlink.nr1[m] = 1e-9
 op
 
-* OTA output distance from the nearer rail, printed only
+* OTA output distance from the nearer rail
 let supply = v(vdd)
 let ota = v(xrx.xifload.ota)
 let ota_margin = ota
