@@ -32,8 +32,10 @@ in use.
      - serious
      - VCMREF is a V(RFIN) replica plus a switch-replica drop, and the bleed
        cuts the load drop.
-     - rows cmfb_pmos_headroom (conv, at least 150 mV) and cmfb_ota_margin
-       (cmfb, V_DS minus V_DSsat of XMC2, XML2 and XMCMFB at least 50 mV)
+     - rows cmfb_pmos_headroom (conv, at least 150 mV), cmfb_ota_margin
+       (cmfb, V_DS minus V_DSsat of XMC2, XML2 and XMCMFB at least 50 mV) and
+       cmfb_ota_rail_distance (the OTA output at least 100 mV from either
+       rail)
    * - DR3
      - The conv FFT window fell inside the CS gate settling after an operating
        point taken with the LO low.
@@ -266,8 +268,9 @@ in use.
 Changes from the plan
 ---------------------
 
-The first build moved the following away from the operating point of the plan.
-They have not been through a review of their own yet.
+The first and second builds moved the following away from the operating point
+of the plan. They are sizings within the planned blocks and have not been
+through a review of their own.
 
 .. list-table::
    :header-rows: 1
@@ -291,3 +294,12 @@ They have not been through a review of their own yet.
      - OTA driving a PMOS into VL
      - folded cascode driving the PMOS gate directly, and a constant sink of
        48 x IBCM from VL (DR10, doc/failures/umara_ifload-cmfb-loop-gain.md)
+   * - CMFB feedback PMOS and VCMREF
+     - PMOS sized for the nominal load, VCMREF a V(RFIN) replica plus a switch
+       drop
+     - 576 um PMOS and a 28 kohm replica (0.44 V at tt), so the PMOS stays
+       saturated at ss_hot (DR18, doc/failures/cmfb-saturation-margin.md)
+   * - CS bias
+     - diodes of many fingers at up to 200 uA, mirror ratios near 10
+     - 8 fingers at 200 uA, ratio about 21 at code 4, fed through 1:8
+       mirrors at L 1 um from the 25 uA lines (DR14)
