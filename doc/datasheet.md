@@ -63,8 +63,9 @@ designed balance against process and mismatch.
 
 ## Results
 
-The figures come from the signoff run of commit d238db2 on this machine
-(`signoff run signoff/umara.toml`). The switching quads are simulated from their
+The figures come from `signoff run signoff/umara.toml` in the CI run of commit
+07afe21 on a clean clone, which gave the same figures as the earlier signoff run of
+d238db2 on the same circuit. The switching quads are simulated from their
 extracted layout (capacitance only), every other block from its schematic with
 estimated wire loads. Each figure is the worst over the corners tt (1.2 V, 27 C),
 ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V, 105 C)
@@ -136,6 +137,10 @@ source and drain (`benches/quad_ron.sp`). The extracted netlist includes the
 wire resistance, which adds about 2.6 ohm to a CS switch and 5.6 ohm to a CG
 switch, mostly in the Via2 cuts and the Metal3 trunks out to the ports.
 
+The extracted figures are from the CI run of commit 07afe21, the schematic ones
+from `signoff sim signoff/umara_quad.toml quad_ron --schematic` on the same
+circuit.
+
 | On-resistance (ohm) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | CS side, schematic | 14.5 | 45.1 | 10.5 |
@@ -182,6 +187,9 @@ transconductance at 2.4 GHz on the block alone (`benches/gm_alone.sp`). The bias
 lines are ideal 25 uA sources scaled with temperature, XCG and XCS are held at
 V(RFIN) + 0.23 V, and RFIN is driven from 50 ohm through the DC block and the pad.
 The deck also prints S11 of the block alone.
+
+The extracted figures are from the CI run of commit 07afe21, the schematic ones
+from `signoff sim signoff/umara_gm.toml gm_alone --schematic` on the same circuit.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
