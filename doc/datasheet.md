@@ -214,9 +214,9 @@ simulate the quads' extracted netlist with capacitance only, because with the
 wire resistance the conv transient ran 30 times slower; the on-resistance row of
 the quads alone includes it. The transconductor is simulated from its schematic
 in the receiver benches, because its drawn RFIN wiring still adds about 400 fF
-and costs 2 dB of S11 (above). The other blocks are schematics with estimated
-wire loads, and the estimated routes between blocks stay until the top is drawn. The rows below are
-not met and stand on the pending list with their figures.
+and costs 2 dB of S11 (Layout). The other blocks are schematics with estimated
+wire loads, and the estimated routes between blocks stay until the top is drawn.
+The rows below are not met and stand on the pending list with their figures.
 
 - Conversion gain misses 16 dB at every corner. With the LO running, the quads
   turn the IF voltage back into an RF swing at XCG and XCS, and the capacitance
@@ -229,9 +229,8 @@ not met and stand on the pending list with their figures.
   AUX trim reads a squeezed M_CG with GIP held high and fuses a low code.
 - Static S11 misses -8 dB at ss_hot, and S11 with the LO running misses it at
   every corner with a 2.4 GHz LO, because the CS gate-drain capacitance sees the
-  XCS swing. With the LO at 0.5 GHz it meets the row (below).
+  XCS swing. With the LO at 0.5 GHz it meets the row (Results).
 - At ss_hot the CMFB feedback PMOS is saturated at the nominal point, but the CS
   N half runs above the P half there, and in some mismatch samples the PMOS
   enters triode (doc/failures/cmfb-saturation-margin.md).
-- The model, the sequencer's bench and flow, and the layout of the
-  transconductors are not built yet.
+- The model and the sequencer's bench and flow are not built yet.
