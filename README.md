@@ -85,8 +85,8 @@ LO running):
 
     make sim
 
-With the quads extracted, the signoff sim run of conv at tt took 25 minutes of one core on this machine, with other runs beside it.
-`signoff sim` exits with status 1 when any row misses its limit, whether or not
+With the quads extracted, the signoff sim run of conv at tt took 25 minutes of
+one core on this machine, with other runs beside it. `signoff sim` exits with status 1 when any row misses its limit, whether or not
 it is pending, so make ends with "Error 1" as long as the conversion gain and S11
 with the LO running are missed at tt.
 
@@ -94,11 +94,12 @@ Run the tests:
 
     make test
 
-Draw the switching quads into `build/layout/umara_quad.gds` and check them
-(DRC, LVS and their on-resistance after extraction):
+Draw the switching quads and the transconductor into `build/layout/` and check
+them (DRC, LVS and one row each after extraction):
 
     make layout
     signoff run signoff/umara_quad.toml
+    signoff run signoff/umara_gm.toml
 
 Two longer runs stay outside CI. `make -j2 s11-lo` runs conv at tt with the LO
 at 0.5 and 1.5 GHz, for S11 with the LO running across the band, and
