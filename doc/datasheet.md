@@ -203,7 +203,13 @@ share with M_CG and in the RFIN wiring. S11 suffers more, because the extracted
 netlist adds about 400 fF at RFIN. Most of it sits on the CS gate nets (gate
 straps, tracks and spines, and about 90 fF of bottom plates), which reach RFIN
 through the coupling capacitors. The receiver benches still simulate the
-schematic of umara_gm, so this is not yet in the receiver's S11.
+schematic of umara_gm, so this is not yet in the receiver's S11. With its
+extracted netlist (capacitance only) in the receiver, `signoff sim` of s11 and nf
+on commit 1b109c5 gave S11 of -7.26 dB at tt and -5.98 dB at ss_hot and a noise
+figure of 4.43 dB at tt and 6.04 dB at ss_hot. The CS path also loses about 6%
+against the CG path (IFIN over IFIP 2.89 at code 4 against 3.07), so the AUX
+trim fuses code 6. The drawing has to come closer to its schematic before the
+receiver uses it.
 
 ![umara_gm layout](plots/umara_gm_layout.png)
 
