@@ -56,7 +56,7 @@ What each taught us:
 ## The reviewed proposal
 
 The plan that followed, cascodes on M_CG and on both CS halves with a slow servo that sets the CS P bias from the
-DC voltage across the IF loads, went to one reviewer with only the specification and the plan. It failed on four
+DC voltage across the IF loads, went to a review that saw only the specification and the plan. It failed on four
 serious findings (doc/design_review.rst, DR21 to DR24): the CG cascode raises the common mode and shuts the switches
 at the slow corners, the stacks do not fit in 1.08 V at ss_hot once the I x R offsets scale by 1.35, the CMFB plant
 becomes an integrator against the servo, and the servo's slew from power-down overruns the wake-up row. It was not
