@@ -38,12 +38,8 @@ def main(argv):
     deck = (ROOT / "benches" / "conv.sp").read_text()
     for lo_hz in frequencies:
         folder = ROOT / "build" / "conv_lo" / corner / f"{lo_hz:g}"
-        codes = trims.production_codes(header, netlist, folder)
-        text = trimmed.trimmed_deck(deck_at(deck, lo_hz), header, netlist, codes)
-        spice.run(text, folder, "conv")
-        window = conv_post.deck_window(folder / "conv.sp")
-        values = conv_post.figures(folder / "conv.dat", window, conv_post.deck_rf_hz(folder / "conv.sp"))
-        for name, value in values.items():
+        trimmed.run_trimmed(deck_at(deck, lo_hz), "conv", header, netlist, folder)
+        for name, value in conv_post.run_figures(folder).items():
             print(f"f_lo {lo_hz / 1e9:g} GHz: {name} = {value:.4f}")
     return 0
 

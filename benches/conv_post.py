@@ -82,10 +82,15 @@ def figures(path, window, rf_hz=RF_HZ):
     }
 
 
-def main(folder):
+def run_figures(folder):
+    """Figures of one conv run folder, read with the window and LO of the deck that ran there."""
     folder = Path(folder)
     deck = folder / "conv.sp"
-    for name, value in figures(folder / "conv.dat", deck_window(deck), deck_rf_hz(deck)).items():
+    return figures(folder / "conv.dat", deck_window(deck), deck_rf_hz(deck))
+
+
+def main(folder):
+    for name, value in run_figures(folder).items():
         print(f"{name} = {value:.4f}")
 
 

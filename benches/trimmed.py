@@ -28,14 +28,19 @@ def trimmed_deck(deck_text, header, netlist, codes):
     return f"{title}\n{header}\n{netlist}\n{body}"
 
 
+def run_trimmed(deck_text, name, header, netlist, folder):
+    """Search the production codes in folder, then run deck_text there with them."""
+    codes = trims.production_codes(header, netlist, folder)
+    return spice.run(trimmed_deck(deck_text, header, netlist, codes), folder, name), codes
+
+
 def main(argv):
     if len(argv) not in (2, 3):
         print(__doc__.split("\n\n")[1], file=sys.stderr)
         return 2
     deck = Path(argv[1])
     header, netlist, folder = trims.load_context()
-    codes = trims.production_codes(header, netlist, folder)
-    values = spice.run(trimmed_deck(deck.read_text(), header, netlist, codes), folder, deck.stem)
+    values, codes = run_trimmed(deck.read_text(), deck.stem, header, netlist, folder)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     print(f"trim_code = {codes['trim_code']}")

@@ -34,3 +34,11 @@ def pcell(kind, **params):
         (cell,) = gdstk.read_gds(path).top_level()
     cell.name = "_".join([kind] + [f"{key}{value:g}" for key, value in params.items()]).replace(".", "p")
     return cell
+
+
+def write(top, path):
+    """top and every cell below it into one GDS file."""
+    library = gdstk.Library()
+    library.add(top, *top.dependencies(True))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from kit import pcell, rect
+from kit import pcell, rect, write
 
 SPICE = Path("spice/umara_gm.spice")
 OUTPUT = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/umara_gm.gds")
@@ -475,9 +475,6 @@ for net in PORTS:
     rect(top, (10, 2), x - 0.5, x + 0.5, y1, y2)
     top.add(gdstk.Label(net, (x, (y1 + y2) / 2), layer=10, texttype=25))
 
-library = gdstk.Library()
-library.add(top, *top.dependencies(True))
-OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-library.write_gds(OUTPUT)
+write(top, OUTPUT)
 (x1, y1), (x2, y2) = top.bounding_box()
 print(f"{OUTPUT}: {x2 - x1:.2f} x {y2 - y1:.2f} um, {len(spines)} spines, {len(tracks)} tracks")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from kit import pcell, rect
+from kit import pcell, rect, write
 
 SPICE = Path("spice/umara_quad.spice")
 OUTPUT = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/umara_quad.gds")
@@ -212,9 +212,6 @@ for net, (x, y, width) in ports.items():
     rect(top_cell, (number, 2), x - width / 2, x + width / 2, y - OVERHANG / 2, y + OVERHANG / 2)
     top_cell.add(gdstk.Label(net, (x, y), layer=number, texttype=25))
 
-library = gdstk.Library()
-library.add(top_cell, *top_cell.dependencies(True))
-OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-library.write_gds(OUTPUT)
+write(top_cell, OUTPUT)
 (x1, y1), (x2, y2) = top_cell.bounding_box()
 print(f"{OUTPUT}: {x2 - x1:.2f} x {y2 - y1:.2f} um, ports {' '.join(sorted(ports))}")
