@@ -24,14 +24,14 @@ sequencer brings the macro out of power-down.
 ## Results
 
 The table is signoff's `spec/table.md` from `signoff run signoff/umara.toml` in
-`.ci/run` on a clean clone of commit 07afe21 (production trims applied at every
+`.ci/run` on a clean clone of commit d7aedd4 (production trims applied at every
 corner; the commits after it change documents only). The switching quads are
 simulated from their extracted layout with capacitance only, and every other
 block from its schematic with estimated wire loads, although signoff's status
 column names the schematic alone. Its verdict was SIGNOFF OPEN: every failing
 item is listed in `signoff/pending`. The drawn blocks' own configurations,
 `signoff/umara_quad.toml` and `signoff/umara_gm.toml`, gave SIGNOFF PASS in the
-same run (zero DRC errors, LVS match, their own rows met). CI took 1657 s on 8
+same run (zero DRC errors, LVS match, their own rows met). CI took 1599 s on 8
 cores.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |

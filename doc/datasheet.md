@@ -64,7 +64,7 @@ designed balance against process and mismatch.
 ## Results
 
 The figures come from `signoff run signoff/umara.toml` in the CI run of commit
-07afe21 on a clean clone, which gave the same figures as the earlier signoff run of
+d7aedd4 on a clean clone, which gave the same figures as the earlier signoff run of
 d238db2 on the same circuit. The switching quads are simulated from their
 extracted layout (capacitance only), every other block from its schematic with
 estimated wire loads. Each figure is the worst over the corners tt (1.2 V, 27 C),
@@ -137,7 +137,7 @@ source and drain (`benches/quad_ron.sp`). The extracted netlist includes the
 wire resistance, which adds about 2.6 ohm to a CS switch and 5.6 ohm to a CG
 switch, mostly in the Via2 cuts and the Metal3 trunks out to the ports.
 
-The extracted figures are from the CI run of commit 07afe21, the schematic ones
+The extracted figures are from the CI run of commit d7aedd4, the schematic ones
 from `signoff sim signoff/umara_quad.toml quad_ron --schematic` on the same
 circuit.
 
@@ -188,7 +188,7 @@ lines are ideal 25 uA sources scaled with temperature, XCG and XCS are held at
 V(RFIN) + 0.23 V, and RFIN is driven from 50 ohm through the DC block and the pad.
 The deck also prints S11 of the block alone.
 
-The extracted figures are from the CI run of commit 07afe21, the schematic ones
+The extracted figures are from the CI run of commit d7aedd4, the schematic ones
 from `signoff sim signoff/umara_gm.toml gm_alone --schematic` on the same circuit.
 
 | Figure | tt | ss_cold | ff_hot |
