@@ -20,9 +20,9 @@ TRIM_CODES = range(16)
 AUX_CODES = range(8)
 # IFIN over IFIP with GIP high at 100 MHz at code 4, from the AUX search of the
 # nf bench at tt with the nominal design (ratio_4 in its trim_aux.log), with the
-# quads extracted. It moves with R_L, the CS output resistance and the quads, so
-# it is taken again after such changes.
-DESIGN_RATIO = 3.07
+# quads and the transconductor extracted. It moves with R_L, the CS output
+# resistance, the quads and the drawn wiring, so it is taken again after such changes.
+DESIGN_RATIO = 3.02
 AUX_TONE_HZ = 100e6
 # R_L as drawn, for reading the CS imbalance from the IFIN drop
 RL_NOMINAL = 800.0

@@ -29,15 +29,21 @@ STACK = 2.2         # Metal3 to TopMetal1 pad under a top plate
 CUT, VIA, TOP_CUT = 0.16, 0.19, 0.42
 
 # wide tracks and spines for the supplies and the signal nets
-TRACK_WIDTH = {"VSS": 2.0, "VDD": 1.5, "RFIN": 1.6, "XCG": 1.0, "XCS": 1.6, "BLS": 1.0}
+TRACK_WIDTH = {"VSS": 2.0, "VDD": 1.5, "RFIN": 1.6, "XCG": 1.0, "XCS": 0.8, "BLS": 1.0}
 SPINE_WIDTH = {"VSS": 2.0, "VDD": 2.0, "RFIN": STACK, "VGC": STACK, "BLS": 2.0}
 SPINES = {"VSS": 6, "VDD": 4}
 # Nets whose pins from both sides of a channel share one track. Their stubs from above and
 # below meet only where they are the same net, which the stub check below confirms.
-SHARED = {"XCG", "XCS"}
+SHARED = {"XCG"}
+# Nets whose tracks lie next to the row their pins come from, in this order: the Metal1 stub
+# of every finger runs beside the neighbouring source stubs, so a stub that crosses the channel
+# puts its side walls on the supply. XCS has 200 drain stubs; on a shared track in the middle
+# of the channel they gave it 430 fF to VSS and 145 fF to VDD.
+NEAR = ["XCS", "RFIN", "GN", "GP", "G2N", "G2P", "G1N", "G1P", "G0N", "G0P"]
 
 # common-centroid order of the CS units: M main, 0 1 2 the AUX slices, T a tap, D a dummy
 CS_ORDER = "TDMMM2MT1M2M0TMM2M1TM2MMMDT"
+UNIT_FINGERS = 5
 
 # Rows from the bottom: name, flipped, right-aligned, items. The RF rows and the resistors
 # sit under the caps, M_CG under its gate decoupling capacitor and the bleed resistor over
@@ -161,14 +167,15 @@ def mos(device, fingers, nets):
     cell, active, height, strips, gates = transistor(device["kind"], round(finger * fingers, 4), device["l"], fingers)
     drain, gate, source, _ = nets
     pins = [(source if k % 2 == 0 else drain, x, height - 0.1, "high", STUB) for k, x in enumerate(strips)]
-    # a gate stub about every 2 um, so the strap carries the gate current only a short way
-    step = max(1, round(2.0 / (device["l"] + 0.38)))
+    # A gate stub about every 5 um: the Metal1 strap contacts every finger, so from the stub the
+    # gate current meets less than 1 ohm, and every stub adds its side walls to the gate net.
+    step = max(1, round(5.0 / (device["l"] + 0.38)))
     pins += [(gate, x, -0.45, "low", STUB) for x in gates[(len(gates) - 1) % step // 2::step]]
     return cell, active, height, GATE_REACH, pins
 
 
 def expand(tokens, kind):
-    """CS devices become units of 10 fingers in CS_ORDER, the rest stay as listed."""
+    """CS devices become units in CS_ORDER, the rest stay as listed."""
     if tokens[0] not in ("XMCSN", "XMCSP"):
         return tokens
     side = tokens[0][-1]
@@ -177,7 +184,7 @@ def expand(tokens, kind):
     for letter in CS_ORDER:
         if letter in units:
             device = units[letter]
-            expanded.append(f"{device}/{int(devices[device]['ng']) // 10}")
+            expanded.append(f"{device}/{int(devices[device]['ng']) // UNIT_FINGERS}")
         else:
             expanded.append(letter)
     return expanded + tokens[1:]
@@ -207,19 +214,24 @@ for name, flipped, right, tokens in ROWS:
     height = max([TAP] + [item(token, kind)[2] for token in tokens if transistor_token(token)])
     placed, x = [], 0.0
     for token in tokens:
-        cell, width, _, _, pins = item(token, kind, height)
-        placed.append((x, cell, pins))
+        cell, width, high, _, pins = item(token, kind, height)
+        # A transistor shorter than the row stands with its sources and drains on the row's edge,
+        # so that its many drain stubs stay short; its few gate stubs take the difference.
+        shift = height - high if transistor_token(token) else 0.0
+        pins = [(net, px, v + shift, side, stub) for net, px, v, side, stub in pins]
+        placed.append((x, cell, pins, shift))
         x += width + gap
     rows.append(dict(name=name, kind=kind, flipped=flipped, right=right, placed=placed, width=x - gap,
                      high=max(item(token, kind, height)[2] for token in tokens),
                      reach=max(item(token, kind, height)[3] for token in tokens)))
 
-# row frames onto the channels: channel c lies below row c
-widest = max(row["width"] for row in rows)
+# row frames onto the channels: channel c lies below row c; the resistors end under the cap row's end
+cap_row_width = sum(devices[name]["w"] for name in CAP_ROW) + CAP_GAP * (len(CAP_ROW) - 1)
+widest = max([row["width"] for row in rows] + [cap_row_width])
 for number, row in enumerate(rows):
     row["left"] = widest - row["width"] if row["right"] else 0.0
-    row["placed"] = [(row["left"] + x, cell, pins) for x, cell, pins in row["placed"]]
-    for x, cell, pins in row["placed"]:
+    row["placed"] = [(row["left"] + x, cell, pins, shift) for x, cell, pins, shift in row["placed"]]
+    for x, cell, pins, _ in row["placed"]:
         for net, px, v, side, width in pins:
             above = (side == "high") != row["flipped"]
             channel = number + 1 if above else number
@@ -241,8 +253,12 @@ for row in rows:
 y = 0.0
 for number, channel in enumerate(channels):
     shared = SHARED & channel["below"] & channel["above"]
-    order = ([("below", net) for net in sorted(channel["below"] - shared)] + [("both", net) for net in sorted(shared)]
-             + [("above", net) for net in sorted(channel["above"] - shared)])
+    def nearness(net):
+        return (NEAR.index(net) if net in NEAR else len(NEAR), net)
+    # tracks from the bottom: the lower row's nets nearest first, the upper row's nets nearest last
+    order = ([("below", net) for net in sorted(channel["below"] - shared, key=nearness)]
+             + [("both", net) for net in sorted(shared)]
+             + [("above", net) for net in sorted(channel["above"] - shared, key=nearness, reverse=True)])
     channel["tracks"] = {}
     y += MARGIN
     for side, net in order:
@@ -260,8 +276,8 @@ top_of_rows = y
 # draw the rows
 top = gdstk.Cell("umara_gm")
 for row in rows:
-    for x, cell, _ in row["placed"]:
-        top.add(gdstk.Reference(cell, (x, row["zero"]), x_reflection=row["flipped"]))
+    for x, cell, _, shift in row["placed"]:
+        top.add(gdstk.Reference(cell, (x, row["zero"] + row["sign"] * shift), x_reflection=row["flipped"]))
     if row["kind"] == "p":
         low = row["zero"] + row["sign"] * -0.31
         high = row["zero"] + row["sign"] * (row["high"] + 0.31)
@@ -316,11 +332,13 @@ rfin_caps = [name for name in caps if devices[name]["nets"][0] == "RFIN"]
 group = [caps[name] for name in CAP_ROW if name in rfin_caps]
 (x1, row_y, _, _), (x2, _, w2, _) = group[0], group[-1]
 rect(top, TOPMETAL1, x1 + 0.17, x2 + w2 - 0.17, row_y + 0.17, row_y + 3.17)
+rfin_bars = []
 for column in SLICE_CAPS:
     for name in column:
         x, y, w, _ = caps[name]
         assert name in rfin_caps and any(cx + 2 <= x + w / 2 <= cx + cw - 2 for cx, _, cw, _ in group)
         rect(top, TOPMETAL1, x + w / 2 - 1.5, x + w / 2 + 1.5, y + 1.0, row_y + 3.0)
+        rfin_bars.append(x + w / 2)
 
 # pin positions by net, and the cap plates that spines must reach
 pins_x = {}
@@ -339,6 +357,9 @@ def top_pad(net, name):
     """TopMetal1 from the top plate down to a Metal5 pad, and vias down to a Metal3 spine."""
     x, y, w, _ = caps[name]
     centre = clamp(statistics.median(pins_x[net]), x + STACK / 2 + 0.5, x + w - STACK / 2 - 0.5)
+    # RFIN comes down inside a slice cap's bar rather than leave a notch beside it
+    if net == "RFIN":
+        centre = next((bar for bar in rfin_bars if abs(bar - centre) < 1.5 + STACK / 2 + 1.64), centre)
     pad = (centre - STACK / 2, centre + STACK / 2, y - 1.2 - STACK, y - 1.2)
     fixed[net] = pad
     via_stack(top, *pad, [METAL3, VIA3, METAL4, VIA4, METAL5])

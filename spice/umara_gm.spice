@@ -39,29 +39,32 @@ XMCG XCG VGC RFIN VSS sg13_lv_nmos w=183.6u l=0.13u ng=36 $ gm/ID 16 at L 0.13 u
 XRB RFIN VSS VSS rppd w=6u l=6.65u $ R_B 300 ohm
 
 * CS bias diodes
-* The CS gates take their bias from diodes of 8 fingers at 200 uA, so one
-* finger's threshold mismatch no longer sets the N to P balance. The 25 uA
+* The CS gates take their bias from diodes of 7.2 and 6 um at 200 uA, eight times
+* a single 25 uA finger's area, so its threshold mismatch no longer sets the N to P
+* balance. The 25 uA
 * lines are first multiplied by 8 in long, well-matched mirrors.
-XMLN IBCSN IBCSN VSS VSS sg13_lv_nmos w=4u l=1u ng=2 $ 25 uA line diode, gm/ID 9 at L 1 um, tt table
-XMLNX PX IBCSN VSS VSS sg13_lv_nmos w=32u l=1u ng=16 $ 8 x, 200 uA
-XMPXD PX PX VDD VDD sg13_lv_pmos w=96u l=1u ng=48 $ 200 uA diode, gm/ID 9 at L 1 um
-XMPXS BN PX VDD VDD sg13_lv_pmos w=96u l=1u ng=48 $ 1:1, 200 uA into the N diode
-XMDN BN BN VSS VSS sg13_lv_nmos w=7.2u l=0.13u ng=8 $ 8 fingers of an N unit at 25 uA each
-XMLP IBCSP IBCSP VDD VDD sg13_lv_pmos w=8u l=1u ng=4 $ 25 uA line diode, keeps the pin above 0.35 V at ss_hot
-XMLPX NX IBCSP VDD VDD sg13_lv_pmos w=64u l=1u ng=32 $ 8 x, 200 uA
-XMNXD NX NX VSS VSS sg13_lv_nmos w=32u l=1u ng=16 $ 200 uA diode
-XMNXS BP NX VSS VSS sg13_lv_nmos w=32u l=1u ng=16 $ 1:1, 200 uA from the P diode
-XMDP BP BP VDD VDD sg13_lv_pmos w=6u l=0.13u ng=8 $ 8 fingers of a P unit at 25 uA each
+XMLN IBCSN IBCSN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 $ 25 uA line diode, gm/ID 9 at L 1 um, tt table
+XMLNX PX IBCSN VSS VSS sg13_lv_nmos w=32u l=1u ng=8 $ 8 x, 200 uA
+XMPXD PX PX VDD VDD sg13_lv_pmos w=96u l=1u ng=24 $ 200 uA diode, gm/ID 9 at L 1 um
+XMPXS BN PX VDD VDD sg13_lv_pmos w=96u l=1u ng=24 $ 1:1, 200 uA into the N diode
+XMDN BN BN VSS VSS sg13_lv_nmos w=7.2u l=0.13u ng=4 $ 4 fingers as in an N unit, 50 uA each
+XMLP IBCSP IBCSP VDD VDD sg13_lv_pmos w=8u l=1u ng=2 $ 25 uA line diode, keeps the pin above 0.35 V at ss_hot
+XMLPX NX IBCSP VDD VDD sg13_lv_pmos w=64u l=1u ng=16 $ 8 x, 200 uA
+XMNXD NX NX VSS VSS sg13_lv_nmos w=32u l=1u ng=8 $ 200 uA diode
+XMNXS BP NX VSS VSS sg13_lv_nmos w=32u l=1u ng=8 $ 1:1, 200 uA from the P diode
+XMDP BP BP VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 $ 4 fingers as in a P unit, 50 uA each
 
-* CS main pair, 13 units of 10 fingers each side
+* CS main pair, 13 units of 5 fingers each side
+* Fingers of 1.8 and 1.5 um keep the drain stubs, and with them the drawn capacitance at XCS, to
+* half of what 0.9 and 0.75 um fingers gave.
 * We keep both devices narrow and dense: their gate and overlap capacitance, with the Miller gain
 * to XCS, sets S11 at ss_cold, and at a fixed S11 more current buys more than more width.
 XCCN RFIN GN cap_cmim w=51u l=51u $ 3.9 pF, keeps 95% of the RF at the gate
 XRGN BN GN VSS rppd w=0.5u l=7.5u $ 4 kohm, tau 16 ns with the coupling capacitor
-XMCSN XCS GN VSS VSS sg13_lv_nmos w=117u l=0.13u ng=130 $ gm/ID 9.4 at L 0.13 um, tt table (gamma 0.98); 25 uA per 0.9 um finger
+XMCSN XCS GN VSS VSS sg13_lv_nmos w=117u l=0.13u ng=65 $ gm/ID 9.4 at L 0.13 um, tt table (gamma 0.98); 50 uA per 1.8 um finger
 XCCP RFIN GP cap_cmim w=51u l=51u $ 3.9 pF, keeps 95% of the RF at the gate
 XRGP BP GP VSS rppd w=0.5u l=7.5u $ 4 kohm, tau 16 ns with the coupling capacitor
-XMCSP XCS GP VDD VDD sg13_lv_pmos w=97.5u l=0.13u ng=130 $ gm/ID 5.9 at L 0.13 um, tt table (gamma 2.4); no denser, since the bias block's IBCSP sink is already 2% short at ss_hot
+XMCSP XCS GP VDD VDD sg13_lv_pmos w=97.5u l=0.13u ng=65 $ gm/ID 5.9 at L 0.13 um, tt table (gamma 2.4); no denser, since the bias block's IBCSP sink is already 2% short at ss_hot
 
 * AUX slices: each bit switches an N and a P slice together so the CS stays balanced.
 * Each slice has its own coupling capacitor, because a series switch at the gate would add its noise.
@@ -71,39 +74,39 @@ XT0NP BN AUX0B SN0 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ bias switch, carries n
 XT0NO SN0 AUX0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ slice off clamp
 XC0N RFIN G0N cap_cmim w=14.2u l=14.2u $ 1/13 of CCN
 XR0N SN0 G0N VSS rppd w=0.5u l=29.3u $ 15 kohm, tau 4.5 ns with the coupling capacitor
-XM0N XCS G0N VSS VSS sg13_lv_nmos w=9u l=0.13u ng=10 $ one N unit, 6% of g_CS
+XM0N XCS G0N VSS VSS sg13_lv_nmos w=9u l=0.13u ng=5 $ one N unit, 6% of g_CS
 XT0PN BP AUX0 SP0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
 XT0PP BP AUX0B SP0 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
 XT0PO SP0 AUX0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ slice off clamp
 XC0P RFIN G0P cap_cmim w=14.2u l=14.2u $ 1/13 of CCP
 XR0P SP0 G0P VSS rppd w=0.5u l=29.3u $ 15 kohm, tau 4.5 ns with the coupling capacitor
-XM0P XCS G0P VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=10 $ one P unit
+XM0P XCS G0P VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=5 $ one P unit
 
 XT1NN BN AUX1 SN1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
 XT1NP BN AUX1B SN1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
 XT1NO SN1 AUX1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ slice off clamp
 XC1N RFIN G1N cap_cmim w=20u l=20u $ 2/13 of CCN
 XR1N SN1 G1N VSS rppd w=0.5u l=29.3u $ 15 kohm, tau 9 ns with the coupling capacitor
-XM1N XCS G1N VSS VSS sg13_lv_nmos w=18u l=0.13u ng=20 $ two N units
+XM1N XCS G1N VSS VSS sg13_lv_nmos w=18u l=0.13u ng=10 $ two N units
 XT1PN BP AUX1 SP1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
 XT1PP BP AUX1B SP1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
 XT1PO SP1 AUX1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ slice off clamp
 XC1P RFIN G1P cap_cmim w=20u l=20u $ 2/13 of CCP
 XR1P SP1 G1P VSS rppd w=0.5u l=29.3u $ 15 kohm, tau 9 ns with the coupling capacitor
-XM1P XCS G1P VDD VDD sg13_lv_pmos w=15u l=0.13u ng=20 $ two P units
+XM1P XCS G1P VDD VDD sg13_lv_pmos w=15u l=0.13u ng=10 $ two P units
 
 XT2NN BN AUX2 SN2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
 XT2NP BN AUX2B SN2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
 XT2NO SN2 AUX2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ slice off clamp
 XC2N RFIN G2N cap_cmim w=28.3u l=28.3u $ 4/13 of CCN
 XR2N SN2 G2N VSS rppd w=0.5u l=29.3u $ 15 kohm, tau 18 ns with the coupling capacitor
-XM2N XCS G2N VSS VSS sg13_lv_nmos w=36u l=0.13u ng=40 $ four N units
+XM2N XCS G2N VSS VSS sg13_lv_nmos w=36u l=0.13u ng=20 $ four N units
 XT2PN BP AUX2 SP2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
 XT2PP BP AUX2B SP2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
 XT2PO SP2 AUX2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ slice off clamp
 XC2P RFIN G2P cap_cmim w=28.3u l=28.3u $ 4/13 of CCP
 XR2P SP2 G2P VSS rppd w=0.5u l=29.3u $ 15 kohm, tau 18 ns with the coupling capacitor
-XM2P XCS G2P VDD VDD sg13_lv_pmos w=30u l=0.13u ng=40 $ four P units
+XM2P XCS G2P VDD VDD sg13_lv_pmos w=30u l=0.13u ng=20 $ four P units
 
 * power-down clamps; the CS gates follow their bias nodes through the gate resistors
 XMKG IBCG ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ clamp, no DC when on
