@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import conv_post  # noqa: E402
 import trimmed  # noqa: E402
-import trims  # noqa: E402
+from trim import procedure  # noqa: E402
 from tools import measure, spice  # noqa: E402
 
 
@@ -33,7 +33,7 @@ def main(argv):
         print(__doc__.split("\n\n")[1], file=sys.stderr)
         return 2
     frequencies = [float(value) for value in argv[1:]]
-    header, netlist, _ = trims.load_context()
+    header, netlist, _ = procedure.load_context()
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     deck = (ROOT / "benches" / "conv.sp").read_text()
     for lo_hz in frequencies:

@@ -6,13 +6,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import trims  # noqa: E402
+from trim import procedure  # noqa: E402
 from tools import measure, spice  # noqa: E402
 
-TARGET_UA = 25.0
-SEARCH_VDD = 1.2
-SEARCH_TEMP = 27.0
-CODES = range(16)
+TARGET_UA = procedure.TARGET_UA
+SEARCH_VDD = procedure.TRIM_VDD_V
+SEARCH_TEMP = procedure.TRIM_TEMP_C
+CODES = procedure.TRIM_CODES
 
 
 def step_percent(currents_by_code, code):
@@ -58,7 +58,7 @@ def deck(header, netlist, vdd, temp):
         lines.append(f"alter VDD dc = {supply}")
         lines.append(f"alter VEN dc = {supply}")
         for code in CODES:
-            for bit, level in enumerate(trims.bits(code, 4)):
+            for bit, level in enumerate(procedure.bits(code, 4)):
                 lines.append(f"alter VT{bit} dc = {level * supply}")
             lines.append("op")
             lines.append(f'echo "{label}_{code} = $&i(VIT)"')
@@ -85,8 +85,8 @@ def main():
         return 2
     try:
         text = Path(header).read_text()
-        vdd = float(os.environ.get("SIGNOFF_VDD") or trims.header_value(text, r"^\.param\s+vdd\s*=\s*(\S+)\s*$"))
-        temp = float(os.environ.get("SIGNOFF_TEMP") or trims.header_value(text, r"^\.temp\s+(\S+)\s*$"))
+        vdd = float(os.environ.get("SIGNOFF_VDD") or procedure.header_value(text, r"^\.param\s+vdd\s*=\s*(\S+)\s*$"))
+        temp = float(os.environ.get("SIGNOFF_TEMP") or procedure.header_value(text, r"^\.temp\s+(\S+)\s*$"))
     except (OSError, ValueError, spice.SimError) as error:
         print(f"iref failed: {error}", file=sys.stderr)
         return 2
@@ -97,6 +97,7 @@ def main():
         search = currents(values, "search")
         row = currents(values, "row")
         code = measure.nearest_code(search, TARGET_UA)
+        procedure.check_bias(search, code)
         step = step_percent(search, code)
     except (spice.SimError, measure.MeasureError, KeyError, ValueError) as error:
         print(f"iref failed: {error}", file=sys.stderr)

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-import trims  # noqa: E402
+from trim import procedure  # noqa: E402
 from tools import measure, spice  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -34,14 +34,14 @@ def quad_share(log_text):
 
 
 def main():
-    header, netlist, folder = trims.load_context()
-    codes = trims.production_codes(header, netlist, folder)
-    temp = trims.header_value(header, r"^\.temp\s+(\S+)\s*$")
-    vdd = trims.header_value(header, r"^\.param\s+vdd\s*=\s*(\S+)\s*$")
+    header, netlist, folder = procedure.load_context()
+    codes = procedure.production_codes(header, netlist, folder)
+    temp = procedure.header_value(header, r"^\.temp\s+(\S+)\s*$")
+    vdd = procedure.header_value(header, r"^\.param\s+vdd\s*=\s*(\S+)\s*$")
 
     body = "\n".join([
-        trims.alter_codes("trim", codes["trim_code"], 4, vdd),
-        trims.alter_codes("aux", codes["aux_code"], 3, vdd),
+        procedure.alter_codes("trim", codes["trim_code"], 4, vdd),
+        procedure.alter_codes("aux", codes["aux_code"], 3, vdd),
         "op",
         "let v_rfin_mv = v(pad) * 1000",
         "let vds_cg_mv = (v(xrx.xcg) - v(pad)) * 1000",
@@ -55,7 +55,7 @@ def main():
     ])
     # The source resistor is held at 290 K. ngspice's instance 'temp' on a
     # resistor did not give 290 K here, so the offset goes through dtemp.
-    deck = trims.static_deck("nf: noise at 2.4 GHz, GIP high", header, netlist, body,
+    deck = procedure.static_deck("nf: noise at 2.4 GHz, GIP high", header, netlist, body,
                              gip_high=True, source_dtemp=T0_K - 273.15 - temp)
     values = spice.run(deck, folder, "noise")
     log = (Path(folder) / "noise.log").read_text()

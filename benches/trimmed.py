@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-import trims  # noqa: E402
+from trim import procedure  # noqa: E402
 from tools import measure, spice  # noqa: E402
 
 
@@ -30,7 +30,7 @@ def trimmed_deck(deck_text, header, netlist, codes):
 
 def run_trimmed(deck_text, name, header, netlist, folder):
     """Search the production codes in folder, then run deck_text there with them."""
-    codes = trims.production_codes(header, netlist, folder)
+    codes = procedure.production_codes(header, netlist, folder)
     return spice.run(trimmed_deck(deck_text, header, netlist, codes), folder, name), codes
 
 
@@ -39,7 +39,7 @@ def main(argv):
         print(__doc__.split("\n\n")[1], file=sys.stderr)
         return 2
     deck = Path(argv[1])
-    header, netlist, folder = trims.load_context()
+    header, netlist, folder = procedure.load_context()
     values, codes = run_trimmed(deck.read_text(), deck.stem, header, netlist, folder)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import conv_post  # noqa: E402
 import nf  # noqa: E402
 import s11_post  # noqa: E402
-import trims  # noqa: E402
+from trim import procedure  # noqa: E402
 from tools import gmid, measure, spice  # noqa: E402
 
 HEADER = """* tt
@@ -26,26 +26,47 @@ HEADER = """* tt
 # corner header handling
 
 def test_at_conditions_replaces_temp_and_supply():
-    text = trims.at_conditions(HEADER, 27, 1.2)
+    text = procedure.at_conditions(HEADER, 27, 1.2)
     assert ".temp 27\n" in text and ".param vdd=1.2\n" in text
     assert ".temp 105" not in text and "vdd=1.08" not in text
 
 
 def test_at_conditions_needs_lines():
     with pytest.raises(spice.SimError):
-        trims.at_conditions("* empty\n", 27, 1.2)
+        procedure.at_conditions("* empty\n", 27, 1.2)
 
 
 def test_header_value():
-    assert trims.header_value(HEADER, r"^\.temp\s+(\S+)\s*$") == 105.0
+    assert procedure.header_value(HEADER, r"^\.temp\s+(\S+)\s*$") == 105.0
     with pytest.raises(spice.SimError):
-        trims.header_value("* none\n", r"^\.temp\s+(\S+)\s*$")
+        procedure.header_value("* none\n", r"^\.temp\s+(\S+)\s*$")
 
 
 def test_alter_codes_lsb_first():
-    lines = trims.alter_codes("trim", 8, 4, 1.2).splitlines()
+    lines = procedure.alter_codes("trim", 8, 4, 1.2).splitlines()
     assert lines == ["alter vtrim0 dc = 0", "alter vtrim1 dc = 0", "alter vtrim2 dc = 0", "alter vtrim3 dc = 1.2"]
-    assert trims.alter_codes("aux", 1, 3, 1.0).splitlines()[0] == "alter vaux0 dc = 1"
+    assert procedure.alter_codes("aux", 1, 3, 1.0).splitlines()[0] == "alter vaux0 dc = 1"
+
+
+def test_bias_step_limit_both_sides():
+    # 3% of 25 uA is 0.75 uA: 25.7 and 24.3 pass, 25.8 and 24.2 are 3.2% off
+    procedure.check_bias({3: 25.7, 4: 24.3}, 3)
+    procedure.check_bias({3: 25.7, 4: 24.3}, 4)
+    for current in (25.8, 24.2):
+        with pytest.raises(procedure.TrimReject) as reject:
+            procedure.check_bias({5: current, 6: 25.0}, 5)
+        assert reject.value.step == 1
+
+
+def test_aux_step_limit_both_sides():
+    # 4% of 3.0 is 0.12: 3.11 and 2.89 pass, 3.13 and 2.87 are 4.3% off
+    ratios = {0: 3.11, 1: 2.89, 2: 3.13, 3: 2.87}
+    procedure.check_aux(ratios, 0, design_ratio=3.0)
+    procedure.check_aux(ratios, 1, design_ratio=3.0)
+    for code in (2, 3):
+        with pytest.raises(procedure.TrimReject) as reject:
+            procedure.check_aux(ratios, code, design_ratio=3.0)
+        assert reject.value.step == 2
 
 
 # gm/ID table

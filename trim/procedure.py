@@ -1,4 +1,4 @@
-"""Production trim procedure: TRIM_BIAS against 25 uA at ITEST, then AUX against the design gain ratio.
+"""Production trim procedure (doc/trim.md): TRIM_BIAS against 25 uA at ITEST, then AUX against the design gain ratio.
 
 Both searches run at 27 C and 1.2 V, as on the tester. Every step simulates the
 same circuit text, so a mismatch sample keeps its draw from run to run.
@@ -16,6 +16,9 @@ from tools import measure, spice  # noqa: E402
 TRIM_TEMP_C = 27.0
 TRIM_VDD_V = 1.2
 TARGET_UA = 25.0
+# the specification's 4% less 1% for the supply range
+BIAS_LIMIT_PCT = 3.0
+AUX_LIMIT_PCT = 4.0
 TRIM_CODES = range(16)
 AUX_CODES = range(8)
 # IFIN over IFIP with GIP high at 100 MHz at code 4, from the AUX search of the
@@ -26,6 +29,14 @@ DESIGN_RATIO = 3.02
 AUX_TONE_HZ = 100e6
 # R_L as drawn, for reading the CS imbalance from the IFIN drop
 RL_NOMINAL = 800.0
+
+
+class TrimReject(spice.SimError):
+    """A part that the tester bins as a reject at one step."""
+
+    def __init__(self, step, reason):
+        super().__init__(f"trim step {step} rejects the part: {reason}")
+        self.step = step
 
 
 def at_conditions(header, temp=None, vdd=None):
@@ -128,8 +139,25 @@ def search_aux(header, netlist, folder, trim_code, design_ratio=None):
     return measure.nearest_code(ratios, target), ratios, imbalance
 
 
+def check_bias(currents, code):
+    """Step 1 limit: the chosen code's ITEST current within BIAS_LIMIT_PCT of the target."""
+    error = 100.0 * abs(currents[code] - TARGET_UA) / TARGET_UA
+    if error > BIAS_LIMIT_PCT:
+        raise TrimReject(1, f"ITEST {currents[code]:.3f} uA at code {code} is {error:.2f}% from {TARGET_UA:g} uA")
+
+
+def check_aux(ratios, code, design_ratio=None):
+    """Step 2 limit: the chosen code's CS to CG ratio within AUX_LIMIT_PCT of the design ratio."""
+    target = design_ratio if design_ratio is not None else DESIGN_RATIO
+    error = 100.0 * abs(ratios[code] - target) / target
+    if error > AUX_LIMIT_PCT:
+        raise TrimReject(2, f"ratio {ratios[code]:.4f} at code {code} is {error:.2f}% from {target:g}")
+
+
 def production_codes(header, netlist, folder):
     trim_code, currents = search_trim_bias(header, netlist, folder)
+    check_bias(currents, trim_code)
     aux_code, ratios, imbalance = search_aux(header, netlist, folder, trim_code)
+    check_aux(ratios, aux_code)
     return {"trim_code": trim_code, "aux_code": aux_code, "currents": currents,
             "ratios": ratios, "imbalance": imbalance}
