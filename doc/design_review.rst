@@ -74,7 +74,7 @@ in use.
      - READY came 30 cycles after release, not 28.
      - minor
      - READY 18 cycles after CORE_EN.
-     - wake prints t_ready_us; the sequencer bench is still to come
+     - wake prints t_ready_us, and row sequencer_bench checks every edge
    * - DR9
      - The s11 deck holds all phases high, so XCS does not swing and the Miller
        capacitance of the CS stage with the LO running is missed.

@@ -108,7 +108,7 @@ passives, supply and temperature that the locked corners leave out
 (doc/crossed-corners.md).
 
 The project needs `signoff`, the sign-off command installed on the design
-machines, with ngspice 45, Verilator, Yosys, KLayout and the IHP SG13G2 kit under
+machines, with ngspice 45, Verilator, Icarus Verilog, Yosys, KLayout and the IHP SG13G2 kit under
 `$PDK_ROOT`. `signoff run signoff/umara.toml` runs every bench at every corner
 and judges it against the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is
@@ -121,6 +121,7 @@ listed in `signoff/pending` with its reason.
 | `spice/` | one subcircuit per block, and the top `umara_rx` that only wires them |
 | `benches/` | ngspice decks and command benches, one per figure group |
 | `rtl/` | the wake-up sequencer and its d_cosim wrapper |
+| `tb/` | the sequencer testbench in Verilator and its reset test in Icarus |
 | `layout/` | gdstk layout scripts for the drawn blocks, with the kit's transistor PCells |
 | `tools/` | gm/ID tables (`make gmid`), the ngspice runner and the measurements |
 | `tests/` | pytest for every measurement, and planted faults in `tests/faults/` |

@@ -47,6 +47,12 @@ rises, CORE_EN follows 8 cycles later and READY 18 cycles after that, 28
 cycles (1.75 us) after release. The wake bench checks that bias currents and
 the IF common mode are within 1% of final no later than READY.
 
+The sequencer testbench (`python3 tb/run.py`) runs the RTL in Verilator against
+a cycle model of this sequence. It checks the outputs at every clock edge and
+just after every rise of PD, with PD pulses at every cycle of the wake-up,
+pulses shorter than a clock cycle and long random runs. An Icarus test checks
+that no output is X or Z once PD has cleared the sequencer.
+
 ## Trims
 
 The trims are fixed at production test, at 27 C and 1.2 V, in this order.
@@ -239,4 +245,4 @@ The rows below are not met and stand on the pending list with their figures.
 - At ss_hot the CMFB feedback PMOS is saturated at the nominal point, but the CS
   N half runs above the P half there, and in some mismatch samples the PMOS
   enters triode (doc/failures/cmfb-saturation-margin.md).
-- The model and the sequencer's bench and flow are not built yet.
+- The model and the sequencer's flow are not built yet.
