@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid seq layout layout-plot sim s11-lo crossed test signoff clean
+.PHONY: all gmid seq layout layout-plot sim s11-lo crossed flow test signoff clean
 
 all: gmid seq layout
 
@@ -46,6 +46,10 @@ s11-lo-%:
 # by hand only, 7 minutes with three runs at a time; figures in build/crossed/tables.md
 crossed:
 	$(PYTHON) tools/crossed.py
+
+# sequencer through the stock OpenROAD flow, about 2 minutes, work in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -101,6 +101,12 @@ them (DRC, LVS and one row each after extraction):
     signoff run signoff/umara_quad.toml
     signoff run signoff/umara_gm.toml
 
+Take the sequencer through the stock OpenROAD flow in `build/flow/` and print
+its routing violations and its worst slack at the slow and fast corners, with
+5% derates (about 2 minutes on two cores):
+
+    make flow
+
 Two longer runs stay outside CI. `make -j2 s11-lo` runs conv at tt with the LO
 at 0.5 and 1.5 GHz, for S11 with the LO running across the band, and
 `make crossed` runs the shortest bench of each block at crossings of process,
@@ -108,8 +114,8 @@ passives, supply and temperature that the locked corners leave out
 (doc/crossed-corners.md).
 
 The project needs `signoff`, the sign-off command installed on the design
-machines, with ngspice 45, Verilator, Icarus Verilog, Yosys, KLayout and the IHP SG13G2 kit under
-`$PDK_ROOT`. `signoff run signoff/umara.toml` runs every bench at every corner
+machines, with ngspice 45, Verilator, Icarus Verilog, Yosys, KLayout, the IHP SG13G2 kit under
+`$PDK_ROOT` and the OpenROAD flow scripts under `$FLOW_HOME`. `signoff run signoff/umara.toml` runs every bench at every corner
 and judges it against the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is
 listed in `signoff/pending` with its reason.
@@ -121,7 +127,8 @@ listed in `signoff/pending` with its reason.
 | `spice/` | one subcircuit per block, and the top `umara_rx` that only wires them |
 | `benches/` | ngspice decks and command benches, one per figure group |
 | `rtl/` | the wake-up sequencer and its d_cosim wrapper |
-| `tb/` | the sequencer testbench in Verilator and its reset test in Icarus |
+machines, with ngspice 45, Verilator, Icarus Verilog, Yosys, KLayout, the IHP SG13G2 kit under
+`$PDK_ROOT` and the OpenROAD flow scripts under `$FLOW_HOME`. `signoff run signoff/umara.toml` runs every bench at every corner
 | `layout/` | gdstk layout scripts for the drawn blocks, with the kit's transistor PCells |
 | `tools/` | gm/ID tables (`make gmid`), the ngspice runner and the measurements |
 | `tests/` | pytest for every measurement, and planted faults in `tests/faults/` |
