@@ -127,8 +127,9 @@ listed in `signoff/pending` with its reason.
 | `spice/` | one subcircuit per block, and the top `umara_rx` that only wires them |
 | `benches/` | ngspice decks and command benches, one per figure group |
 | `rtl/` | the wake-up sequencer and its d_cosim wrapper |
-machines, with ngspice 45, Verilator, Icarus Verilog, Yosys, KLayout, the IHP SG13G2 kit under
-`$PDK_ROOT` and the OpenROAD flow scripts under `$FLOW_HOME`. `signoff run signoff/umara.toml` runs every bench at every corner
+| `tb/` | the sequencer testbench in Verilator and its reset test in Icarus |
+| `flow/` | the sequencer's configuration and constraints for the OpenROAD flow, and its run script |
+| `trim/` | the production trim procedure (doc/trim.md), which the receiver benches run before they measure |
 | `layout/` | gdstk layout scripts for the drawn blocks, with the kit's transistor PCells |
 | `tools/` | gm/ID tables (`make gmid`), the ngspice runner and the measurements |
 | `tests/` | pytest for every measurement, and planted faults in `tests/faults/` |
