@@ -58,10 +58,16 @@ that no output is X or Z once PD has cleared the sequencer.
 The trims are fixed at production test, at 27 C and 1.2 V, in this order.
 
 1. TRIM_BIAS: the code whose ITEST current is nearest 25 uA. One LSB moves the
-   reference resistor by about 2% and the current by about 3%.
+   reference resistor by about 2% and the current by about 3%. A part passes
+   within 3% of 25 uA.
 2. AUX: with GIP held high and a 100 MHz tone at RFIN, IFIP carries the CG path
    and IFIN the CS path. The code whose IFIN over IFIP ratio is nearest the
-   design value is fused. The design value is the ratio at tt with code 4.
+   design value (3.02, the ratio at tt with code 4) is fused. A part passes
+   within 4% of it.
+
+A part that fails a step is a reject, and nothing is fused. The procedure as the
+tester runs it, with its conditions, is in doc/trim.md, and `trim/procedure.py`
+implements it for the benches.
 
 A search for the lowest noise would always choose the top AUX code, because the
 noise factor keeps falling as g_CS rises. The ratio criterion instead holds the
@@ -168,25 +174,29 @@ the bias NMOS, the bias PMOS (logic inverters, switches and clamps of both), the
 capacitors, XCDEC and XCPB form a row on top, and the slice capacitors stand in
 columns left of the resistors.
 
-The CS devices are drawn as units of 10 fingers, 13 for the main device and 1, 2
-and 4 for the AUX slices, in the same common-centroid order in the N and the P row
-(M main, 0 to 2 the slices):
+The CS devices are drawn as units of 5 fingers (1.8 um N, 1.5 um P), 13 for the
+main device and 1, 2 and 4 for the AUX slices, in the same common-centroid order in
+the N and the P row (M main, 0 to 2 the slices):
 
     MMM2M 1M2M0 MM2M1 M2MMM
 
 A tie stands between groups of five and a two-finger dummy at each end. The N and
-P units are stacked, so XCS is one Metal2 track between the two RF rows, and XCG
-lies next to it between M_CG and the bleed PMOS. M_CG is split in three with ties
+P units are stacked with their drains facing each other, and XCS has a Metal2 track
+right beside each row, joined by spines. XCG lies between them, shared by M_CG and
+the bleed PMOS. M_CG is split in three with ties
 between the pieces, its replica XMR is beside it and R_B at its end, and XCDEC
 sits above it. The bleed resistor is over the bleed PMOS, and the bias mirrors are
 in ABBA order.
 
-Each row has its gates on one side and its sources and drains on the other. A
-Metal1 stub takes each terminal to its net's Metal2 track in the channel between
-two rows, and Metal3 spines join the tracks of a net and reach its capacitor
-plates. The supplies have wide tracks and several spines. A port is labelled on
+Each row has its gates on one side and its sources and drains on the other, and
+every transistor stands with its sources and drains on the row's edge. A Metal1
+stub takes each terminal to its net's Metal2 track in the channel between two rows,
+and Metal3 spines join the tracks of a net and reach its capacitor plates. XCS,
+RFIN and the CS gate nets have the tracks nearest their rows, because every
+micrometre of a drain stub beside a source stub adds capacitance to the supply
+(doc/failures/gm-layout-parasitics.md). The supplies have wide tracks and several spines. A port is labelled on
 the track where most of its pins land, so RFIN is on the M_CG sources and VSS on
-the CS sources. The block measures 182.7 um by 224.1 um.
+the CS sources. The block measures 182.7 um by 226.5 um.
 
 `signoff run signoff/umara_gm.toml` checks DRC and LVS and measures the CG
 transconductance at 2.4 GHz on the block alone (`benches/gm_alone.sp`). The bias
@@ -194,28 +204,25 @@ lines are ideal 25 uA sources scaled with temperature, XCG and XCS are held at
 V(RFIN) + 0.23 V, and RFIN is driven from 50 ohm through the DC block and the pad.
 The deck also prints S11 of the block alone.
 
-The extracted figures are from the CI run of commit d7aedd4, the schematic ones
-from `signoff sim signoff/umara_gm.toml gm_alone --schematic` on the same circuit.
+The extracted figures are from `signoff run signoff/umara_gm.toml` on commit
+57b4670, the schematic ones from `signoff sim signoff/umara_gm.toml gm_alone
+--schematic` on the same circuit.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | g_CG (mS), schematic | 17.08 | 13.67 | 20.74 |
-| g_CG (mS), extracted | 16.49 | 13.26 | 19.93 |
-| S11 at 2.4 GHz (dB), schematic | -10.46 | -9.57 | -10.57 |
-| S11 at 2.4 GHz (dB), extracted | -8.18 | -7.49 | -8.50 |
+| g_CG (mS), extracted | 16.60 | 13.35 | 20.08 |
+| S11 at 2.4 GHz (dB), schematic | -10.45 | -9.55 | -10.56 |
+| S11 at 2.4 GHz (dB), extracted | -8.35 | -7.64 | -8.67 |
 
-The wiring takes 3 to 4% of g_CG, mostly in the VSS return that the CS sources
-share with M_CG and in the RFIN wiring. S11 suffers more, because the extracted
-netlist adds about 400 fF at RFIN. Most of it sits on the CS gate nets (gate
-straps, tracks and spines, and about 90 fF of bottom plates), which reach RFIN
-through the coupling capacitors. The receiver benches still simulate the
-schematic of umara_gm, so this is not yet in the receiver's S11. With its
-extracted netlist (capacitance only) in the receiver, `signoff sim` of s11 and nf
-on commit 1b109c5 gave S11 of -7.26 dB at tt and -5.98 dB at ss_hot and a noise
-figure of 4.43 dB at tt and 6.04 dB at ss_hot. The CS path also loses about 6%
-against the CG path (IFIN over IFIP 2.89 at code 4 against 3.07), so the AUX
-trim fuses code 6. The drawing has to come closer to its schematic before the
-receiver uses it.
+The wiring takes 3% of g_CG, mostly in the VSS return that the CS sources share
+with M_CG and in the RFIN wiring. S11 suffers more, because the extracted netlist
+adds about 350 fF at RFIN. About 100 fF of it is on RFIN itself (45 fF to VSS and
+47 fF to XCG, mostly the interleaved source and drain strips of M_CG), and the rest
+sits on the CS gate nets (tracks, spines and about 90 fF of capacitor bottom
+plates), which reach RFIN through the coupling capacitors. XCS carries 142 fF of
+wiring. The receiver benches simulate this extracted netlist (capacitance only),
+so the receiver's figures in the table above include it.
 
 ![umara_gm layout](plots/umara_gm_layout.png)
 
