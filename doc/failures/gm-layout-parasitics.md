@@ -38,6 +38,22 @@ The RFIN-referred part is now about 100 fF on RFIN and about 270 fF on the gate 
 290 fF before. About 90 fF of the gate side is the Metal5 bottom plates of the coupling capacitors, about 75 fF
 the Metal2 tracks and 45 fF the spines.
 
+Attempt 5 also cut the extracted devices of umara_gm from 744 to 445, because Magic extracts every finger as a
+device. With 744 the conv transient at tt had reached 68 of its 140 ns after 24 minutes beside the other benches.
+
+In the receiver, with both drawn blocks extracted (capacitance only), `signoff sim` on commit 57b4670 gave:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| S11, all LO phases high (dB) | -7.61 | -6.79 | -6.11 | -8.06 |
+| Noise figure after trim (dB) | 4.38 | | | |
+| Conversion gain (dB) | 12.08 | | | |
+| S11 at 2.41 GHz, LO running (dB) | -5.80 | | | |
+
+With umara_gm as a schematic the same rows gave -9.8, -8.8, -7.5 and -10.1 dB of S11, 4.12 dB of noise figure,
+13.3 dB of gain and -6.8 dB of S11 with the LO running at tt (CI run of d7aedd4). The conv run at tt took
+38 minutes of one core beside two other jobs, against 25 minutes with the schematic.
+
 ## What is left
 
 The gate side is set by the floorplan: every gate net has a track along its row and one out to the resistor
