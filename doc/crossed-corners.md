@@ -136,6 +136,18 @@ negative overlap is a gap between one phase falling and the next rising.
   1.08 V, 105 C, typ (at most -8 dB) and V_DS of M_CG of 140 mV at ff, 1.08 V, -40 C, bcs (at
   least 120 mV).
 
+## Rerun with the drawn transconductor
+
+`make crossed` ran again on commit 76929f0, after umara_gm was drawn with wider CS fingers and
+keyed to its layout in signoff/umara.toml. The five crossings that go through `signoff sim` (ss
+and ff at the locked corners' passives) now simulate both drawn blocks extracted, and the seven
+that run on a written header still use the schematics, so the two groups differ by the drawn
+wiring at RFIN. Start-up, iref, cmfb and lobuf met every row at every crossing (least CMFB phase
+margin 73.9 deg at ff, 1.08 V, -40 C, bcs, least OTA saturation margin 116 mV at fs, 1.08 V,
+105 C, typ). S11 missed -8 dB at the five extracted crossings, from -7.28 dB at ff, 1.08 V,
+-40 C, bcs to -7.66 dB at ff, 1.32 V, -40 C, bcs, as it does at the locked corners (signoff/pending,
+row s11). The schematic crossings gave -8.19 to -9.81 dB.
+
 ## Not run
 
 - The locked corners tt, ss_cold, ss_hot and ff_hot, whose figures are in the README.
