@@ -21,7 +21,7 @@ Rloqn lo loqn 100
 LBREAK xrx.xifload.ota xrx.xifload.gate 1e6
 CBREAK xrx.xifload.gate inject 1
 VINJECT inject 0 dc 0 ac 1
-XDUMMY dummy xrx.xifload.ota vdd vdd sg13_lv_pmos w=576u l=0.18u ng=384
+XDUMMY dummy xrx.xifload.ota vdd vdd sg13_lv_pmos w=720u l=0.18u ng=480
 EDUMMY dummy 0 xrx.xifload.vl 0 1
 
 .control

@@ -26,8 +26,14 @@ cmfb bench with the production trims, `signoff sim ... cmfb --samples 0` unless 
 | 4 | As 3, XRREP 30 kohm, XMCMFB 720 um | 19 | noise_figure_mismatch met (worst 4.34 dB) |
 | 5 | As 3, sink 48 x (kept) | 53 | 8 ss_cold samples 308 to 357; 8 ss_hot samples 39 to 150; ff at 1.32 V and -40 C 194 mV and 73 degrees |
 | 6 | As 5, 0.5 or 1 kohm between the P bias diode's drain and gate | | N and P balanced at ss_hot, but the P half then leads by 0.5 mA at tt and ss_cold, more than the sink can take |
+| 7 | As 5, with umara_gm extracted and its CS in 1.8 and 1.5 um fingers | 49.1 | CI run of e63acb2, stopped once this was seen: the row missed by 0.9 mV |
+| 8 | As 7, XMCMFB 720 um (kept) | 50.7 | tt 286, ss_cold 337, ff_hot 169; phase margin 95.5 to 129.6 degrees |
 
 ## What is left
+
+Attempt 8 holds the row by 0.7 mV at ss_hot. A wider PMOS buys little here, because VDD minus VL fell by 8 mV
+as V_DSsat fell by 10 mV from 576 to 720 um. The lever with real margin is a lower VCMREF, which costs V_DS of M_CG
+(145 mV at tt in the noise run against the 120 mV row).
 
 Two of 8 mismatch samples at ss_hot hold 39 to 50 mV, still saturated, and the noise figure of one tt sample needs the
 higher common mode of attempt 4. Both come from the N to P balance moving with the common mode.
