@@ -152,12 +152,12 @@ in use.
        the row read 395 mV.
      - serious
      - The row reads V_DS minus V_DSsat of XMC2, XML2 and XMCMFB. The feedback
-       PMOS is 576 um wide and VCMREF 0.05 V lower at tt (0.07 V at ss_hot),
+       PMOS is 720 um wide and VCMREF 0.05 V lower at tt (0.07 V at ss_hot),
        so VL has room at ss_hot. A 40 x VL sink opened the loop in one ss_cold
        mismatch sample, so it stays at 48 x IBCM.
      - rows cmfb_ota_margin (every corner) and cmfb_ota_margin_mismatch (8
-       samples at tt, ss_cold and ss_hot), at least 50 mV; at ss_hot two
-       samples hold only 39 to 50 mV (pending)
+       samples at tt, ss_cold and ss_hot), at least 50 mV; at ss_hot some
+       samples leave saturation (pending)
    * - DR19
      - Long switches load the LO buffers. At L 0.35 um the edges take the
        whole pulse and power and leakage break their budgets.
@@ -297,9 +297,10 @@ through a review of their own.
    * - CMFB feedback PMOS and VCMREF
      - PMOS sized for the nominal load, VCMREF a V(RFIN) replica plus a switch
        drop
-     - 576 um PMOS and a 28 kohm replica (0.44 V at tt), so the PMOS stays
-       saturated at ss_hot (DR18, doc/failures/cmfb-saturation-margin.md)
+     - 720 um PMOS and a 28 kohm replica (0.44 V at tt), so the PMOS stays
+       saturated at ss_hot, by 0.7 mV over the row with the drawn
+       transconductor (DR18, doc/failures/cmfb-saturation-margin.md)
    * - CS bias
      - diodes of many fingers at up to 200 uA, mirror ratios near 10
-     - 8 fingers at 200 uA, ratio about 21 at code 4, fed through 1:8
+     - 7.2 and 6 um diodes (4 fingers as in the CS units) at 200 uA, ratio about 21 at code 4, fed through 1:8
        mirrors at L 1 um from the 25 uA lines (DR14)

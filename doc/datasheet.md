@@ -228,28 +228,28 @@ so the receiver's figures in the table above include it.
 
 ## Known limitations
 
-The switching quads and the transconductor are drawn. The receiver benches
-simulate the quads' extracted netlist with capacitance only, because with the
-wire resistance the conv transient ran 30 times slower; the on-resistance row of
-the quads alone includes it. The transconductor is simulated from its schematic
-in the receiver benches, because its drawn RFIN wiring still adds about 400 fF
-and costs 2 dB of S11 (Layout). The other blocks are schematics with estimated
-wire loads, and the estimated routes between blocks stay until the top is drawn.
-The rows below are not met and stand on the pending list with their figures.
+The switching quads and the transconductor are drawn, and the receiver benches
+simulate both extracted with capacitance only, because with the wire resistance
+the conv transient ran 30 times slower; the rows of the blocks alone include it.
+The other blocks are schematics with estimated wire loads, and the estimated
+routes between blocks stay until the top is drawn. The rows below are not met
+and stand on the pending list with their figures.
 
 - Conversion gain misses 16 dB at every corner. With the LO running, the quads
   turn the IF voltage back into an RF swing at XCG and XCS, and the capacitance
   and output conductance there take the current before the switches. Cascoding
   the transconductors does not fit 1.08 V
-  (doc/failures/transconductor-isolation.md).
+  (doc/failures/transconductor-isolation.md). The drawn wiring of umara_gm
+  costs another 1.2 dB at tt (doc/failures/gm-layout-parasitics.md).
 - The noise figure meets 4.5 dB at tt and ss_cold but not at 105 C, where the CS
-  devices and the switches dominate F - 1.
-- With mismatch, one tt sample of eight misses 4.5 dB by a few hundredths: its
-  AUX trim reads a squeezed M_CG with GIP held high and fuses a low code.
-- Static S11 misses -8 dB at ss_hot, and S11 with the LO running misses it at
-  every corner with a 2.4 GHz LO, because the CS gate-drain capacitance sees the
-  XCS swing. With the LO at 0.5 GHz it meets the row (Results).
-- At ss_hot the CMFB feedback PMOS is saturated at the nominal point, but the CS
-  N half runs above the P half there, and in some mismatch samples the PMOS
-  enters triode (doc/failures/cmfb-saturation-margin.md).
-- The model and the sequencer's flow are not built yet.
+  devices and the switches dominate F - 1. Over 8 tt mismatch samples it meets
+  the row by 0.005 dB in the worst one.
+- Static S11 misses -8 dB at every corner but ff_hot, because the drawn umara_gm
+  adds about 350 fF at RFIN, and S11 with the LO running misses it with a 2.4 GHz
+  LO, because the CS gate-drain capacitance sees the XCS swing. With the LO at
+  0.5 GHz it met the row on the schematics (Results).
+- At ss_hot the CMFB feedback PMOS holds the saturation row by 0.7 mV at the
+  nominal point, and in some mismatch samples it enters triode, because the CS
+  N half runs above the P half there (doc/failures/cmfb-saturation-margin.md).
+- The model is not built yet, so the model agreement and the two stretch rows
+  are not measured.
