@@ -24,58 +24,62 @@ sequencer brings the macro out of power-down.
 ## Results
 
 The table is signoff's `spec/table.md` from `signoff run signoff/umara.toml` in
-`.ci/run` on a clean clone of commit d7aedd4 (production trims applied at every
-corner; the commits after it change documents only). The switching quads are
-simulated from their extracted layout with capacitance only, and every other
+`.ci/run` on a clean clone of commit 441b70c (production trims applied at every
+corner; the commits after it change documents and the reasons in
+`signoff/pending` only). The switching quads and the transconductor are
+simulated from their extracted layouts with capacitance only, and every other
 block from its schematic with estimated wire loads, although signoff's status
 column names the schematic alone. Its verdict was SIGNOFF OPEN: every failing
 item is listed in `signoff/pending`. The drawn blocks' own configurations,
 `signoff/umara_quad.toml` and `signoff/umara_gm.toml`, gave SIGNOFF PASS in the
-same run (zero DRC errors, LVS match, their own rows met). CI took 1599 s on 8
-cores.
+same run (zero DRC errors, LVS match, their own rows met). CI took 3384 s on 8
+cores, over the 30 minutes we aim at, because every finger of the drawn blocks
+is a device in the conv transient.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input match S11, worst from 0.5 to 2.5 GHz, 0.3 pF pad at RFIN | at most -8 | -7.501 | dB | ss_hot | -10.07 | -7.501 | missed on the schematic |
-| Conversion gain, weaker of I and Q, 2.41 GHz RF, 2.4 GHz LO, 10 MHz IF | at least 16 | 11.067 | dB | ss_cold | 11.067 | 13.808 | missed on the schematic |
-| Core noise figure at 2.4 GHz after trim, .noise with the quads static | at most 4.5 | 5.422 | dB | ss_hot | 3.569 | 5.422 | missed on the schematic |
-| Core noise figure after trim, mismatch samples at typical | at most 4.5 | 4.533 | dB | tt sample 5 | 4.014 | 4.533 | missed on the schematic |
+| Input match S11, worst from 0.5 to 2.5 GHz, 0.3 pF pad at RFIN | at most -8 | -6.058 | dB | ss_hot | -8.056 | -6.058 | missed on the schematic |
+| Conversion gain, weaker of I and Q, 2.41 GHz RF, 2.4 GHz LO, 10 MHz IF | at least 16 | 9.75 | dB | ss_cold | 9.75 | 12.985 | missed on the schematic |
+| Core noise figure at 2.4 GHz after trim, .noise with the quads static | at most 4.5 | 5.78 | dB | ss_hot | 3.898 | 5.78 | missed on the schematic |
+| Core noise figure after trim, mismatch samples at typical | at most 4.5 | 4.495 | dB | tt sample 7 | 4.319 | 4.495 | met on the schematic |
 | Reference current error after trim at 27 C, every process and supply, mismatch included | at most 4 | 2.1332 | % | ss_cold temp=27 vdd=1.08 sample 4 | 0.0128 | 2.1332 | met on the schematic |
 | Bias currents and IF common mode within 1% of final after PD release, LO static | at most 2 | 1.6992 | us | ss_cold | 1.6991 | 1.6992 | met on the schematic |
-| Supply current in power-down, LO inputs held low | at most 10 | 8.9081 | uA | ff_hot | 8.9081 | 8.9081 | met on the schematic |
-| Supply power with the LO running at 2.4 GHz | at most 20 | 16.886 | mW | tt | 16.886 | 16.886 | met on the schematic |
+| Supply current in power-down, LO inputs held low | at most 10 | 9.3842 | uA | ff_hot | 9.3842 | 9.3842 | met on the schematic |
+| Supply power with the LO running at 2.4 GHz | at most 20 | 16.943 | mW | tt | 16.943 | 16.943 | met on the schematic |
 | Input IP3 from the model | at least -10 |  | dBm |  |  |  | not measured (stretch) |
 | Noise figure gained by the auxiliary path, from the model | at least 2 |  | dB |  |  |  | not measured (stretch) |
-| I and Q outputs at 10 MHz in quadrature, typical corner | at most 10 | 0.0014 | deg | tt | 0.0014 | 0.0014 | met on the schematic |
-| I and Q outputs at 10 MHz in quadrature, every corner | at most 10 | 0.7355 | deg | ss_hot | 0.0014 | 0.7355 | met on the schematic |
-| Phase margin of the IF common-mode feedback loop | at least 45 | 94.61 | deg | ss_cold | 94.61 | 122.09 | met on the schematic |
+| I and Q outputs at 10 MHz in quadrature, typical corner | at most 10 | 0.0022 | deg | tt | 0.0022 | 0.0022 | met on the schematic |
+| I and Q outputs at 10 MHz in quadrature, every corner | at most 10 | 1.6308 | deg | ss_hot | 0.0022 | 1.6308 | met on the schematic |
+| Phase margin of the IF common-mode feedback loop | at least 45 | 95.494 | deg | ss_cold | 95.494 | 129.63 | met on the schematic |
 | Reference start-up from the zero-current state | at most 2 | 0.25427 | us | ss_hot | 0.16583 | 0.25427 | met on the schematic |
 | Model conversion gain against the transistors | at most 1 |  | dB |  |  |  | not measured |
-| Self-checking sequencer bench failures | at most 0 |  |  |  |  |  | not measured |
-| Unknown sequencer outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing violations of the sequencer | at most 0 |  |  |  |  |  | not measured |
-| Worst setup and hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup and hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| V_DS of M_CG with all four LO phases high | at least 120 | 166.24 | mV | ss_cold | 166.24 | 264.44 | met on the schematic |
-| V_DS of M_CG with GIP high, as in the noise run | at least 120 | 145 | mV | tt | 145 | 215 | met on the schematic |
-| V_DS of M_CG at the end of wake-up | at least 120 | 166.24 | mV | ss_cold | 166.24 | 264.44 | met on the schematic |
-| VDD minus VL with the LO running | at least 150 | 380.78 | mV | ss_hot | 380.78 | 787.29 | met on the schematic |
-| Least V_DS minus V_DSsat of the OTA output cascode XMC2, its load XML2 and the feedback PMOS XMCMFB | at least 50 | 52.676 | mV | ss_hot | 52.676 | 329.08 | met on the schematic |
-| CMFB OTA output distance from the nearer rail | at least 100 | 388.97 | mV | ff_hot | 388.97 | 527.41 | met on the schematic |
-| CMFB OTA output distance from the nearer rail, mismatch samples | at least 100 | 403.17 | mV | tt sample 2 | 403.17 | 481.98 | met on the schematic |
-| Movement of either CS gate over the FFT window | at most 2 | 1.2814 | mV | ss_hot | 0.0247 | 1.2814 | met on the schematic |
-| S11 at 2.41 GHz with the LO running at 2.4 GHz, from the conv transient | at most -8 | -6.088 | dB | ff_hot | -7.5293 | -6.088 | missed on the schematic |
-| READY rises no earlier than bias and IF common mode settle | at least 0 | 0.2964 | us | ss_cold | 0.2964 | 0.5926 | met on the schematic |
-| Supply current in power-down at every corner, LO inputs held low | at most 10 | 8.9081 | uA | ff_hot | 0.59679 | 8.9081 | met on the schematic |
-| Least V_DS minus V_DSsat of XMC2, XML2 and XMCMFB, mismatch samples | at least 50 | -50.53 | mV | ss_hot sample 7 | -50.53 | 352.18 | missed on the schematic |
+| Self-checking sequencer bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown sequencer outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup and hold slack at the slow corner, 5% derate | at least 0 | 0.2883 | ns | tt | 0.2883 | 0.2883 | met |
+| Worst setup and hold slack at the fast corner, 5% derate | at least 0 | 0.1219 | ns | tt | 0.1219 | 0.1219 | met |
+| V_DS of M_CG with all four LO phases high | at least 120 | 166.27 | mV | ss_cold | 166.27 | 264.52 | met on the schematic |
+| V_DS of M_CG with GIP high, as in the noise run | at least 120 | 145.7 | mV | tt | 145.7 | 216 | met on the schematic |
+| V_DS of M_CG at the end of wake-up | at least 120 | 166.27 | mV | ss_cold | 166.27 | 264.52 | met on the schematic |
+| VDD minus VL with the LO running | at least 150 | 374.75 | mV | ss_hot | 374.75 | 785.16 | met on the schematic |
+| Least V_DS minus V_DSsat of the OTA output cascode XMC2, its load XML2 and the feedback PMOS XMCMFB | at least 50 | 50.705 | mV | ss_hot | 50.705 | 336.52 | met on the schematic |
+| CMFB OTA output distance from the nearer rail | at least 100 | 372.06 | mV | ff_hot | 372.06 | 533.51 | met on the schematic |
+| CMFB OTA output distance from the nearer rail, mismatch samples | at least 100 | 419.97 | mV | tt sample 6 | 419.97 | 459.24 | met on the schematic |
+| Movement of either CS gate over the FFT window | at most 2 | 1.3117 | mV | ss_hot | 0.0144 | 1.3117 | met on the schematic |
+| S11 at 2.41 GHz with the LO running at 2.4 GHz, from the conv transient | at most -8 | -5.4116 | dB | ff_hot | -6.2617 | -5.4116 | missed on the schematic |
+| READY rises no earlier than bias and IF common mode settle | at least 0 | 0.2782 | us | ss_cold | 0.2782 | 0.5806 | met on the schematic |
+| Supply current in power-down at every corner, LO inputs held low | at most 10 | 9.3842 | uA | ff_hot | 0.59682 | 9.3842 | met on the schematic |
+| Least V_DS minus V_DSsat of XMC2, XML2 and XMCMFB, mismatch samples | at least 50 | -31.923 | mV | ss_hot sample 8 | -31.923 | 365.05 | missed on the schematic |
 | Reference current step per TRIM_BIAS LSB at the chosen code, every corner; a residual of half a step stays under 2% | at most 4 | 3.3192 | % | ss_cold | 2.8316 | 3.3192 | met on the schematic (stretch) |
 
 In short, at tt the receiver converts 2.41 GHz to I and Q at 10 MHz with
-13.3 dB of gain and 0.0014 degrees of quadrature error, a noise figure of
-4.12 dB after trim, S11 of -9.8 dB and 16.9 mW. Conversion gain at every
-corner, the noise figure at 105 C and in one tt mismatch sample, S11 at ss_hot,
-S11 with the LO running and the CMFB saturation margin in three ss_hot mismatch
-samples are not met yet. The datasheet explains why, under Known limitations.
+12.1 dB of gain and 0.0022 degrees of quadrature error, a noise figure of
+4.38 dB after trim, S11 of -7.6 dB and 16.9 mW. Conversion gain, static S11
+except at ff_hot, S11 with the LO running, the noise figure at 105 C and the
+CMFB saturation margin in three ss_hot mismatch samples are not met. The noise
+figure over 8 tt mismatch samples and the CMFB margin at ss_hot are met with
+little room (signoff/pending lists both). The model is not built yet. The
+datasheet explains the misses under Known limitations.
 
 ## Use
 
@@ -85,8 +89,8 @@ LO running):
 
     make sim
 
-With the quads extracted, the signoff sim run of conv at tt took 25 minutes of
-one core on this machine, with other runs beside it. `signoff sim` exits with status 1 when any row misses its limit, whether or not
+With both drawn blocks extracted, the signoff sim run of conv at tt on commit
+57b4670 took 38 minutes of one core on this machine, with two other jobs beside it. `signoff sim` exits with status 1 when any row misses its limit, whether or not
 it is pending, so make ends with "Error 1" as long as the conversion gain and S11
 with the LO running are missed at tt.
 

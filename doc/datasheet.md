@@ -76,33 +76,35 @@ designed balance against process and mismatch.
 ## Results
 
 The figures come from `signoff run signoff/umara.toml` in the CI run of commit
-d7aedd4 on a clean clone, which gave the same figures as the earlier signoff run of
-d238db2 on the same circuit. The switching quads are simulated from their
-extracted layout (capacitance only), every other block from its schematic with
-estimated wire loads. Each figure is the worst over the corners tt (1.2 V, 27 C),
-ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V, 105 C)
-unless the row names one corner.
+441b70c on a clean clone. The switching quads and the transconductor are
+simulated from their extracted layouts (capacitance only), every other block
+from its schematic with estimated wire loads. Each figure is the worst over the
+corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and
+ff_hot (1.32 V, 105 C) unless the row names one corner.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Conversion gain (dB) | 13.3 | 11.1 | 13.8 | 13.8 | at least 16 |
-| Noise figure after trim (dB) | 4.12 | 3.57 | 5.42 | 4.90 | at most 4.5 |
-| S11, all LO phases high (dB) | -9.8 | -8.8 | -7.5 | -10.1 | at most -8 |
-| S11 at 2.41 GHz, LO running (dB) | -6.8 | -7.5 | -6.6 | -6.1 | at most -8 |
-| Quadrature error (deg) | 0.0014 | 0.005 | 0.74 | 0.007 | at most 10 |
+| Conversion gain (dB) | 12.1 | 9.8 | 13.0 | 12.5 | at least 16 |
+| Noise figure after trim (dB) | 4.38 | 3.90 | 5.78 | 5.14 | at most 4.5 |
+| S11, all LO phases high (dB) | -7.6 | -6.8 | -6.1 | -8.1 | at most -8 |
+| S11 at 2.41 GHz, LO running (dB) | -5.8 | -6.3 | -5.8 | -5.4 | at most -8 |
+| Quadrature error (deg) | 0.0022 | 0.0039 | 1.6 | 0.0082 | at most 10 |
 | Wake-up to settled and READY (us) | 1.70 | 1.70 | 1.70 | 1.70 | at most 2 |
-| Power-down current (uA) | 0.6 (least) | | | 8.9 | at most 10 at ff_hot |
-| Active power (mW) | 16.9 | | | | at most 20 at tt |
-| CMFB phase margin (deg) | 95 | 95 | 122 | 95 | at least 45 |
-| CMFB saturation margin (mV) | 298 | 329 | 53 | 185 | at least 50 |
+| Power-down current (uA) | 0.8 | 0.6 | 1.0 | 9.4 | at most 10 at ff_hot |
+| Active power (mW) | 16.9 |  |  |  | at most 20 at tt |
+| CMFB phase margin (deg) | 96 | 95 | 130 | 96 | at least 45 |
+| CMFB saturation margin (mV) | 286.4 | 336.5 | 50.7 | 168.5 | at least 50 |
 | Reference start-up (us) | 0.17 | 0.19 | 0.25 | 0.17 | at most 2 |
 
 The reference current after trim is within 2.13% of 25 uA at 27 C over tt, ss
 and ff, 1.08 to 1.32 V and 8 mismatch samples (limit 4%). Over 8 mismatch samples
-at tt the noise figure ranges from 4.01 to 4.53 dB, so one sample misses the row
-by 0.03 dB. The CMFB saturation margin holds 252 mV or more over 8 samples at tt
-and at ss_cold, but at ss_hot three of 8 samples put the feedback PMOS in triode
-(-51 mV at worst).
+at tt the noise figure ranges from 4.32 to 4.50 dB (4.495 dB in the worst, met by
+0.005 dB). The CMFB saturation margin holds 269 mV or more over 8 samples at tt
+and 288 mV or more at ss_cold, but at ss_hot one of 8 samples puts the feedback
+PMOS in triode (-32 mV) and two more hold only 4 mV. The sequencer's testbench
+found no failure and no unknown output, and the flow routed it with no violation
+and 0.29 ns and 0.12 ns of hold slack at the slow and fast corners (setup slack
+about 31 ns). The model is not built yet.
 
 Drawn, the quads cost 1.1 dB of gain at tt against their schematic (14.4 dB from
 `signoff sim` of conv at tt on the same circuit with the quads as schematics),
@@ -126,6 +128,8 @@ The plots are made by `tools/plots.py` from the run folders of the same signoff 
 ![S11 with all LO phases high](plots/s11.png)
 
 ![IF outputs at tt](plots/conv_if.png)
+
+![Noise figure per corner and over the tt mismatch samples](plots/nf.png)
 
 ![Wake-up: IF common mode and READY](plots/wake.png)
 
