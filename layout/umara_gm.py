@@ -37,9 +37,13 @@ SPINES = {"VSS": 6, "VDD": 4}
 SHARED = {"XCG"}
 # Nets whose tracks lie next to the row their pins come from, in this order: the Metal1 stub
 # of every finger runs beside the neighbouring source stubs, so a stub that crosses the channel
-# puts its side walls on the supply. XCS has 200 drain stubs; on a shared track in the middle
-# of the channel they gave it 430 fF to VSS and 145 fF to VDD.
+# puts its side walls on the supply. With a shared XCS track in the middle of the channel, the
+# first drawing gave XCS 430 fF to VSS and 145 fF to VDD.
 NEAR = ["XCS", "RFIN", "GN", "GP", "G2N", "G2P", "G1N", "G1P", "G0N", "G0P"]
+
+
+def nearness(net):
+    return (NEAR.index(net) if net in NEAR else len(NEAR), net)
 
 # common-centroid order of the CS units: M main, 0 1 2 the AUX slices, T a tap, D a dummy
 CS_ORDER = "TDMMM2MT1M2M0TMM2M1TM2MMMDT"
@@ -253,8 +257,6 @@ for row in rows:
 y = 0.0
 for number, channel in enumerate(channels):
     shared = SHARED & channel["below"] & channel["above"]
-    def nearness(net):
-        return (NEAR.index(net) if net in NEAR else len(NEAR), net)
     # tracks from the bottom: the lower row's nets nearest first, the upper row's nets nearest last
     order = ([("below", net) for net in sorted(channel["below"] - shared, key=nearness)]
              + [("both", net) for net in sorted(shared)]
