@@ -25,8 +25,12 @@ sequencer brings the macro out of power-down.
 
 The table is signoff's `spec/table.md` from `signoff run signoff/umara.toml` in
 `.ci/run` on a clean clone of commit 441b70c (production trims applied at every
-corner; the commits after it change documents and the reasons in
-`signoff/pending` only). The switching quads and the transconductor are
+corner). The commits after it change documents and the reasons in
+`signoff/pending`, move one function of `layout/umara_gm.py` and reword its
+comment (the GDS is the same, shape for shape), and write the R_B width-slip
+patch against the present netlist, because the old one no longer applied.
+signoff holds that fault pending before it applies the patch, since s11 fails
+without it, so the verdict stays the same. The switching quads and the transconductor are
 simulated from their extracted layouts with capacitance only, and every other
 block from its schematic with estimated wire loads, although signoff's status
 column names the schematic alone. Its verdict was SIGNOFF OPEN: every failing
