@@ -29,8 +29,9 @@ corner). The commits after it change documents and the reasons in
 `signoff/pending`, move one function of `layout/umara_gm.py` and reword its
 comment (the GDS is the same, shape for shape), and write the R_B width-slip
 patch against the present netlist, because the old one no longer applied.
-signoff holds that fault pending before it applies the patch, since s11 fails
-without it, so the verdict stays the same. The switching quads and the transconductor are
+In that run signoff judged the fault by the s11 row, which fails without it
+("fails without the fault too"), and reported no patch error, so the fault
+stays pending as before. The switching quads and the transconductor are
 simulated from their extracted layouts with capacitance only, and every other
 block from its schematic with estimated wire loads, although signoff's status
 column names the schematic alone. Its verdict was SIGNOFF OPEN: every failing
