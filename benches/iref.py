@@ -26,10 +26,6 @@ def step_percent(currents_by_code, code):
     return 100.0 * max(steps) / here
 
 
-def error_percent(current, target):
-    return 100.0 * abs(current - target) / target
-
-
 def deck(header, netlist, vdd, temp):
     """One run: every code at the search point, then every code at the row's supply and temperature."""
     lines = [
@@ -106,7 +102,7 @@ def main():
     print(f"trim_code = {code}")
     print(f"itest_search_ua = {search[code]:.4f}")
     print(f"itest_ua = {row[code]:.4f}")
-    print(f"error_pct = {error_percent(row[code], TARGET_UA):.4f}")
+    print(f"error_pct = {procedure.error_percent(row[code], TARGET_UA):.4f}")
     print(f"step_pct = {step:.4f}")
     return 0
 

@@ -264,8 +264,8 @@ def test_iref_step_percent_picks_larger_neighbour_both_orders():
 
 
 def test_iref_error_percent():
-    assert iref.error_percent(26.0, 25.0) == pytest.approx(4.0)
-    assert iref.error_percent(24.0, 25.0) == pytest.approx(4.0)
+    assert procedure.error_percent(26.0, 25.0) == pytest.approx(4.0)
+    assert procedure.error_percent(24.0, 25.0) == pytest.approx(4.0)
 
 
 def test_iref_currents_missing_code():

@@ -139,9 +139,13 @@ def search_aux(header, netlist, folder, trim_code, design_ratio=None):
     return measure.nearest_code(ratios, target), ratios, imbalance
 
 
+def error_percent(value, target):
+    return 100.0 * abs(value - target) / target
+
+
 def check_bias(currents, code):
     """Step 1 limit: the chosen code's ITEST current within BIAS_LIMIT_PCT of the target."""
-    error = 100.0 * abs(currents[code] - TARGET_UA) / TARGET_UA
+    error = error_percent(currents[code], TARGET_UA)
     if error > BIAS_LIMIT_PCT:
         raise TrimReject(1, f"ITEST {currents[code]:.3f} uA at code {code} is {error:.2f}% from {TARGET_UA:g} uA")
 
@@ -149,7 +153,7 @@ def check_bias(currents, code):
 def check_aux(ratios, code, design_ratio=None):
     """Step 2 limit: the chosen code's CS to CG ratio within AUX_LIMIT_PCT of the design ratio."""
     target = design_ratio if design_ratio is not None else DESIGN_RATIO
-    error = 100.0 * abs(ratios[code] - target) / target
+    error = error_percent(ratios[code], target)
     if error > AUX_LIMIT_PCT:
         raise TrimReject(2, f"ratio {ratios[code]:.4f} at code {code} is {error:.2f}% from {target:g}")
 
