@@ -40,7 +40,7 @@ quads and the transconductor extracted, and it is set again whenever R_L, the qu
 the drawn wiring change.
 
 The step passes when the chosen ratio is within 4% of the design ratio. One AUX code moves
-the ratio by 2.4 to 4.5% (nf bench at tt), so a part inside the trim range lands within
+the ratio by 2.4 to 4.5% (trim_aux.log of `signoff sim` of nf at tt on commit 57b4670), so a part inside the trim range lands within
 half of that, and only a part whose ratio lies outside the range of the 8 codes fails.
 
 We trim to the ratio and not to the lowest noise. The noise factor falls steadily as g_CS
