@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid seq layout layout-plot sim s11-lo crossed flow test signoff clean
+.PHONY: all gmid seq layout layout-plot sim s11-lo crossed flow model-plot test signoff clean
 
 all: gmid seq layout
 
@@ -50,6 +50,11 @@ crossed:
 # sequencer through the stock OpenROAD flow, about 2 minutes, work in build/flow
 flow:
 	$(PYTHON) flow/run.py
+
+# the datasheet's model plot, from the model bench's run folder of a signoff run at tt
+MODEL_RUN ?= build/signoff/umara/spec/model/tt
+model-plot:
+	$(PYTHON) tools/model_plot.py $(MODEL_RUN)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -55,10 +55,10 @@ def window_mean(time, signal, start, stop):
     return float(np.mean(np.interp(grid, time, signal)))
 
 
-def figures(path, window, rf_hz=RF_HZ):
+def figures(path, window, rf_hz=RF_HZ, if_hz=IF_HZ):
     time, if_i, if_q, v_port, i_port, gate_n, gate_p = measure.read_columns(path, 6)
-    amp_i, phase_i = measure.tone(time, if_i, IF_HZ, *window)
-    amp_q, phase_q = measure.tone(time, if_q, IF_HZ, *window)
+    amp_i, phase_i = measure.tone(time, if_i, if_hz, *window)
+    amp_q, phase_q = measure.tone(time, if_q, if_hz, *window)
     gain_i = 20 * np.log10(amp_i / RF_PEAK_V)
     gain_q = 20 * np.log10(amp_q / RF_PEAK_V)
 

@@ -1,0 +1,129 @@
+"""model: block runs at the corner feed model/, and the receiver's own transient checks its gain.
+
+Prints gain_error_db, iip3_dbm and nf_aux_benefit_db with the figures behind them, and
+leaves the block parameters in model_blocks.json in the run folder for tools/model_plot.py.
+"""
+
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+# The package `model` is imported ahead of the bench modules, which put benches/ first
+# on the path, where this script has the same name.
+sys.path.insert(0, str(ROOT))
+from model import receiver, switching  # noqa: E402
+from model.blocks import Blocks  # noqa: E402
+from tools import measure, spice  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import conv_post  # noqa: E402
+import model_blocks  # noqa: E402
+import trimmed  # noqa: E402
+from trim import procedure  # noqa: E402
+
+DECK = ROOT / "benches" / "model_rx.sp"
+PARAMETERS = "model_blocks.json"
+
+
+def to_blocks(parameters, temp_c):
+    """The model's inputs: each switch's conductance at the DC offset that its node's current sets."""
+    gate = switching.on_grid(parameters["lo_time"], parameters["lo_gate"], parameters["lo_period"])
+    y = parameters["y"]
+    table = {}
+    for side, port in (("cg", 1), ("cs", 2)):
+        # the block draws i_x_dc from the node, so the quads carry the opposite
+        offset = switching.dc_offset(gate, parameters["switch_gate"], parameters["switch_drain"],
+                                     parameters[f"switch_i_{side}"], -parameters[f"i_x{side}_dc"], y[port][port].real)
+        table[f"g_switch_{side}"] = switching.conductance_along(
+            gate, offset, parameters["switch_gate"], parameters["switch_drain"], parameters[f"switch_i_{side}"])
+        table[f"c_switch_{side}"] = switching.over_period(gate, parameters["switch_c_gate"],
+                                                          parameters[f"switch_c_{side}"])
+        table[f"offset_{side}"] = offset
+    return Blocks(
+        f_lo=1 / parameters["lo_period"], f_if=model_blocks.IF_HZ, temp_c=temp_c,
+        y=y, y_code=parameters["y_code"],
+        c_wire=parameters["c_wire"], r_on_cg=parameters["r_on_cg"], r_on_cs=parameters["r_on_cs"],
+        g_switch_cg=table["g_switch_cg"], g_switch_cs=table["g_switch_cs"],
+        c_switch_cg=table["c_switch_cg"], c_switch_cs=table["c_switch_cs"],
+        offset_cg=table["offset_cg"], offset_cs=table["offset_cs"],
+        r_l=parameters["r_l"], c_l=parameters["c_l"], noise=parameters["noise"],
+        cs_poly=parameters["cs_poly"], cg_poly=parameters["cg_poly"])
+
+
+def transistor_gain(header, netlist, folder, codes):
+    """Gain of the whole receiver at the fused codes, read as conv_post reads the conv bench."""
+    values = spice.run(trimmed.trimmed_deck(DECK.read_text(), header, netlist, codes), folder, "model_rx")
+    model_blocks.need(values, ["rx_done"], "receiver transient")
+    deck = Path(folder) / "model_rx.sp"
+    (lo_hz,) = conv_post.deck_values(deck, r"(?mi)^\.param[ \t]+{name}[ \t]*=[ \t]*(\S+)[ \t]*$", ("f_lo",))
+    return conv_post.figures(Path(folder) / "model_rx.dat", conv_post.deck_window(deck),
+                             lo_hz + model_blocks.IF_HZ, model_blocks.IF_HZ)
+
+
+def gain_error_db(model_db, transistor_db):
+    """A magnitude: signoff fails a figure that meets a lone max only by being negative."""
+    return abs(model_db - transistor_db)
+
+
+def finite(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"{name} = {value}")
+    return figures
+
+
+def main():
+    header, netlist, folder = procedure.load_context()
+    folder = Path(folder)
+    temp = procedure.header_value(header, r"^\.temp\s+(\S+)\s*$")
+    codes = procedure.production_codes(header, netlist, folder)
+
+    top = (ROOT / "spice" / "umara_rx.spice").read_text()
+    parameters = model_blocks.run_blocks(header, netlist, top, folder, codes)
+    blocks = to_blocks(parameters, temp)
+    saved = dict(blocks.to_json(), aux_code=codes["aux_code"], trim_code=codes["trim_code"],
+                 corner=os.environ.get("SIGNOFF_CORNER", "tt"))
+    (folder / PARAMETERS).write_text(json.dumps(saved, indent=1) + "\n")
+    model = receiver.evaluate(blocks)
+    benefit = receiver.nf_aux_benefit_db(blocks)
+
+    rx = transistor_gain(header, netlist, folder, codes)
+    figures = finite({
+        "gain_error_db": gain_error_db(model["gain_db"], rx["gain_db"]),
+        "iip3_dbm": model["iip3_dbm"],
+        "nf_aux_benefit_db": benefit,
+        "model_gain_db": model["gain_db"],
+        "transistor_gain_db": rx["gain_db"],
+        "model_leading_gain_db": model["leading_gain_db"],
+        "model_s11_lo_db": model["s11_lo_db"],
+        "transistor_s11_lo_db": rx["s11_lo_db"],
+        "model_nf_db": model["nf_db"],
+        "model_nf_running_estimate_db": model["nf_running_estimate_db"],
+        "model_xcg_swing": model["xcg_swing"],
+        "model_xcs_swing": model["xcs_swing"],
+        "g_cg_ms": abs(blocks.y[1][0]) * 1e3,
+        "g_cs_ms": abs(blocks.y[2][0]) * 1e3,
+        "g_cs_cancel_ms": model["g_cs_cancel"] * 1e3,
+        "r_on_cg_ohm": blocks.r_on_cg,
+        "r_on_cs_ohm": blocks.r_on_cs,
+        "xcg_offset_mv": blocks.offset_cg * 1e3,
+        "xcs_offset_mv": blocks.offset_cs * 1e3,
+    })
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    for name, value in model["static"].items():
+        print(f"model_f_{name} = {value:.4f}")
+    print(f"aux_code = {codes['aux_code']}")
+    print(f"trim_code = {codes['trim_code']}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimError, measure.MeasureError, switching.ModelError, KeyError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,1 @@
+"""Receiver model: conversion gain, noise factor and IIP3 from block runs at one corner."""

@@ -140,6 +140,7 @@ listed in `signoff/pending` with its reason.
 | `flow/` | the sequencer's configuration and constraints for the OpenROAD flow, and its run script |
 | `trim/` | the production trim procedure (doc/trim.md), which the receiver benches run before they measure |
 | `layout/` | gdstk layout scripts for the drawn blocks, with the kit's transistor PCells |
+| `model/` | the receiver model: gain, match, noise and IIP3 from block runs, fed by `benches/model.py` |
 | `tools/` | gm/ID tables (`make gmid`), the ngspice runner and the measurements |
 | `tests/` | pytest for every measurement, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

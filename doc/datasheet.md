@@ -133,6 +133,15 @@ The plots are made by `tools/plots.py` from the run folders of the same signoff 
 
 ![Wake-up: IF common mode and READY](plots/wake.png)
 
+## Model
+
+The receiver model computes gain, match, noise and IIP3 from block runs at each corner, and its own
+transient of the receiver checks the gain (Receiver model, Results). The plot shows the model's gain and
+noise figure at tt against the AUX code and against g_CS off the trimmed value. Each AUX step moves the
+gain by about 0.3 dB and the static noise figure by about 0.1 dB.
+
+![Model gain and noise figure against AUX code and trim error](plots/model_trim.png)
+
 ## Layout
 
 The switching quads (umara_quad) are the first block drawn. `layout/umara_quad.py`
