@@ -51,10 +51,11 @@ crossed:
 flow:
 	$(PYTHON) flow/run.py
 
-# the datasheet's model plot, from the model bench's run folder of a signoff run at tt
+# the datasheet's model plots, from the model and conv run folders of a signoff run at tt
 MODEL_RUN ?= build/signoff/umara/spec/model/tt
+CONV_RUN ?= build/signoff/umara/spec/conv/tt
 model-plot:
-	$(PYTHON) tools/model_plot.py $(MODEL_RUN)
+	$(PYTHON) tools/model_plot.py $(MODEL_RUN) --conv $(CONV_RUN)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -29,14 +29,13 @@ PARAMETERS = "model_blocks.json"
 
 
 def to_blocks(parameters, temp_c):
-    """The model's inputs: each switch's conductance at the DC offset that its node's current sets."""
+    """The model's inputs: each switch's conductance at the DC offset that its node's current sets,
+    found by model_blocks before the transconductor's small-signal runs."""
     gate = switching.on_grid(parameters["lo_time"], parameters["lo_gate"], parameters["lo_period"])
     y = parameters["y"]
     table = {}
-    for side, port in (("cg", 1), ("cs", 2)):
-        # the block draws i_x_dc from the node, so the quads carry the opposite
-        offset = switching.dc_offset(gate, parameters["switch_gate"], parameters["switch_drain"],
-                                     parameters[f"switch_i_{side}"], -parameters[f"i_x{side}_dc"], y[port][port].real)
+    for side in ("cg", "cs"):
+        offset = parameters[f"offset_{side}"]
         table[f"g_switch_{side}"] = switching.conductance_along(
             gate, offset, parameters["switch_gate"], parameters["switch_drain"], parameters[f"switch_i_{side}"])
         table[f"c_switch_{side}"] = switching.over_period(gate, parameters["switch_c_gate"],
@@ -56,11 +55,13 @@ def to_blocks(parameters, temp_c):
 def transistor_gain(header, netlist, folder, codes):
     """Gain of the whole receiver at the fused codes, read as conv_post reads the conv bench."""
     values = spice.run(trimmed.trimmed_deck(DECK.read_text(), header, netlist, codes), folder, "model_rx")
-    model_blocks.need(values, ["rx_done"], "receiver transient")
+    model_blocks.need(values, ["rx_done", "rx_if_cm_mv", "rx_xcg_offset_mv", "rx_xcs_offset_mv"],
+                      "receiver transient")
     deck = Path(folder) / "model_rx.sp"
     (lo_hz,) = conv_post.deck_values(deck, r"(?mi)^\.param[ \t]+{name}[ \t]*=[ \t]*(\S+)[ \t]*$", ("f_lo",))
-    return conv_post.figures(Path(folder) / "model_rx.dat", conv_post.deck_window(deck),
-                             lo_hz + model_blocks.IF_HZ, model_blocks.IF_HZ)
+    figures = conv_post.figures(Path(folder) / "model_rx.dat", conv_post.deck_window(deck),
+                                lo_hz + model_blocks.IF_HZ, model_blocks.IF_HZ)
+    return dict(figures, **{name: values[name] for name in ("rx_if_cm_mv", "rx_xcg_offset_mv", "rx_xcs_offset_mv")})
 
 
 def gain_error_db(model_db, transistor_db):
@@ -111,6 +112,10 @@ def main():
         "r_on_cs_ohm": blocks.r_on_cs,
         "xcg_offset_mv": blocks.offset_cg * 1e3,
         "xcs_offset_mv": blocks.offset_cs * 1e3,
+        "model_if_cm_mv": parameters["if_cm"] * 1e3,
+        "transistor_if_cm_mv": rx["rx_if_cm_mv"],
+        "transistor_xcg_offset_mv": rx["rx_xcg_offset_mv"],
+        "transistor_xcs_offset_mv": rx["rx_xcs_offset_mv"],
     })
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

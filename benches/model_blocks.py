@@ -12,7 +12,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+# the package, not benches/model.py: benches/ is not on the path here
+from model import switching  # noqa: E402
 from trim import procedure  # noqa: E402
 from tools import measure, spice  # noqa: E402
 
@@ -99,8 +100,9 @@ GATE_STEP_V = 0.01
 # the switch gates ring a little past both rails
 GATE_MARGIN_V = 0.2
 CAP_STEP_V = 0.025
-# the CS halves' DC imbalance flows through the CS-side switches and sets V_D
-DRAIN_SPAN_V = 0.15
+# the CS halves' DC imbalance flows through the CS-side switches and sets V_D; at ss_hot
+# the receiver holds XCS about 190 mV below the IF nodes
+DRAIN_SPAN_V = 0.3
 DRAIN_STEP_V = 0.005
 
 
@@ -277,7 +279,7 @@ def columns(path, count, expected):
 PORTS = ("rfin", "xcg", "xcs")
 
 
-def gm_body(codes, common_mode):
+def gm_body(codes, v_xcg, v_xcs):
     # RFIN finds its own DC through R_B; the 1 F capacitor holds it at AC only
     return "\n".join([
         supplies(codes),
@@ -285,8 +287,8 @@ def gm_body(codes, common_mode):
         "Xgm rfin xcg xcs ibcg ibcsn ibcsp aux0 aux1 aux2 en vdd 0 umara_gm",
         "Vrfin rfin_ac 0 dc 0 ac 0",
         "Crfin rfin_ac rfin 1",
-        f"Vxcg xcg 0 dc {common_mode:.6f} ac 0",
-        f"Vxcs xcs 0 dc {common_mode:.6f} ac 0",
+        f"Vxcg xcg 0 dc {v_xcg:.6f} ac 0",
+        f"Vxcs xcs 0 dc {v_xcs:.6f} ac 0",
         "* port currents as voltages, for .noise",
         "Hrfin out_rfin 0 vrfin 1",
         "Hxcg out_xcg 0 vxcg 1",
@@ -310,7 +312,37 @@ def admittance_steps(tag):
     return steps
 
 
-def gm_deck(header, netlist, codes, common_mode):
+def port_deck(header, netlist, codes, common_mode):
+    """The DC current umara_gm draws from XCG and from XCS against each node, the other at the IF common mode."""
+    drains = drain_axis()
+    low, high = common_mode + drains[0], common_mode + drains[-1] + DRAIN_STEP_V / 4
+    steps = [
+        f"dc vxcg {low:.6f} {high:.6f} {DRAIN_STEP_V:g}",
+        "let i_xcg = -i(vxcg)",
+        "wrdata port_xcg.dat i_xcg",
+        f"dc vxcs {low:.6f} {high:.6f} {DRAIN_STEP_V:g}",
+        "let i_xcs = -i(vxcs)",
+        "wrdata port_xcs.dat i_xcs",
+        'echo "ports_done = 1"',
+    ]
+    return deck("model: umara_gm DC current against XCG and XCS", header, netlist,
+                gm_body(codes, common_mode, common_mode), "\n".join(steps))
+
+
+def port_values(values, folder, common_mode):
+    """Each node's DC curve as the current it pushes into the quads against V_D = V_X - V_IF."""
+    need(values, ["ports_done"], "umara_gm DC curves")
+    drains = drain_axis()
+    curves = {}
+    for side in ("cg", "cs"):
+        sweep, drawn = columns(Path(folder) / f"port_x{side}.dat", 1, len(drains))
+        if not np.allclose(sweep, common_mode + drains, atol=1e-6):
+            raise spice.SimError(f"umara_gm: the X{side.upper()} sweep is not on the expected axis")
+        curves[f"push_x{side}"] = -drawn
+    return curves
+
+
+def gm_deck(header, netlist, codes, v_xcg, v_xcs):
     vdd = procedure.header_value(header, r"^\.param\s+vdd\s*=\s*(\S+)\s*$")
     steps = [
         "op",
@@ -340,16 +372,16 @@ def gm_deck(header, netlist, codes, common_mode):
         steps.append(procedure.alter_codes("aux", code, 3, vdd))
         steps += admittance_steps(f"_code{code}")
     return deck("model: umara_gm operating point, port admittances and noise", header, netlist,
-                gm_body(codes, common_mode), "\n".join(steps))
+                gm_body(codes, v_xcg, v_xcs), "\n".join(steps))
 
 
-def sweep_deck(header, netlist, codes, common_mode, v_rfin, gates):
+def sweep_deck(header, netlist, codes, v_xcg, v_xcs, v_rfin, gates):
     """DC sweeps of the CS devices at their bias (gates forced about their own voltages) and of the CG (RFIN)."""
     lines = [supplies(codes), bias_block({"ibcg", "ibcsn", "ibcsp"}),
              "Xgm rfin xcg xcs ibcg ibcsn ibcsp aux0 aux1 aux2 en vdd 0 umara_gm",
              f"Vrfin rfin 0 {v_rfin:.6f}",
-             f"Vxcg xcg 0 {common_mode:.6f}",
-             f"Vxcs xcs 0 {common_mode:.6f}",
+             f"Vxcg xcg 0 {v_xcg:.6f}",
+             f"Vxcs xcs 0 {v_xcs:.6f}",
              "Vdelta delta 0 0"]
     # the CS gates follow RFIN through their coupling capacitors, so they move together
     for gate in CS_GATES:
@@ -517,7 +549,19 @@ def run_blocks(header, netlist, top_text, folder, codes):
     values = spice.run(lobuf_deck(header, netlist, common_mode, parameters["c_wire"]), folder, "model_lobuf")
     parameters.update(lobuf_values(values, folder))
 
-    values = spice.run(gm_deck(header, netlist, codes, common_mode), folder, "model_gm")
+    # the DC that umara_gm leaves at XCG and XCS flows through the switches, which the LO barely
+    # turns on at 1.08 V and 105 C: its operating point comes from the node curves and the switch sweep
+    values = spice.run(port_deck(header, netlist, codes, common_mode), folder, "model_ports")
+    parameters.update(port_values(values, folder, common_mode))
+    gate = switching.on_grid(parameters["lo_time"], parameters["lo_gate"], parameters["lo_period"])
+    for side in ("cg", "cs"):
+        parameters[f"offset_{side}"] = switching.dc_offset(
+            gate, parameters["switch_gate"], parameters["switch_drain"], parameters[f"switch_i_{side}"],
+            parameters["switch_drain"], parameters[f"push_x{side}"])
+    v_xcg = common_mode + parameters["offset_cg"]
+    v_xcs = common_mode + parameters["offset_cs"]
+
+    values = spice.run(gm_deck(header, netlist, codes, v_xcg, v_xcs), folder, "model_gm")
     names = ["v_rfin_mv", "i_xcg_dc_ma", "i_xcs_dc_ma"] + [f"v_{gate}_mv" for gate in CS_GATES]
     need(values, names, "umara_gm")
     parameters["v_rfin"] = values["v_rfin_mv"] / 1000
@@ -528,7 +572,7 @@ def run_blocks(header, netlist, top_text, folder, codes):
     parameters["noise"] = noise_groups((folder / "model_gm.log").read_text(errors="replace"), netlist)
 
     gates = {gate: values[f"v_{gate}_mv"] / 1000 for gate in CS_GATES}
-    values = spice.run(sweep_deck(header, netlist, codes, common_mode, parameters["v_rfin"], gates),
+    values = spice.run(sweep_deck(header, netlist, codes, v_xcg, v_xcs, parameters["v_rfin"], gates),
                        folder, "model_sweep")
     need(values, ["sweeps_done"], "umara_gm sweeps")
     parameters["cs_poly"] = polynomial(folder / "sweep_cs.dat", 5, gate_sweep_count())

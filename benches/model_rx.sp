@@ -31,12 +31,25 @@ Rloqn loqn_s loqn 100
 .option method=gear reltol=1e-3
 .control
 set num_threads=1
-save v(ifip) v(ifin) v(ifqp) v(ifqn) v(src) v(rfsrc) v(xrx.xgm.gn) v(xrx.xgm.gp)
+save v(ifip) v(ifin) v(ifqp) v(ifqn) v(src) v(rfsrc) v(xrx.xgm.gn) v(xrx.xgm.gp) v(xrx.xcg) v(xrx.xcs)
 tran 5p $&fft_stop 0 5p
 let if_i = v(ifip) - v(ifin)
 let if_q = v(ifqp) - v(ifqn)
 let i_rf = (v(src) - v(rfsrc)) / 50
 wrdata model_rx.dat if_i if_q v(rfsrc) i_rf v(xrx.xgm.gn) v(xrx.xgm.gp)
+* the DC at XCG and XCS against the IF common mode over the window, beside the model's offsets
+meas tran xcg_avg avg v(xrx.xcg) from=$&fft_start to=$&fft_stop
+meas tran xcs_avg avg v(xrx.xcs) from=$&fft_start to=$&fft_stop
+meas tran ifip_avg avg v(ifip) from=$&fft_start to=$&fft_stop
+meas tran ifin_avg avg v(ifin) from=$&fft_start to=$&fft_stop
+meas tran ifqp_avg avg v(ifqp) from=$&fft_start to=$&fft_stop
+meas tran ifqn_avg avg v(ifqn) from=$&fft_start to=$&fft_stop
+let if_cm_mv = (ifip_avg + ifin_avg + ifqp_avg + ifqn_avg) / 4 * 1000
+let rx_xcg_offset_mv = xcg_avg * 1000 - if_cm_mv
+let rx_xcs_offset_mv = xcs_avg * 1000 - if_cm_mv
+echo "rx_if_cm_mv = $&if_cm_mv"
+echo "rx_xcg_offset_mv = $&rx_xcg_offset_mv"
+echo "rx_xcs_offset_mv = $&rx_xcs_offset_mv"
 echo "rx_done = 1"
 .endc
 .end

@@ -41,18 +41,23 @@ def switch_current(gate, drain, gate_axis, drain_axis, table):
     return np.interp(gate, gate_axis, at_drain)
 
 
-def dc_offset(gate, gate_axis, drain_axis, table, current, conductance):
+def dc_offset(gate, gate_axis, drain_axis, table, node_drain, node_push):
     """V_D = V_X - V_IF at which the four switches carry the node's DC current.
 
-    4 mean(I(V_G(t), V_D)) = current - conductance V_D, with current what the node
-    pushes into the quads at V_D = 0 and conductance the node's own at DC.
+    4 mean(I(V_G(t), V_D)) = I_node(V_D), with I_node what the RF node pushes into the
+    quads when it sits V_D above the IF nodes, given on node_drain (increasing) as node_push.
     """
-    def excess(drain):
-        return 4 * np.mean(switch_current(gate, drain, gate_axis, drain_axis, table)) - current + conductance * drain
+    node_drain = np.asarray(node_drain, dtype=float)
+    node_push = np.asarray(node_push, dtype=float)
+    if node_drain.shape != node_push.shape or len(node_drain) < 2 or np.any(np.diff(node_drain) <= 0):
+        raise ModelError("the node's DC curve is not on an increasing voltage axis")
 
-    low, high = drain_axis[0], drain_axis[-1]
+    def excess(drain):
+        return 4 * np.mean(switch_current(gate, drain, gate_axis, drain_axis, table)) - np.interp(drain, node_drain, node_push)
+
+    low, high = max(drain_axis[0], node_drain[0]), min(drain_axis[-1], node_drain[-1])
     if excess(low) > 0 or excess(high) < 0:
-        raise ModelError(f"no drain offset within the switch sweep carries {current * 1e3:.3f} mA")
+        raise ModelError(f"no drain offset from {low * 1e3:.0f} to {high * 1e3:.0f} mV carries the node's current")
     for _ in range(60):
         middle = (low + high) / 2
         if excess(middle) > 0:

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import conv_post  # noqa: E402
 import nf  # noqa: E402
 import s11_post  # noqa: E402
+import trim_steps  # noqa: E402
 from trim import procedure  # noqa: E402
 from tools import gmid, measure, spice  # noqa: E402
 
@@ -67,6 +68,26 @@ def test_aux_step_limit_both_sides():
         with pytest.raises(procedure.TrimReject) as reject:
             procedure.check_aux(ratios, code, design_ratio=3.0)
         assert reject.value.step == 2
+
+
+def test_trim_step_errors_at_the_chosen_codes():
+    # ITEST 26 uA is 4% off 25 uA; a ratio of 2.7 against 3.0 is 10% off, 3.3 is 10% off the other way
+    currents = {7: 26.0, 8: 24.5}
+    ratios = {3: 2.7, 4: 3.3}
+    errors = trim_steps.step_errors(currents, 7, ratios, 3, design_ratio=3.0)
+    assert errors == {"bias_error_pct": pytest.approx(4.0), "aux_error_pct": pytest.approx(10.0)}
+    errors = trim_steps.step_errors(currents, 8, ratios, 4, design_ratio=3.0)
+    assert errors == {"bias_error_pct": pytest.approx(2.0), "aux_error_pct": pytest.approx(10.0)}
+    # a code the search did not measure is an error, not a zero
+    with pytest.raises(KeyError):
+        trim_steps.step_errors(currents, 9, ratios, 3, design_ratio=3.0)
+
+
+def test_trim_rows_hold_the_procedure_limits():
+    import tomllib
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "umara.toml").read_text())["spec"]}
+    assert rows["trim_bias_step"]["max"] == procedure.BIAS_LIMIT_PCT
+    assert rows["trim_aux_step"]["max"] == procedure.AUX_LIMIT_PCT
 
 
 # gm/ID table

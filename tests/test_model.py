@@ -79,19 +79,40 @@ DRAINS = np.linspace(-0.08, 0.08, 41)
 TABLE = 0.01 * np.outer(GATES, DRAINS)
 
 
+# a node that pushes 1 mA into the quads at V_D = 0 and 10 mS less per volt above it
+NODE = np.linspace(-0.08, 0.08, 33)
+
+
+def linear_node(current, conductance):
+    return current - conductance * NODE
+
+
 def test_dc_offset_by_hand():
     # gate at 1 V throughout: 4 x 0.01 V_D = 1 mA - 0.01 V_D, so V_D = 1e-3 / 0.05 = 20 mV
     gate = np.ones(switching.SAMPLES)
-    assert switching.dc_offset(gate, GATES, DRAINS, TABLE, 1e-3, 0.01) == pytest.approx(0.02, abs=1e-6)
+    assert switching.dc_offset(gate, GATES, DRAINS, TABLE, NODE, linear_node(1e-3, 0.01)) == pytest.approx(0.02, abs=1e-6)
     # the other way round, current drawn from the IF side
-    assert switching.dc_offset(gate, GATES, DRAINS, TABLE, -1e-3, 0.01) == pytest.approx(-0.02, abs=1e-6)
+    assert switching.dc_offset(gate, GATES, DRAINS, TABLE, NODE, linear_node(-1e-3, 0.01)) == pytest.approx(-0.02, abs=1e-6)
     # half the gate drive needs twice the offset: 4 x 0.005 V_D = 1 mA - 0.01 V_D, V_D = 33.3 mV
-    assert switching.dc_offset(0.5 * gate, GATES, DRAINS, TABLE, 1e-3, 0.01) == pytest.approx(1 / 30, abs=1e-5)
+    assert switching.dc_offset(0.5 * gate, GATES, DRAINS, TABLE, NODE, linear_node(1e-3, 0.01)) == pytest.approx(1 / 30, abs=1e-5)
+
+
+def test_dc_offset_follows_a_bent_node_curve():
+    # the node pushes 1 mA up to 10 mV and nothing from 30 mV: 0.04 V_D = 1 mA - 0.05 (V_D - 0.01) A/V
+    # between, so V_D = 1.5e-3 / 0.09 = 16.7 mV; a straight line through V_D = 0 would give 25 mV
+    push = np.interp(NODE, [-0.08, 0.01, 0.03, 0.08], [1e-3, 1e-3, 0.0, 0.0])
+    gate = np.ones(switching.SAMPLES)
+    assert switching.dc_offset(gate, GATES, DRAINS, TABLE, NODE, push) == pytest.approx(1.5e-3 / 0.09, abs=1e-5)
 
 
 def test_dc_offset_outside_the_sweep_fails():
     with pytest.raises(switching.ModelError):
-        switching.dc_offset(np.ones(switching.SAMPLES), GATES, DRAINS, TABLE, 10e-3, 0.0)
+        switching.dc_offset(np.ones(switching.SAMPLES), GATES, DRAINS, TABLE, NODE, linear_node(10e-3, 0.0))
+    # a node curve that is not on an increasing axis, or is one point, is refused
+    with pytest.raises(switching.ModelError):
+        switching.dc_offset(np.ones(switching.SAMPLES), GATES, DRAINS, TABLE, NODE[::-1], linear_node(1e-3, 0.01))
+    with pytest.raises(switching.ModelError):
+        switching.dc_offset(np.ones(switching.SAMPLES), GATES, DRAINS, TABLE, NODE[:1], linear_node(1e-3, 0.01)[:1])
 
 
 def test_conductance_along_the_gate():
@@ -385,3 +406,26 @@ def test_wire_loads_from_the_top():
     assert loads["xcg"] == pytest.approx(16e-15)
     assert loads["rfin"] == pytest.approx(20e-15)
     assert loads["xcs"] == 0.0
+
+
+# the plot tool's reading of the bench's printed figures
+
+plot_spec = importlib.util.spec_from_file_location("model_plot", ROOT / "tools" / "model_plot.py")
+model_plot = importlib.util.module_from_spec(plot_spec)
+plot_spec.loader.exec_module(model_plot)
+
+
+def test_printed_reads_one_figure(tmp_path):
+    (tmp_path / "command.log").write_text("model_gain_db = 10.8700\ntransistor_gain_db = 10.7500\n")
+    assert model_plot.printed(tmp_path, "transistor_gain_db") == pytest.approx(10.75)
+    assert model_plot.printed(tmp_path, "model_gain_db") == pytest.approx(10.87)
+
+
+def test_printed_refuses_a_missing_or_doubled_figure(tmp_path):
+    (tmp_path / "command.log").write_text("transistor_gain_db = 10.75\ntransistor_gain_db = 9.1\n")
+    with pytest.raises(SystemExit):
+        model_plot.printed(tmp_path, "transistor_gain_db")
+    with pytest.raises(SystemExit):
+        model_plot.printed(tmp_path, "model_gain_db")
+    with pytest.raises(FileNotFoundError):
+        model_plot.printed(tmp_path / "nothing", "model_gain_db")
