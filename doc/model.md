@@ -16,7 +16,8 @@ come in extracted. umara_bias at the fused TRIM_BIAS code feeds the bias lines o
 | umara_ifload | operating point, then a differential current into the I pair at 50 MHz | IF common mode, R_L and C_L as the IF node sees them |
 | umara_quad | one switch per side against its gate and drain voltages, IF side at the IF common mode | switch current I(V_G, V_D), R_on, and the capacitance at XCG and XCS against the gate |
 | umara_lobuf | the benches' 25% LO pulses into the quads for four LO periods | the gate voltage of GIP over the last period |
-| umara_gm | XCG and XCS held at the IF common mode, AC at 2.45 GHz | the DC current into XCG and XCS, and the port admittance matrix over RFIN, XCG and XCS at the fused code and at every AUX code |
+| umara_gm | DC sweeps of XCG and of XCS, 300 mV either side of the IF common mode | the DC current that each node pushes into the quads against its voltage |
+| umara_gm | XCG and XCS held at their operating point (below), AC at 2.45 GHz | the port admittance matrix over RFIN, XCG and XCS at the fused code and at every AUX code |
 | umara_gm | the same, with .noise into each held port | noise current densities of the CG channel, the CS channels, the bleed and R_B |
 | umara_gm | DC sweeps of the CS gates about their bias and of RFIN | gm, gm2 and gm3 of the CS stage, and the square term of the CG input current |
 
@@ -42,11 +43,26 @@ four phases are the same waveform a quarter period apart, and XCS reaches each I
 XCG does.
 
 The switches carry whatever DC the transconductor leaves at its nodes. The CS halves push about 0.3 mA
-out of XCS at tt and at ss_cold, and it flows through the CS-side switches to the IF nodes. At tt that
-puts XCS 7 mV above the IF nodes, but at ss_cold the LO barely turns the switches on, XCS sits about
-21 mV above them, and their small-signal conductance falls by a fifth. The model finds this offset from
-the DC current of umara_gm and the switch sweep, with the node's own output conductance, and takes g(t)
-as dI/dV_D there. It moves the model gain at ss_cold by 0.5 dB. We write KCL at the pad, XCG and XCS at every m f_LO + f_IF with m = 1 mod 4 and at the IF nodes
+out of XCS at tt and at ss_cold, and it flows through the CS-side switches to the IF nodes; at ss_hot the
+N half runs ahead and draws about 0.9 mA into XCS, and the bleed leaves XCG 0.17 mA short. Each node then
+settles V_D away from the IF nodes, where the four switches, driven by the gate waveform of umara_lobuf,
+carry what the node pushes at that voltage:
+
+    4 mean over the LO period of I_sw(V_G(t), V_D) = I_node(V_D)
+
+I_sw comes from the switch sweep and I_node from the DC sweeps of umara_gm, so the output conductance of
+the CS halves and the CG device enters with its curvature. The model solves this for V_D on each side,
+takes g(t) as dI/dV_D there, and runs the transconductor's admittance, noise and polynomial runs with
+XCG and XCS held at that operating point. At tt and ff_hot V_D is under 11 mV. At ss_cold the LO barely
+turns the switches on and XCS sits 24 mV above the IF nodes, which lowers their small-signal conductance
+by a fifth. At ss_hot the switches hardly conduct at the IF common mode (R_on 320 and 960 ohm with the
+gate at VDD, the IF common mode at 0.63 V against a 1.08 V gate), and XCG and XCS fall 132 and 127 mV
+below the IF nodes until the switches' V_GS carries the current; the receiver transient put them 140
+and 119 mV below. A straight line through the node's conductance at 2.45 GHz, which the first cut of
+the model used, put them 59 and 115 mV below and gave 1.58 dB of gain error at ss_hot
+(doc/failures/model-switch-offset.md).
+
+We write KCL at the pad, XCG and XCS at every m f_LO + f_IF with m = 1 mod 4 and at the IF nodes
 at every q f_LO + f_IF, up to 15 harmonics, with umara_gm's port admittances scaled as conductances and
 capacitances and C_L at the IF nodes. The 50 ohm source, its DC block and the 0.3 pF pad sit at the pad
 node, so the pad voltage over the available voltage and S11 with the LO running come out of the same
@@ -77,41 +93,46 @@ times the pad at tt) is not in the figure.
 
 ## Results
 
-`signoff sim signoff/umara.toml model --corner C --samples 0`, one corner at a time, with umara_gm and
+`signoff sim signoff/umara.toml model --corner C --samples 0` on commit 9cd4a11, with umara_gm and
 umara_quad extracted. The transistor gain is the weaker of I and Q at a 50 MHz IF, read as the conv bench
 reads its own.
 
-| Corner | Model gain (dB) | Transistor gain (dB) | Error (dB) | S11 LO running, model / transistor (dB) | NF static (dB) | IIP3 (dBm) | AUX benefit (dB) | Wall time (min) |
+| Corner | Model gain (dB) | Transistor gain (dB) | Error (dB) | S11 LO running, model / transistor (dB) | NF static (dB) | IIP3 (dBm) | AUX benefit (dB) | V_D at XCG and XCS, model / transistor (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10.87 | 10.75 | 0.12 | -6.06 / -6.05 | 4.43 | 11.8 | 4.21 | 17 |
-| ss_cold | 8.67 | 8.00 | 0.67 | -6.34 / -6.37 | 3.84 | 9.8 | 5.07 | 17 |
-| ss_hot | 5.68 | 7.27 | 1.59 | -6.06 / -5.86 | 7.79 | 14.8 | 10.36 | 20 |
-| ff_hot | 11.32 | 11.37 | 0.05 | -5.69 / -5.67 | 5.30 | 15.5 | 3.60 | 17 |
+| tt | 10.87 | 10.75 | 0.12 | -6.05 / -6.05 | 4.43 | 11.7 | 4.21 | -5, 8 / -10, 15 |
+| ss_cold | 8.90 | 8.20 | 0.70 | -6.29 / -6.31 | 3.75 | 9.8 | 5.16 | -1, 24 / -7, 26 |
+| ss_hot | 7.27 | 7.61 | 0.34 | -5.82 / -5.78 | 7.47 | 15.7 | 10.43 | -132, -127 / -140, -119 |
+| ff_hot | 11.31 | 11.37 | 0.06 | -5.66 / -5.68 | 5.31 | 15.4 | 3.59 | -11, 1 / -16, 8 |
 
-The transient takes about 11 of those minutes. At ss_cold the model's pad voltage and RF swings agree with
-a receiver run that saved them to within 2.5% (XCS 2.70 against 2.77 times the pad), but its IF is 0.65 dB
-higher, so the model passes more current through the weakly driven switches than they carry. The row
-holds at tt, ss_cold and ff_hot and misses at ss_hot (What the model leaves out).
+Each run took about 15 minutes with two to three runs at a time on 8 cores. The transient takes about 11 of
+those minutes. At ss_cold the model's pad voltage and RF swings agree with a receiver run that saved them
+to within 2.5% (XCS 2.70 against 2.77 times the pad), but its IF is 0.70 dB higher, so the model passes
+more current through the weakly driven switches than they carry. The row holds at every corner.
 
 The model's own plot of gain and noise figure against the AUX code and against g_CS off the trimmed value
 is drawn by `tools/model_plot.py` from the parameters the bench leaves in its run folder.
 
 ![Model gain and noise figure against AUX code and trim error](plots/model_trim.png)
 
+The same tool draws the model's conversion gain against the IF at tt with the LO held at 2.4 GHz,
+beside the transistor gain of the model bench's transient at 50 MHz and of the conv bench at 10 MHz.
+
+![Model conversion gain against IF](plots/model_if.png)
+
 ## What the model leaves out
 
-At ss_hot the switches hardly conduct with the LO running. Their R_on is 320 ohm (CS side) and 960 ohm (CG
-side) with the gate at VDD, because the IF common mode sits at 0.63 V against a 1.08 V gate. The gain there
-rests on the DC that the CS imbalance (0.9 mA drawn at XCS) and the bleed shortfall (0.17 mA at XCG) drive
-through the switches, which pulls XCG and XCS below the IF nodes and raises the switches' V_GS. From the
-block runs the model puts them 59 and 114 mV below and gives 5.68 dB. A short receiver run without RF put
-them 200 and 185 mV below, with the IF common mode at 0.72 V and still falling at 12 ns. The model gain is
--7.7 dB with no offset and 6.4 dB at 65 and 125 mV, so it needs the receiver's own operating point with the
-LO running, which the block runs do not give. The static noise figure there (7.8 dB) takes the switches'
-on-resistance at the IF common mode, so it carries the same doubt.
+The DC operating point comes from the blocks alone: the IF common mode of umara_ifload with no current
+from the quads, and the node curves of umara_gm with the other node at that common mode. The receiver
+transient agrees with it to within 8 mV at ss_hot, but the model's offsets at tt and ff_hot are a half to
+a third of the receiver's; the gain error there is 0.12 and 0.06 dB. The model's static noise figure at
+ss_hot is 7.47 dB against 5.78 dB from the nf bench (CI run of 441b70c). The model takes the switches'
+noise from their on-resistance at the IF common mode with the gate at VDD (960 and 320 ohm at ss_hot),
+while in the receiver they conduct on their offset; we have not separated how much of the 1.7 dB that
+explains.
 
 The model takes the gate waveform of GIP for all four phases, so a buffer that differs from phase to phase
 is not in it. The transistor run shows that as a gain error. With one output PMOS of umara_lobuf (phase IN)
-at a tenth of its width, a run of the bench at tt on a patched copy of the netlist gave gain_error_db of
-4.06 dB (model 10.90 dB, transistors 6.83 dB). The noise with the LO running and the IIP3 are estimates for
+at a tenth of its width (tests/faults/lobuf_pmos_width_slip.patch), a run of the bench at tt on a patched
+copy gave gain_error_db of 4.02 dB (model 10.87 dB, transistors 6.86 dB), and the fault is planted in CI
+against the model_agreement row. The noise with the LO running and the IIP3 are estimates for
 the reasons above.

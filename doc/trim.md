@@ -63,3 +63,12 @@ outside the trim range, and one in step 2 a CS to CG ratio outside the AUX range
 step, and `production_codes`, which runs both steps and raises `TrimReject` with the step
 when a limit fails. The receiver benches call it through `benches/trimmed.py`, `benches/nf.py`
 and `benches/iref.py`, so a mismatch sample that a tester would reject fails its bench.
+
+`benches/trim_steps.py` (the trim bench) runs both searches as the tester does and prints
+each step's error at the code it chose, without stopping at a limit. The rows trim_bias_step
+(at most 3%) and trim_aux_step (at most 4%) in signoff/umara.toml hold the steps to the
+limits above at tt, ss_cold and ff_hot; ss_hot would repeat ss_cold, because both steps run
+at 27 C and 1.2 V. A part that the tester would reject thus fails a row with its figure.
+The planted R_B width slip (tests/faults/rb_width_slip.patch) starves the CG path, and its
+AUX ratio at the nearest code was 1155% off the design ratio at ff_hot (`signoff sim` of the
+trim bench on a patched copy with the layout redrawn), against 0.50% on the intact part.
