@@ -401,6 +401,40 @@ def test_quad_values_garbled_or_short_fail(tmp_path):
         model_blocks.quad_values({"r_on_cg_ohm": 45.0, "r_on_cs_ohm": 15.0}, tmp_path, vdd)
 
 
+def write_port_run(folder, common_mode, shift=0.0, drop=False):
+    """XCG draws 0.2 mA, XCS pushes 0.9 mA out and 5 mS less per volt above the common mode."""
+    drains = model_blocks.drain_axis()
+    for side, drawn in (("cg", lambda d: 0.2e-3 + 0 * d), ("cs", lambda d: -0.9e-3 + 5e-3 * d)):
+        rows = [f" {common_mode + d + shift:.6e} {drawn(d):.6e}\n" for d in drains]
+        if drop:
+            rows = rows[:-1]
+        (folder / f"port_x{side}.dat").write_text("".join(rows))
+
+
+def test_port_values_by_hand(tmp_path):
+    write_port_run(tmp_path, 0.45)
+    curves = model_blocks.port_values({"ports_done": 1}, tmp_path, 0.45)
+    drains = model_blocks.drain_axis()
+    middle = len(drains) // 2
+    assert drains[middle] == pytest.approx(0.0)
+    # the push into the quads is what the block draws, with the sign turned
+    assert curves["push_xcg"][middle] == pytest.approx(-0.2e-3)
+    assert curves["push_xcs"][middle] == pytest.approx(0.9e-3)
+    assert curves["push_xcs"][-1] == pytest.approx(0.9e-3 - 5e-3 * drains[-1])
+
+
+def test_port_values_off_axis_short_or_unfinished_fail(tmp_path):
+    write_port_run(tmp_path, 0.45, shift=0.01)
+    with pytest.raises(spice.SimError):
+        model_blocks.port_values({"ports_done": 1}, tmp_path, 0.45)
+    write_port_run(tmp_path, 0.45, drop=True)
+    with pytest.raises(spice.SimError):
+        model_blocks.port_values({"ports_done": 1}, tmp_path, 0.45)
+    write_port_run(tmp_path, 0.45)
+    with pytest.raises(spice.SimError):
+        model_blocks.port_values({}, tmp_path, 0.45)
+
+
 def test_wire_loads_from_the_top():
     loads = model_blocks.wire_loads("Cwire_xcg XCG VSS 16f\nCwire_rfin RFIN VSS 0.02p\n")
     assert loads["xcg"] == pytest.approx(16e-15)
