@@ -48,6 +48,9 @@ def to_blocks(parameters, temp_c):
         g_switch_cg=table["g_switch_cg"], g_switch_cs=table["g_switch_cs"],
         c_switch_cg=table["c_switch_cg"], c_switch_cs=table["c_switch_cs"],
         offset_cg=table["offset_cg"], offset_cs=table["offset_cs"],
+        offset_static_cg=parameters["offset_static_cg"], offset_static_cs=parameters["offset_static_cs"],
+        r_static_cg=parameters["r_static_cg"], r_static_cs=parameters["r_static_cs"],
+        r_running_cg=parameters["r_running_cg"], r_running_cs=parameters["r_running_cs"],
         r_l=parameters["r_l"], c_l=parameters["c_l"], noise=parameters["noise"],
         cs_poly=parameters["cs_poly"], cg_poly=parameters["cg_poly"])
 
@@ -112,6 +115,12 @@ def main():
         "r_on_cs_ohm": blocks.r_on_cs,
         "xcg_offset_mv": blocks.offset_cg * 1e3,
         "xcs_offset_mv": blocks.offset_cs * 1e3,
+        "xcg_static_offset_mv": blocks.offset_static_cg * 1e3,
+        "xcs_static_offset_mv": blocks.offset_static_cs * 1e3,
+        "r_static_cg_ohm": blocks.r_static_cg,
+        "r_static_cs_ohm": blocks.r_static_cs,
+        "r_running_cg_ohm": blocks.r_running_cg,
+        "r_running_cs_ohm": blocks.r_running_cs,
         "model_if_cm_mv": parameters["if_cm"] * 1e3,
         "transistor_if_cm_mv": rx["rx_if_cm_mv"],
         "transistor_xcg_offset_mv": rx["rx_xcg_offset_mv"],

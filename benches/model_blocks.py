@@ -558,6 +558,14 @@ def run_blocks(header, netlist, top_text, folder, codes):
         parameters[f"offset_{side}"] = switching.dc_offset(
             gate, parameters["switch_gate"], parameters["switch_drain"], parameters[f"switch_i_{side}"],
             parameters["switch_drain"], parameters[f"push_x{side}"])
+        # the noise run holds GIP high, so one switch per side carries the node's DC
+        parameters[f"offset_static_{side}"] = switching.dc_offset(
+            switching.static_gate(vdd), parameters["switch_gate"], parameters["switch_drain"],
+            parameters[f"switch_i_{side}"], parameters["switch_drain"], parameters[f"push_x{side}"])
+        for point in ("static", "running"):
+            offset = parameters[f"offset_static_{side}" if point == "static" else f"offset_{side}"]
+            parameters[f"r_{point}_{side}"] = switching.on_resistance(
+                vdd, offset, parameters["switch_gate"], parameters["switch_drain"], parameters[f"switch_i_{side}"])
     v_xcg = common_mode + parameters["offset_cg"]
     v_xcs = common_mode + parameters["offset_cs"]
 

@@ -16,6 +16,9 @@ class Blocks:
     y[i][j] is the current into port i per volt at port j, the other ports held.
     g_switch_* and c_switch_* are one quad switch's conductance and capacitance over one LO period,
     at offset_*, the DC voltage from its IF node to its RF node.
+    r_on_* is one switch's on-resistance with its gate at VDD and no offset; r_static_* is the same
+    at offset_static_*, where the node's DC flows through the one switch that GIP holds on (the
+    noise run), and r_running_* at offset_*, with the LO running.
     """
     f_lo: float
     f_if: float
@@ -30,6 +33,12 @@ class Blocks:
     c_switch_cs: np.ndarray
     offset_cg: float
     offset_cs: float
+    offset_static_cg: float
+    offset_static_cs: float
+    r_static_cg: float
+    r_static_cs: float
+    r_running_cg: float
+    r_running_cs: float
     r_l: float
     c_l: float
     noise: dict

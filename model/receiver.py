@@ -1,5 +1,7 @@
 """The receiver from its block parameters: gain, match, noise and IIP3 at one AUX setting."""
 
+import dataclasses
+
 import numpy as np
 
 from . import baseband, conversion, linearity, match, noise, switching
@@ -61,12 +63,16 @@ def evaluate(blocks, y=None, cs_scale=1.0, aux_off=False):
         s_cs_gate=0.0 if aux_off else blocks.noise["xcs_other"],
         s_rb=blocks.noise["rb"],
         s_if=noise.thermal_current(1 / blocks.r_l + 1 / baseband.R_NEXT, kelvin),
-        e_cg=noise.thermal_voltage(blocks.r_on_cg, kelvin),
-        e_cs=noise.thermal_voltage(blocks.r_on_cs, kelvin),
+        # the switch that GIP holds on, at the DC it carries in the noise run
+        e_cg=noise.thermal_voltage(blocks.r_static_cg, kelvin),
+        e_cs=noise.thermal_voltage(blocks.r_static_cs, kelvin),
     )
     static = noise.static_contributors(sources, g_cg, g_cs, y_s, y_in_static, y_xcg, y_xcs)
     transfer = {name: response[name]["v_b"] for name in ("pad", "xcg", "xcs", "cg", "if")}
-    running = noise.running_contributors(sources, transfer, y_s, y_xcg, y_xcs)
+    # with the LO running, the switches at the offset that the four of them carry
+    running_sources = dataclasses.replace(sources, e_cg=noise.thermal_voltage(blocks.r_running_cg, kelvin),
+                                          e_cs=noise.thermal_voltage(blocks.r_running_cs, kelvin))
+    running = noise.running_contributors(running_sources, transfer, y_s, y_xcg, y_xcs)
 
     z_bb = baseband.z_bb(blocks.r_l, blocks.c_l, blocks.f_if)
     leading = switching.transparent_gain(z_bb, g_cg + g_cs, y_xcg + y_xcs) * match.pad_over_available(v_pad)

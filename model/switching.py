@@ -76,6 +76,19 @@ def conductance_along(gate, drain, gate_axis, drain_axis, table):
             - switch_current(gate, lower, gate_axis, drain_axis, table)) / (upper - lower)
 
 
+def on_resistance(gate_v, drain, gate_axis, drain_axis, table):
+    """1 / (dI/dV_D) of one switch with its gate held at gate_v, at the drain offset."""
+    conductance = conductance_along(np.array([gate_v]), drain, gate_axis, drain_axis, table)[0]
+    if not conductance > 0:
+        raise ModelError(f"a switch with its gate at {gate_v:.3f} V conducts {conductance:g} S at {drain * 1e3:.1f} mV")
+    return 1 / conductance
+
+
+def static_gate(vdd):
+    """The four switches of one side with GIP high alone, as in the noise run: one on, three off."""
+    return np.array([vdd, 0.0, 0.0, 0.0])
+
+
 def pulse_waveform(r_on, duty=0.25):
     """An ideal switch: 1/R_on for `duty` of the period, open for the rest."""
     phase = np.arange(SAMPLES) / SAMPLES

@@ -115,6 +115,22 @@ def test_dc_offset_outside_the_sweep_fails():
         switching.dc_offset(np.ones(switching.SAMPLES), GATES, DRAINS, TABLE, NODE[:1], linear_node(1e-3, 0.01)[:1])
 
 
+def test_static_offset_through_one_switch():
+    # GIP high alone at 1 V: 0.01 V_D = 1 mA - 0.01 V_D, so V_D = 50 mV, against 20 mV with four switches on
+    gate = switching.static_gate(1.0)
+    assert list(gate) == [1.0, 0.0, 0.0, 0.0]
+    assert switching.dc_offset(gate, GATES, DRAINS, TABLE, NODE, linear_node(1e-3, 0.01)) == pytest.approx(0.05, abs=1e-6)
+
+
+def test_on_resistance_by_hand():
+    # dI/dV_D = 0.01 V_G: 100 ohm at 1 V, 200 ohm at 0.5 V
+    assert switching.on_resistance(1.0, 0.02, GATES, DRAINS, TABLE) == pytest.approx(100)
+    assert switching.on_resistance(0.5, -0.02, GATES, DRAINS, TABLE) == pytest.approx(200)
+    # a switch that does not conduct has no on-resistance
+    with pytest.raises(switching.ModelError):
+        switching.on_resistance(0.0, 0.0, GATES, DRAINS, TABLE)
+
+
 def test_conductance_along_the_gate():
     # dI/dV_D = 0.01 V_G whatever the offset
     gate = np.array([0.0, 0.6, 1.2])

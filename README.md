@@ -116,6 +116,12 @@ its routing violations and its worst slack at the slow and fast corners, with
 
     make flow
 
+Draw the model's plots (gain and noise figure against the AUX trim, conversion
+gain against IF) from the model and conv run folders of a signoff run, by
+default the last `signoff run signoff/umara.toml` in `build/signoff/`:
+
+    make model-plot
+
 Two longer runs stay outside CI. `make -j2 s11-lo` runs conv at tt with the LO
 at 0.5 and 1.5 GHz, for S11 with the LO running across the band, and
 `make crossed` runs the shortest bench of each block at crossings of process,

@@ -67,7 +67,9 @@ The trims are fixed at production test, at 27 C and 1.2 V, in this order.
 
 A part that fails a step is a reject, and nothing is fused. The procedure as the
 tester runs it, with its conditions, is in doc/trim.md, and `trim/procedure.py`
-implements it for the benches.
+implements it for the benches. The trim bench runs both steps at each process
+corner and prints each step's error at the chosen code for the rows
+trim_bias_step and trim_aux_step (Results).
 
 A search for the lowest noise would always choose the top AUX code, because the
 noise factor keeps falling as g_CS rises. The ratio criterion instead holds the
@@ -135,12 +137,30 @@ The plots are made by `tools/plots.py` from the run folders of the same signoff 
 
 ## Model
 
-The receiver model computes gain, match, noise and IIP3 from block runs at each corner, and its own
-transient of the receiver checks the gain (Receiver model, Results). The plot shows the model's gain and
-noise figure at tt against the AUX code and against g_CS off the trimmed value. Each AUX step moves the
-gain by about 0.3 dB and the static noise figure by about 0.1 dB.
+The receiver model (`model/`, written up in doc/model.md) computes the conversion gain over the
+LO harmonics, S11 with the LO running, each noise contributor and IIP3 from block runs that
+the model bench makes at each corner, and the bench's own receiver transient at a 50 MHz IF
+checks its gain (the model_agreement row). The model finds where XCG and XCS settle against
+the IF nodes from the transconductor's DC curves and the switch sweep, which decides the gain
+at ss_hot, where the switches barely conduct at the IF common mode.
+
+Its figures in the results table are labelled model. The noise figure with the LO running is
+an estimate (it leaves out the noise that the switches fold down from the LO harmonics) and is
+printed beside the static one, not judged. IIP3 takes the CS stage's own third order at its
+operating point, without the distortion of the CS output under the XCS swing, so it is an
+estimate too.
+
+The first plot shows the model's gain and noise figure at tt against the AUX code and
+against g_CS off the trimmed value. Each AUX step moves the gain by 0.24 to 0.36 dB and the
+static noise figure by 0.06 to 0.10 dB, and g_CS 4% below its trimmed value costs 0.23 dB of
+gain and 0.05 dB of noise figure. The second shows the model's conversion gain against the IF with the LO at 2.4 GHz,
+with the transistor gain of the model bench at 50 MHz and of the conv bench at 10 MHz. Both
+are drawn by `make model-plot` (`tools/model_plot.py`) from the run folders of the CI run
+named in Results.
 
 ![Model gain and noise figure against AUX code and trim error](plots/model_trim.png)
+
+![Conversion gain against IF, model and transistors](plots/model_if.png)
 
 ## Layout
 
@@ -264,5 +284,6 @@ and stand on the pending list with their figures.
 - At ss_hot the CMFB feedback PMOS holds the saturation row by 0.7 mV at the
   nominal point, and in some mismatch samples it enters triode, because the CS
   N half runs above the P half there (doc/failures/cmfb-saturation-margin.md).
-- The model is not built yet, so the model agreement and the two stretch rows
-  are not measured.
+- The model's IIP3 leaves out the CS output's distortion under the XCS swing,
+  and the model reads one LO phase for all four (doc/model.md, What the model
+  leaves out).

@@ -76,6 +76,12 @@ CG residue depends on how far g_CS is from the cancellation point, g_CS = Re(Y_s
 moves with the AUX trim. The contributors are the CS channels with their gate resistors, R_B, R_L with the
 sense resistors and the next stage, the bleed, the CG residue and the switches' on-resistance.
 
+The switches' noise is that of their on-resistance with the gate at VDD, at the DC each carries. In the
+static figure GIP alone is high, so one switch per side carries its node's DC, and the same balance as
+for the gain, with one switch on and three off, gives its offset (at ss_hot 67 and 80 mV below the IF
+nodes, where the on-resistance is 318 and 90 ohm against 964 and 321 ohm with no offset). With the LO
+running the switches' noise is taken at the running offset.
+
 With the LO running we take each source's transfer to V_B from the harmonic solution and count the IF
 load once against both sidebands of the source. This figure is an estimate: the noise that the switches
 fold down from the LO harmonics is left out, and the switches' noise is taken at the fundamental only.
@@ -124,11 +130,9 @@ beside the transistor gain of the model bench's transient at 50 MHz and of the c
 The DC operating point comes from the blocks alone: the IF common mode of umara_ifload with no current
 from the quads, and the node curves of umara_gm with the other node at that common mode. The receiver
 transient agrees with it to within 8 mV at ss_hot, but the model's offsets at tt and ff_hot are a half to
-a third of the receiver's; the gain error there is 0.12 and 0.06 dB. The model's static noise figure at
-ss_hot is 7.47 dB against 5.78 dB from the nf bench (CI run of 441b70c). The model takes the switches'
-noise from their on-resistance at the IF common mode with the gate at VDD (960 and 320 ohm at ss_hot),
-while in the receiver they conduct on their offset; we have not separated how much of the 1.7 dB that
-explains.
+a third of the receiver's; the gain error there is 0.12 and 0.06 dB. The transconductor's admittance and
+noise are taken once, at the running operating point, and serve the static noise figure too, although
+in the noise run XCG and XCS sit at the static offsets.
 
 The model takes the gate waveform of GIP for all four phases, so a buffer that differs from phase to phase
 is not in it. The transistor run shows that as a gain error. With one output PMOS of umara_lobuf (phase IN)
