@@ -16,6 +16,6 @@ node's DC flows through it and pulls XCG and XCS below the IF nodes, which raise
 The model bench solves the same balance as for the gain with one switch on and three off,
 which puts XCG and XCS 67 and 80 mV below the IF nodes at ss_hot, and takes the on-resistance
 there: 318 and 90 ohm. The static noise figure at ss_hot became 5.84 dB (`signoff sim` of the
-model bench at ss_hot on the working tree after commit 30f045c), and the AUX path benefit there
+model bench at ss_hot with the code of commit 977a0f2), and the AUX path benefit there
 7.74 dB instead of 10.43 dB. The estimate with the LO running takes the switches at the running
 offset in the same way.
