@@ -78,35 +78,47 @@ designed balance against process and mismatch.
 ## Results
 
 The figures come from `signoff run signoff/umara.toml` in the CI run of commit
-441b70c on a clean clone. The switching quads and the transconductor are
-simulated from their extracted layouts (capacitance only), every other block
-from its schematic with estimated wire loads. Each figure is the worst over the
-corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and
-ff_hot (1.32 V, 105 C) unless the row names one corner.
+ff3c072 on a clean clone (its verdict was SIGNOFF FAIL only because the run of
+one planted fault timed out; README, Results). The From column says what each figure was simulated
+on: extracted is the receiver with the switching quads and the transconductor
+from their extracted layouts (capacitance only) and every other block from its
+schematic with estimated wire loads; schematic is umara_bias alone, from its
+schematic; model is the receiver model of doc/model.md, fed by block runs at
+the corner (its gain error is against the model bench's own receiver
+transient, extracted). Each figure is the worst over the corners tt (1.2 V,
+27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V,
+105 C) unless the row names one corner.
 
-| Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
-|---|---|---|---|---|---|
-| Conversion gain (dB) | 12.1 | 9.8 | 13.0 | 12.5 | at least 16 |
-| Noise figure after trim (dB) | 4.38 | 3.90 | 5.78 | 5.14 | at most 4.5 |
-| S11, all LO phases high (dB) | -7.6 | -6.8 | -6.1 | -8.1 | at most -8 |
-| S11 at 2.41 GHz, LO running (dB) | -5.8 | -6.3 | -5.8 | -5.4 | at most -8 |
-| Quadrature error (deg) | 0.0022 | 0.0039 | 1.6 | 0.0082 | at most 10 |
-| Wake-up to settled and READY (us) | 1.70 | 1.70 | 1.70 | 1.70 | at most 2 |
-| Power-down current (uA) | 0.8 | 0.6 | 1.0 | 9.4 | at most 10 at ff_hot |
-| Active power (mW) | 16.9 |  |  |  | at most 20 at tt |
-| CMFB phase margin (deg) | 96 | 95 | 130 | 96 | at least 45 |
-| CMFB saturation margin (mV) | 286.4 | 336.5 | 50.7 | 168.5 | at least 50 |
-| Reference start-up (us) | 0.17 | 0.19 | 0.25 | 0.17 | at most 2 |
+| Figure | From | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| Conversion gain (dB) | extracted | 12.1 | 9.8 | 13.0 | 12.5 | at least 16 |
+| Noise figure after trim (dB) | extracted | 4.38 | 3.90 | 5.78 | 5.14 | at most 4.5 |
+| S11, all LO phases high (dB) | extracted | -7.6 | -6.8 | -6.1 | -8.1 | at most -8 |
+| S11 at 2.41 GHz, LO running (dB) | extracted | -5.8 | -6.3 | -5.8 | -5.4 | at most -8 |
+| Quadrature error (deg) | extracted | 0.0022 | 0.0039 | 1.6 | 0.0082 | at most 10 |
+| Wake-up to settled and READY (us) | extracted | 1.70 | 1.70 | 1.70 | 1.70 | at most 2 |
+| Power-down current (uA) | extracted | 0.8 | 0.6 | 1.0 | 9.4 | at most 10 at ff_hot |
+| Active power (mW) | extracted | 16.9 |  |  |  | at most 20 at tt |
+| CMFB phase margin (deg) | extracted | 96 | 95 | 130 | 96 | at least 45 |
+| CMFB saturation margin (mV) | extracted | 286.4 | 336.5 | 50.7 | 168.5 | at least 50 |
+| Trim AUX step error (%) | extracted | 1.06 | 0.86 |  | 0.50 | at most 4 |
+| Trim bias step error (%) | extracted | 0.00 | 0.33 |  | 1.35 | at most 3 |
+| Reference start-up (us) | schematic | 0.17 | 0.19 | 0.25 | 0.17 | at most 2 |
+| Model gain against transistors (dB) | model | 0.12 | 0.70 | 0.34 | 0.06 | at most 1 |
+| Input IP3 (dBm) | model | 11.7 | 9.8 | 15.7 | 15.4 | at least -10 (stretch) |
+| Noise figure gained by the AUX path (dB) | model | 4.22 | 5.19 | 7.74 | 3.58 | at least 2 (stretch) |
 
 The reference current after trim is within 2.13% of 25 uA at 27 C over tt, ss
-and ff, 1.08 to 1.32 V and 8 mismatch samples (limit 4%). Over 8 mismatch samples
-at tt the noise figure ranges from 4.32 to 4.50 dB (4.495 dB in the worst, met by
-0.005 dB). The CMFB saturation margin holds 269 mV or more over 8 samples at tt
-and 288 mV or more at ss_cold, but at ss_hot one of 8 samples puts the feedback
-PMOS in triode (-32 mV) and two more hold only 4 mV. The sequencer's testbench
-found no failure and no unknown output, and the flow routed it with no violation
-and 0.29 ns and 0.12 ns of hold slack at the slow and fast corners (setup slack
-about 31 ns). The model is not built yet.
+and ff, 1.08 to 1.32 V and 8 mismatch samples (limit 4%; schematic). Over 8
+mismatch samples at tt the noise figure ranges from 4.32 to 4.50 dB (4.495 dB
+in the worst, met by 0.005 dB; extracted). The CMFB saturation margin holds 269
+mV or more over 8 samples at tt and 288 mV or more at ss_cold, but at ss_hot
+one of 8 samples puts the feedback PMOS in triode (-32 mV) and two more hold
+only 4 mV. Both trim steps run at 27 C and 1.2 V, so the trim rows have no
+ss_hot column. The sequencer's testbench found no failure and no unknown
+output, and the flow routed it with no violation and 0.29 ns and 0.12 ns of
+hold slack at the slow and fast corners (setup slack about 31 ns). The model's
+IIP3 is an estimate (Model).
 
 Drawn, the quads cost 1.1 dB of gain at tt against their schematic (14.4 dB from
 `signoff sim` of conv at tt on the same circuit with the quads as schematics),
@@ -151,12 +163,12 @@ operating point, without the distortion of the CS output under the XCS swing, so
 estimate too.
 
 The first plot shows the model's gain and noise figure at tt against the AUX code and
-against g_CS off the trimmed value. Each AUX step moves the gain by 0.24 to 0.36 dB and the
-static noise figure by 0.06 to 0.10 dB, and g_CS 4% below its trimmed value costs 0.23 dB of
-gain and 0.05 dB of noise figure. The second shows the model's conversion gain against the IF with the LO at 2.4 GHz,
-with the transistor gain of the model bench at 50 MHz and of the conv bench at 10 MHz. Both
-are drawn by `make model-plot` (`tools/model_plot.py`) from the run folders of the CI run
-named in Results.
+against g_CS off the trimmed value. Each AUX step moves the gain by 0.24 to 0.36 dB and
+the static noise figure by 0.06 to 0.10 dB, and g_CS 4% below its trimmed value costs 0.23
+dB of gain and 0.05 dB of noise figure. The second shows the model's conversion gain
+against the IF with the LO at 2.4 GHz, with the transistor gain of the model bench at 50
+MHz and of the conv bench at 10 MHz. Both are drawn by `make model-plot`
+(`tools/model_plot.py`) from the run folders of the CI run named in Results.
 
 ![Model gain and noise figure against AUX code and trim error](plots/model_trim.png)
 

@@ -99,21 +99,23 @@ times the pad at tt) is not in the figure.
 
 ## Results
 
-`signoff sim signoff/umara.toml model --corner C --samples 0` on commit 9cd4a11, with umara_gm and
-umara_quad extracted. The transistor gain is the weaker of I and Q at a 50 MHz IF, read as the conv bench
-reads its own.
+The model bench in the CI run of commit ff3c072 (`signoff run signoff/umara.toml` on a clean clone),
+with umara_gm and umara_quad extracted. The transistor gain is the weaker of I and Q at a 50 MHz IF,
+read as the conv bench reads its own, and the nf bench's figure is from the same run.
 
-| Corner | Model gain (dB) | Transistor gain (dB) | Error (dB) | S11 LO running, model / transistor (dB) | NF static (dB) | IIP3 (dBm) | AUX benefit (dB) | V_D at XCG and XCS, model / transistor (mV) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 10.87 | 10.75 | 0.12 | -6.05 / -6.05 | 4.43 | 11.7 | 4.21 | -5, 8 / -10, 15 |
-| ss_cold | 8.90 | 8.20 | 0.70 | -6.29 / -6.31 | 3.75 | 9.8 | 5.16 | -1, 24 / -7, 26 |
-| ss_hot | 7.27 | 7.61 | 0.34 | -5.82 / -5.78 | 7.47 | 15.7 | 10.43 | -132, -127 / -140, -119 |
-| ff_hot | 11.31 | 11.37 | 0.06 | -5.66 / -5.68 | 5.31 | 15.4 | 3.59 | -11, 1 / -16, 8 |
+| Corner | Model gain (dB) | Transistor gain (dB) | Error (dB) | S11 LO running, model / transistor (dB) | NF static, model / nf bench (dB) | NF LO running, estimate (dB) | IIP3 (dBm) | AUX benefit (dB) | V_D at XCG and XCS, model / transistor (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10.87 | 10.75 | 0.12 | -6.05 / -6.05 | 4.43 / 4.38 | 4.36 | 11.7 | 4.22 | -5, 8 / -10, 15 |
+| ss_cold | 8.90 | 8.20 | 0.70 | -6.29 / -6.31 | 3.76 / 3.90 | 4.18 | 9.8 | 5.19 | -1, 24 / -7, 26 |
+| ss_hot | 7.27 | 7.61 | 0.34 | -5.82 / -5.78 | 5.84 / 5.78 | 7.13 | 15.7 | 7.74 | -132, -127 / -140, -119 |
+| ff_hot | 11.31 | 11.37 | 0.06 | -5.66 / -5.68 | 5.30 / 5.14 | 5.13 | 15.4 | 3.58 | -11, 1 / -16, 8 |
 
-Each run took about 15 minutes with two to three runs at a time on 8 cores. The transient takes about 11 of
-those minutes. At ss_cold the model's pad voltage and RF swings agree with a receiver run that saved them
-to within 2.5% (XCS 2.70 against 2.77 times the pad), but its IF is 0.70 dB higher, so the model passes
-more current through the weakly driven switches than they carry. The row holds at every corner.
+Alone, with two to three runs at a time on 8 cores, a run of the bench took about 15 minutes, 11 of
+them in the transient. At ss_cold the model's pad voltage and RF swings agree with a receiver run that
+saved them to within 2.5% (XCS 2.70 against 2.77 times the pad, a run of the first cut of the model),
+but its IF is 0.70 dB higher, so the model passes more current through the weakly driven switches than
+they carry. The row holds at every corner, and the model's static noise figure is within 0.16 dB of the
+nf bench's.
 
 The model's own plot of gain and noise figure against the AUX code and against g_CS off the trimmed value
 is drawn by `tools/model_plot.py` from the parameters the bench leaves in its run folder.
@@ -138,5 +140,7 @@ The model takes the gate waveform of GIP for all four phases, so a buffer that d
 is not in it. The transistor run shows that as a gain error. With one output PMOS of umara_lobuf (phase IN)
 at a tenth of its width (tests/faults/lobuf_pmos_width_slip.patch), a run of the bench at tt on a patched
 copy gave gain_error_db of 4.02 dB (model 10.87 dB, transistors 6.86 dB), and the fault is planted in CI
-against the model_agreement row. The noise with the LO running and the IIP3 are estimates for
+against the model_agreement row. Its run reruns the model bench at every corner in a copy; in the CI run
+of ff3c072 it had not finished after signoff's 60 minutes, so signoff/umara.toml now doubles the
+time-outs. The noise with the LO running and the IIP3 are estimates for
 the reasons above.
