@@ -31,7 +31,7 @@ PARAMETERS = "model_blocks.json"
 def to_blocks(parameters, temp_c):
     """The model's inputs: each switch's conductance at the DC offset that its node's current sets,
     found by model_blocks before the transconductor's small-signal runs."""
-    gate = switching.on_grid(parameters["lo_time"], parameters["lo_gate"], parameters["lo_period"])
+    gate = parameters["lo_grid"]
     y = parameters["y"]
     table = {}
     for side in ("cg", "cs"):

@@ -553,19 +553,15 @@ def run_blocks(header, netlist, top_text, folder, codes):
     # turns on at 1.08 V and 105 C: its operating point comes from the node curves and the switch sweep
     values = spice.run(port_deck(header, netlist, codes, common_mode), folder, "model_ports")
     parameters.update(port_values(values, folder, common_mode))
-    gate = switching.on_grid(parameters["lo_time"], parameters["lo_gate"], parameters["lo_period"])
+    parameters["lo_grid"] = switching.on_grid(parameters["lo_time"], parameters["lo_gate"], parameters["lo_period"])
+    # with the LO running all four switches share the DC; the noise run holds GIP high, so one carries it
+    points = (("offset", "r_running", parameters["lo_grid"]), ("offset_static", "r_static", switching.static_gate(vdd)))
     for side in ("cg", "cs"):
-        parameters[f"offset_{side}"] = switching.dc_offset(
-            gate, parameters["switch_gate"], parameters["switch_drain"], parameters[f"switch_i_{side}"],
-            parameters["switch_drain"], parameters[f"push_x{side}"])
-        # the noise run holds GIP high, so one switch per side carries the node's DC
-        parameters[f"offset_static_{side}"] = switching.dc_offset(
-            switching.static_gate(vdd), parameters["switch_gate"], parameters["switch_drain"],
-            parameters[f"switch_i_{side}"], parameters["switch_drain"], parameters[f"push_x{side}"])
-        for point in ("static", "running"):
-            offset = parameters[f"offset_static_{side}" if point == "static" else f"offset_{side}"]
-            parameters[f"r_{point}_{side}"] = switching.on_resistance(
-                vdd, offset, parameters["switch_gate"], parameters["switch_drain"], parameters[f"switch_i_{side}"])
+        sweep = (parameters["switch_gate"], parameters["switch_drain"], parameters[f"switch_i_{side}"])
+        for offset_name, resistance_name, gate in points:
+            offset = switching.dc_offset(gate, *sweep, parameters["switch_drain"], parameters[f"push_x{side}"])
+            parameters[f"{offset_name}_{side}"] = offset
+            parameters[f"{resistance_name}_{side}"] = switching.on_resistance(vdd, offset, *sweep)
     v_xcg = common_mode + parameters["offset_cg"]
     v_xcs = common_mode + parameters["offset_cs"]
 
