@@ -24,22 +24,34 @@ sequencer brings the macro out of power-down.
 ## Results
 
 The table is signoff's `spec/table.md` from `signoff run signoff/umara.toml` in
-`.ci/run` on a clean clone of commit 441b70c (production trims applied at every
-corner). The commits after it change documents and the reasons in
-`signoff/pending`, move one function of `layout/umara_gm.py` and reword its
-comment (the GDS is the same, shape for shape), and write the R_B width-slip
-patch against the present netlist, because the old one no longer applied.
-In that run signoff judged the fault by the s11 row, which fails without it
-("fails without the fault too"), and reported no patch error, so the fault
-stays pending as before. The switching quads and the transconductor are
-simulated from their extracted layouts with capacitance only, and every other
-block from its schematic with estimated wire loads, although signoff's status
-column names the schematic alone. Its verdict was SIGNOFF OPEN: every failing
-item is listed in `signoff/pending`. The drawn blocks' own configurations,
-`signoff/umara_quad.toml` and `signoff/umara_gm.toml`, gave SIGNOFF PASS in the
-same run (zero DRC errors, LVS match, their own rows met). CI took 3384 s on 8
-cores, over the 30 minutes we aim at, because every finger of the drawn blocks
-is a device in the conv transient.
+`.ci/run` on a clean clone of commit ff3c072 (production trims applied at every
+corner). The switching quads and the transconductor are simulated from their
+extracted layouts with capacitance only, and every other block from its
+schematic with estimated wire loads, although signoff's status column names the
+schematic alone; the model's rows are the receiver model of doc/model.md
+against its own receiver transient. In that run the spec check was OPEN (27 of
+32 items passed, every failing item listed in `signoff/pending`), and 4 of the
+5 planted faults were caught, but the verdict was SIGNOFF FAIL: the run of the
+LO buffer fault, which reruns the model bench at every corner in a copy, had
+not finished after signoff's 60 minutes, and a time-out is a failure. The
+drawn blocks' own configurations, `signoff/umara_quad.toml` and
+`signoff/umara_gm.toml`, gave SIGNOFF PASS in the same run (zero DRC errors,
+LVS match, their own rows met), and pytest passed 148 tests. `.ci/run` exited
+with 1 after 6848 s on 8 cores, far over the 30 minutes we aim at: every finger
+of the drawn blocks is a device in the conv transient, the model bench runs its
+own receiver transient at every corner, and the fault runs it again.
+
+Commit 0500173 doubles signoff's time-outs for the receiver (`patience = 2` in
+`signoff/umara.toml`). No whole CI run has been made on it, so whether the fault
+now finishes in time is not known; a `signoff run --only faults` started on it
+was stopped, because signoff first reruns the whole spec one bench at a time
+for such a run, which would have taken hours. From the times of the run of
+ff3c072, a whole CI run with the doubled time-out would take more than two
+hours. The commits after it change documents, the reasons in `signoff/pending`
+(they name ff3c072 beside 441b70c, with the same figures), and the loop in
+`benches/model_blocks.py` that finds the switches' operating points, rewritten
+without a change of what it computes (a `signoff sim` of the model bench at
+ss_hot on 9d6d4e0 printed the same 37 figures as on 977a0f2).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -51,13 +63,13 @@ is a device in the conv transient.
 | Bias currents and IF common mode within 1% of final after PD release, LO static | at most 2 | 1.6992 | us | ss_cold | 1.6991 | 1.6992 | met on the schematic |
 | Supply current in power-down, LO inputs held low | at most 10 | 9.3842 | uA | ff_hot | 9.3842 | 9.3842 | met on the schematic |
 | Supply power with the LO running at 2.4 GHz | at most 20 | 16.943 | mW | tt | 16.943 | 16.943 | met on the schematic |
-| Input IP3 from the model | at least -10 |  | dBm |  |  |  | not measured (stretch) |
-| Noise figure gained by the auxiliary path, from the model | at least 2 |  | dB |  |  |  | not measured (stretch) |
+| Input IP3 from the model | at least -10 | 9.8335 | dBm | ss_cold | 9.8335 | 15.656 | met on the schematic (stretch) |
+| Noise figure gained by the auxiliary path, from the model | at least 2 | 3.5792 | dB | ff_hot | 3.5792 | 7.7375 | met on the schematic (stretch) |
 | I and Q outputs at 10 MHz in quadrature, typical corner | at most 10 | 0.0022 | deg | tt | 0.0022 | 0.0022 | met on the schematic |
 | I and Q outputs at 10 MHz in quadrature, every corner | at most 10 | 1.6308 | deg | ss_hot | 0.0022 | 1.6308 | met on the schematic |
 | Phase margin of the IF common-mode feedback loop | at least 45 | 95.494 | deg | ss_cold | 95.494 | 129.63 | met on the schematic |
 | Reference start-up from the zero-current state | at most 2 | 0.25427 | us | ss_hot | 0.16583 | 0.25427 | met on the schematic |
-| Model conversion gain against the transistors | at most 1 |  | dB |  |  |  | not measured |
+| Model conversion gain against the transistors | at most 1 | 0.696 | dB | ss_cold | 0.0598 | 0.696 | met on the schematic |
 | Self-checking sequencer bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown sequencer outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -75,6 +87,8 @@ is a device in the conv transient.
 | READY rises no earlier than bias and IF common mode settle | at least 0 | 0.2782 | us | ss_cold | 0.2782 | 0.5806 | met on the schematic |
 | Supply current in power-down at every corner, LO inputs held low | at most 10 | 9.3842 | uA | ff_hot | 0.59682 | 9.3842 | met on the schematic |
 | Least V_DS minus V_DSsat of XMC2, XML2 and XMCMFB, mismatch samples | at least 50 | -31.923 | mV | ss_hot sample 8 | -31.923 | 365.05 | missed on the schematic |
+| TRIM_BIAS step: ITEST at the chosen code against 25 uA, at 27 C and 1.2 V | at most 3 | 1.3544 | % | ff_hot | 0.0044 | 1.3544 | met on the schematic |
+| AUX step: IFIN over IFIP with GIP high at 100 MHz at the chosen code against the design ratio | at most 4 | 1.0566 | % | tt | 0.4987 | 1.0566 | met on the schematic |
 | Reference current step per TRIM_BIAS LSB at the chosen code, every corner; a residual of half a step stays under 2% | at most 4 | 3.3192 | % | ss_cold | 2.8316 | 3.3192 | met on the schematic (stretch) |
 
 In short, at tt the receiver converts 2.41 GHz to I and Q at 10 MHz with
@@ -83,8 +97,10 @@ In short, at tt the receiver converts 2.41 GHz to I and Q at 10 MHz with
 except at ff_hot, S11 with the LO running, the noise figure at 105 C and the
 CMFB saturation margin in three ss_hot mismatch samples are not met. The noise
 figure over 8 tt mismatch samples and the CMFB margin at ss_hot are met with
-little room (signoff/pending lists both). The model is not built yet. The
-datasheet explains the misses under Known limitations.
+little room (signoff/pending lists both). The receiver model's gain agrees
+with the transistors to within 0.70 dB at every corner, and it gives an IIP3 of
+9.8 dBm or more (an estimate) and 3.6 dB or more of noise figure gained by the
+AUX path. The datasheet explains the misses under Known limitations.
 
 ## Use
 
