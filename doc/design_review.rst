@@ -169,8 +169,12 @@ in use.
    * - DR20
      - conv took 15 minutes of one core per corner.
      - moderate
-     - conv runs its settling time plus one 10 MHz period.
-     - CI prints its wall time
+     - conv runs its settling time plus one 10 MHz period. The model bench's
+       receiver transient runs at a 50 MHz IF over 80 ns with reltol 1e-3
+       (benches/model_rx.sp), about 11 minutes at tt with the drawn blocks.
+     - CI prints its wall time: 6848 s in the CI run of ff3c072, where the
+       LO buffer fault's rerun of the model bench timed out; not met
+       (README, Results)
    * - DR21
      - Review of the proposed isolation: a cascode on M_CG raises the quad
        common mode by 0.1 to 0.19 V, and at ss_hot and ss_cold the switches
