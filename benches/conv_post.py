@@ -42,12 +42,12 @@ def deck_window(path):
     return tuple(limits)
 
 
-def deck_rf_hz(path):
-    """RF frequency, 10 MHz above the deck's .param f_lo."""
+def deck_rf_hz(path, if_hz=IF_HZ):
+    """RF frequency, if_hz (10 MHz unless given) above the deck's .param f_lo."""
     (lo_hz,) = deck_values(path, r"(?mi)^\.param[ \t]+{name}[ \t]*=[ \t]*(\S+)[ \t]*$", ("f_lo",))
-    if lo_hz <= IF_HZ:
+    if lo_hz <= if_hz:
         raise measure.MeasureError(f"{path}: f_lo = {lo_hz:g} Hz")
-    return lo_hz + IF_HZ
+    return lo_hz + if_hz
 
 
 def window_mean(time, signal, start, stop):

@@ -40,14 +40,13 @@ def to_blocks(parameters, temp_c):
             gate, offset, parameters["switch_gate"], parameters["switch_drain"], parameters[f"switch_i_{side}"])
         table[f"c_switch_{side}"] = switching.over_period(gate, parameters["switch_c_gate"],
                                                           parameters[f"switch_c_{side}"])
-        table[f"offset_{side}"] = offset
     return Blocks(
         f_lo=1 / parameters["lo_period"], f_if=model_blocks.IF_HZ, temp_c=temp_c,
         y=y, y_code=parameters["y_code"],
         c_wire=parameters["c_wire"], r_on_cg=parameters["r_on_cg"], r_on_cs=parameters["r_on_cs"],
         g_switch_cg=table["g_switch_cg"], g_switch_cs=table["g_switch_cs"],
         c_switch_cg=table["c_switch_cg"], c_switch_cs=table["c_switch_cs"],
-        offset_cg=table["offset_cg"], offset_cs=table["offset_cs"],
+        offset_cg=parameters["offset_cg"], offset_cs=parameters["offset_cs"],
         offset_static_cg=parameters["offset_static_cg"], offset_static_cs=parameters["offset_static_cs"],
         r_static_cg=parameters["r_static_cg"], r_static_cs=parameters["r_static_cs"],
         r_running_cg=parameters["r_running_cg"], r_running_cs=parameters["r_running_cs"],
@@ -61,9 +60,8 @@ def transistor_gain(header, netlist, folder, codes):
     model_blocks.need(values, ["rx_done", "rx_if_cm_mv", "rx_xcg_offset_mv", "rx_xcs_offset_mv"],
                       "receiver transient")
     deck = Path(folder) / "model_rx.sp"
-    (lo_hz,) = conv_post.deck_values(deck, r"(?mi)^\.param[ \t]+{name}[ \t]*=[ \t]*(\S+)[ \t]*$", ("f_lo",))
     figures = conv_post.figures(Path(folder) / "model_rx.dat", conv_post.deck_window(deck),
-                                lo_hz + model_blocks.IF_HZ, model_blocks.IF_HZ)
+                                conv_post.deck_rf_hz(deck, model_blocks.IF_HZ), model_blocks.IF_HZ)
     return dict(figures, **{name: values[name] for name in ("rx_if_cm_mv", "rx_xcg_offset_mv", "rx_xcs_offset_mv")})
 
 

@@ -15,11 +15,11 @@ from trim import procedure  # noqa: E402
 from tools import measure, spice  # noqa: E402
 
 
-def step_errors(currents, trim_code, ratios, aux_code, design_ratio=procedure.DESIGN_RATIO):
-    """Error in percent of each step at its chosen code: ITEST against 25 uA, the ratio against the design."""
+def step_errors(currents, trim_code, ratios, aux_code, design_ratio=None):
+    """Error in percent of each step at its chosen code, as the procedure's limits read it."""
     return {
-        "bias_error_pct": procedure.error_percent(currents[trim_code], procedure.TARGET_UA),
-        "aux_error_pct": procedure.error_percent(ratios[aux_code], design_ratio),
+        "bias_error_pct": procedure.bias_error(currents, trim_code),
+        "aux_error_pct": procedure.aux_error(ratios, aux_code, design_ratio),
     }
 
 

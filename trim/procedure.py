@@ -143,18 +143,28 @@ def error_percent(value, target):
     return 100.0 * abs(value - target) / target
 
 
+def bias_error(currents, code):
+    """Step 1 error in percent: the chosen code's ITEST current against the target."""
+    return error_percent(currents[code], TARGET_UA)
+
+
+def aux_error(ratios, code, design_ratio=None):
+    """Step 2 error in percent: the chosen code's CS to CG ratio against the design ratio."""
+    return error_percent(ratios[code], design_ratio if design_ratio is not None else DESIGN_RATIO)
+
+
 def check_bias(currents, code):
     """Step 1 limit: the chosen code's ITEST current within BIAS_LIMIT_PCT of the target."""
-    error = error_percent(currents[code], TARGET_UA)
+    error = bias_error(currents, code)
     if error > BIAS_LIMIT_PCT:
         raise TrimReject(1, f"ITEST {currents[code]:.3f} uA at code {code} is {error:.2f}% from {TARGET_UA:g} uA")
 
 
 def check_aux(ratios, code, design_ratio=None):
     """Step 2 limit: the chosen code's CS to CG ratio within AUX_LIMIT_PCT of the design ratio."""
-    target = design_ratio if design_ratio is not None else DESIGN_RATIO
-    error = error_percent(ratios[code], target)
+    error = aux_error(ratios, code, design_ratio)
     if error > AUX_LIMIT_PCT:
+        target = design_ratio if design_ratio is not None else DESIGN_RATIO
         raise TrimReject(2, f"ratio {ratios[code]:.4f} at code {code} is {error:.2f}% from {target:g}")
 
 
