@@ -48,10 +48,14 @@ was stopped, because signoff first reruns the whole spec one bench at a time
 for such a run, which would have taken hours. From the times of the run of
 ff3c072, a whole CI run with the doubled time-out would take more than two
 hours. The commits after it change documents, the reasons in `signoff/pending`
-(they name ff3c072 beside 441b70c, with the same figures), and the loop in
-`benches/model_blocks.py` that finds the switches' operating points, rewritten
-without a change of what it computes (a `signoff sim` of the model bench at
-ss_hot on 9d6d4e0 printed the same 37 figures as on 977a0f2).
+(they name ff3c072 beside 441b70c, with the same figures), the loop in
+`benches/model_blocks.py` that finds the switches' operating points, and the
+reading of each trim step's error (one function in `trim/procedure.py` for its
+limit check and the trim bench), both meant to compute what they did before.
+A `signoff sim` of the model bench at ss_hot on 9d6d4e0 printed the same 37
+figures as on 977a0f2. Commit 338f238 is checked only by pytest (148 passed)
+and by reading that run's saved transient again through the new code, which
+gave the same gain and S11; no bench ran on it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
