@@ -4,11 +4,21 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid seq layout layout-plot sim s11-lo crossed flow model-plot test signoff clean
+.PHONY: all setup gmid seq gds layout layout-plot sim s11-lo crossed flow model-plot test signoff clean
 
-all: gmid seq layout
+all: setup gmid seq layout
 
-gmid:
+# The Python packages that the project imports, installed into $(PYTHON) when one is missing.
+# `make sim` and `make test` start here, so a fresh machine needs nothing installed by hand.
+PYTHON_PACKAGES := numpy scipy matplotlib pytest gdstk klayout
+PYTHON_IMPORTS := numpy, scipy, matplotlib, pytest, gdstk, klayout.db
+
+setup:
+	@$(PYTHON) -c "import $(PYTHON_IMPORTS)" 2>/dev/null || \
+		$(PYTHON) -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
+	@$(PYTHON) -c "import $(PYTHON_IMPORTS)"
+
+gmid: setup
 	$(PYTHON) tools/gmid.py
 
 include rtl/seq.mk
@@ -19,11 +29,20 @@ seq: seq-cosim seq-cells
 KLAYOUT ?= klayout
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-layout:
+gds: setup
 	$(PYTHON) layout/umara_quad.py build/layout/umara_quad.gds
 	$(PYTHON) layout/umara_gm.py build/layout/umara_gm.gds
 
-layout-plot: layout
+# Magic's capacitance-only netlists (signoff extract, with the merged netlists that
+# signoff/umara.toml names set aside), then one instance per device with m fingers
+DRAWN := umara_quad umara_gm
+layout: gds
+	$(SIGNOFF) extract --out build/extract -D quad_netlist= -D gm_netlist= signoff/umara.toml $(DRAWN)
+	for cell in $(DRAWN); do \
+		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+
+layout-plot: gds
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/umara_quad_png.py -rd gds=build/layout/umara_quad.gds \
 		-rd png=doc/plots/umara_quad_layout.png
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/umara_quad_png.py -rd gds=build/layout/umara_gm.gds \
@@ -57,7 +76,7 @@ CONV_RUN ?= build/signoff/umara/spec/conv/tt
 model-plot:
 	$(PYTHON) tools/model_plot.py $(MODEL_RUN) --conv $(CONV_RUN)
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff:
