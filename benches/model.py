@@ -1,7 +1,13 @@
 """model: block runs at the corner feed model/, and the receiver's own transient checks its gain.
 
-Prints gain_error_db, iip3_dbm and nf_aux_benefit_db with the figures behind them, and
-leaves the block parameters in model_blocks.json in the run folder for tools/model_plot.py.
+    python3 benches/model.py            the model bench: block runs, the model, and the
+                                        receiver transient for gain_error_db
+    python3 benches/model.py --blocks   the model_blocks bench: block runs and the model alone
+
+Both print iip3_dbm, nf_aux_benefit_db, lo_phase_imbalance_db and the figures behind them,
+and leave the block parameters in model_blocks.json in the run folder for tools/model_plot.py.
+The model_blocks bench takes a few minutes a corner, so the fault that must move a model
+figure reruns it and not the receiver transient.
 """
 
 import json
@@ -77,31 +83,20 @@ def finite(figures):
     return figures
 
 
-def main():
-    header, netlist, folder = procedure.load_context()
-    folder = Path(folder)
-    temp = procedure.header_value(header, r"^\.temp\s+(\S+)\s*$")
-    codes = procedure.production_codes(header, netlist, folder)
-
-    top = (ROOT / "spice" / "umara_rx.spice").read_text()
-    parameters = model_blocks.run_blocks(header, netlist, top, folder, codes)
-    blocks = to_blocks(parameters, temp)
-    saved = dict(blocks.to_json(), aux_code=codes["aux_code"], trim_code=codes["trim_code"],
-                 corner=os.environ.get("SIGNOFF_CORNER", "tt"))
-    (folder / PARAMETERS).write_text(json.dumps(saved, indent=1) + "\n")
+def model_figures(blocks, parameters):
+    """The model and its own figures, from the block runs alone."""
     model = receiver.evaluate(blocks)
-    benefit = receiver.nf_aux_benefit_db(blocks)
-
-    rx = transistor_gain(header, netlist, folder, codes)
-    figures = finite({
-        "gain_error_db": gain_error_db(model["gain_db"], rx["gain_db"]),
+    sweep = (parameters["switch_gate"], parameters["switch_drain"])
+    imbalance = max(switching.phase_imbalance_db(parameters["lo_phase_grids"], parameters[f"offset_{side}"],
+                                                 *sweep, parameters[f"switch_i_{side}"])
+                    for side in ("cg", "cs"))
+    return model, finite({
         "iip3_dbm": model["iip3_dbm"],
-        "nf_aux_benefit_db": benefit,
+        "nf_aux_benefit_db": receiver.nf_aux_benefit_db(blocks),
+        "lo_phase_imbalance_db": imbalance,
         "model_gain_db": model["gain_db"],
-        "transistor_gain_db": rx["gain_db"],
         "model_leading_gain_db": model["leading_gain_db"],
         "model_s11_lo_db": model["s11_lo_db"],
-        "transistor_s11_lo_db": rx["s11_lo_db"],
         "model_nf_db": model["nf_db"],
         "model_nf_running_estimate_db": model["nf_running_estimate_db"],
         "model_xcg_swing": model["xcg_swing"],
@@ -120,10 +115,34 @@ def main():
         "r_running_cg_ohm": blocks.r_running_cg,
         "r_running_cs_ohm": blocks.r_running_cs,
         "model_if_cm_mv": parameters["if_cm"] * 1e3,
-        "transistor_if_cm_mv": rx["rx_if_cm_mv"],
-        "transistor_xcg_offset_mv": rx["rx_xcg_offset_mv"],
-        "transistor_xcs_offset_mv": rx["rx_xcs_offset_mv"],
     })
+
+
+def main(argv):
+    if argv not in ([], ["--blocks"]):
+        raise ValueError(f"usage: model.py [--blocks], not {' '.join(argv)}")
+    header, netlist, folder = procedure.load_context()
+    folder = Path(folder)
+    temp = procedure.header_value(header, r"^\.temp\s+(\S+)\s*$")
+    codes = procedure.production_codes(header, netlist, folder)
+
+    top = (ROOT / "spice" / "umara_rx.spice").read_text()
+    parameters = model_blocks.run_blocks(header, netlist, top, folder, codes)
+    blocks = to_blocks(parameters, temp)
+    saved = dict(blocks.to_json(), aux_code=codes["aux_code"], trim_code=codes["trim_code"],
+                 corner=os.environ.get("SIGNOFF_CORNER", "tt"))
+    (folder / PARAMETERS).write_text(json.dumps(saved, indent=1) + "\n")
+    model, figures = model_figures(blocks, parameters)
+    if not argv:
+        rx = transistor_gain(header, netlist, folder, codes)
+        figures = dict(finite({
+            "gain_error_db": gain_error_db(model["gain_db"], rx["gain_db"]),
+            "transistor_gain_db": rx["gain_db"],
+            "transistor_s11_lo_db": rx["s11_lo_db"],
+            "transistor_if_cm_mv": rx["rx_if_cm_mv"],
+            "transistor_xcg_offset_mv": rx["rx_xcg_offset_mv"],
+            "transistor_xcs_offset_mv": rx["rx_xcs_offset_mv"],
+        }), **figures)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     for name, value in model["static"].items():
@@ -135,7 +154,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (spice.SimError, measure.MeasureError, switching.ModelError, KeyError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

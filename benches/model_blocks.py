@@ -205,10 +205,12 @@ def quad_values(values, folder, vdd):
 
 LO_HZ = 2.4e9
 LO_PERIODS = 4
+# the model solves the quads with GIP's waveform for every phase; the other three check that
+PHASES = ("gip", "gin", "gqp", "gqn")
 
 
 def lobuf_deck(header, netlist, common_mode, gate_wire):
-    """umara_lobuf driving the quads from the benches' 25% pulses; the last LO period of GIP is kept."""
+    """umara_lobuf driving the quads from the benches' 25% pulses; the last LO period of each phase is kept."""
     period = 1 / LO_HZ
     wires = "\n".join(f"Cwire_{gate} {gate} 0 {gate_wire[gate]:g}" for gate in ("gip", "gin", "gqp", "gqn"))
     body = f"""Vsup vdd 0 {{vdd}}
@@ -230,16 +232,16 @@ Xquad cm cm gip gin gqp gqn cm cm cm cm 0 umara_quad
     start = (LO_PERIODS - 1) * period
     stop = LO_PERIODS * period + 20e-12
     control = f"""tran 0.5p {stop:.6e} {start:.6e} 0.5p
-wrdata lo_gate.dat v(gip)
+wrdata lo_gate.dat {' '.join(f"v({gate})" for gate in PHASES)}
 echo "lo_done = 1"
 """
-    return deck("model: umara_lobuf gate waveform into the quads", header, netlist, body, control)
+    return deck("model: umara_lobuf gate waveforms into the quads", header, netlist, body, control)
 
 
 def lobuf_values(values, folder):
     need(values, ["lo_done"], "umara_lobuf")
-    time, gate = columns(Path(folder) / "lo_gate.dat", 1, None)
-    return {"lo_time": time, "lo_gate": gate, "lo_period": 1 / LO_HZ}
+    time, *gates = columns(Path(folder) / "lo_gate.dat", len(PHASES), None)
+    return {"lo_time": time, "lo_gate": gates[0], "lo_gates": dict(zip(PHASES, gates)), "lo_period": 1 / LO_HZ}
 
 
 def wire_loads(top_text):
@@ -554,6 +556,8 @@ def run_blocks(header, netlist, top_text, folder, codes):
     values = spice.run(port_deck(header, netlist, codes, common_mode), folder, "model_ports")
     parameters.update(port_values(values, folder, common_mode))
     parameters["lo_grid"] = switching.on_grid(parameters["lo_time"], parameters["lo_gate"], parameters["lo_period"])
+    parameters["lo_phase_grids"] = {phase: switching.on_grid(parameters["lo_time"], gate, parameters["lo_period"])
+                                    for phase, gate in parameters["lo_gates"].items()}
     # with the LO running all four switches share the DC; the noise run holds GIP high, so one carries it
     points = (("offset", "r_running", parameters["lo_grid"]), ("offset_static", "r_static", switching.static_gate(vdd)))
     for side in ("cg", "cs"):

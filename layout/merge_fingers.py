@@ -27,6 +27,9 @@ from pathlib import Path
 MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.I)
 # shared out over the copies: each keeps the mean of the fingers' values
 SHARED = ("ad", "as", "pd", "ps")
+# the kit's other devices that an extracted netlist may hold; they are kept as they are
+OTHER_DEVICES = {"rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim", "dantenna", "dpantenna",
+                 "npn13g2", "npn13g2l", "npn13g2v", "pnpmpa", "sg13_lv_svaricap", "sg13_hv_svaricap"}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.I)
 
@@ -71,8 +74,8 @@ def instance(count, line):
             raise NetlistError(f"line {count}: {field!r} after the parameters")
         else:
             positional.append(field)
-    if len(positional) < 3:
-        raise NetlistError(f"line {count}: an instance needs nets and a model: {line!r}")
+    if len(positional) < 4:
+        raise NetlistError(f"line {count}: an instance needs two nets or more and a model: {line!r}")
     return positional[0], positional[1:-1], positional[-1], parameters
 
 
@@ -108,6 +111,8 @@ def parse(text):
                 fingers.append((len(body), name, nets, model, values))
                 body.append(("finger", len(fingers) - 1))
             else:
+                if model.lower() not in OTHER_DEVICES:
+                    raise NetlistError(f"line {count}: {model!r} is not a device of the kit")
                 for value in parameters.values():
                     number(value)
                 body.append(("keep", line))

@@ -101,6 +101,27 @@ def fourier(waveform):
     return lambda n: spectrum[n % len(spectrum)]
 
 
+def phase_imbalance_db(gates, drain, gate_axis, drain_axis, table):
+    """The largest difference, in dB, between one phase's first-harmonic switch conductance and GIP's.
+
+    The model takes GIP's gate waveform for all four phases; gates maps each phase (gip first)
+    to its own waveform on the grid of on_grid. |gamma_1| does not depend on where in the period
+    a phase starts, so the phases need no alignment.
+    """
+    if "gip" not in gates or len(gates) != 4:
+        raise ModelError(f"phase balance needs the four gate waveforms, got {', '.join(sorted(gates)) or 'none'}")
+    first = {name: abs(fourier(conductance_along(gate, drain, gate_axis, drain_axis, table))(1))
+             for name, gate in gates.items()}
+    if not first["gip"] > 0:
+        raise ModelError("GIP's switch has no first-harmonic conductance")
+    worst = 0.0
+    for name, value in first.items():
+        if not value > 0:
+            raise ModelError(f"the switch of {name} has no first-harmonic conductance")
+        worst = max(worst, abs(20 * math.log10(value / first["gip"])))
+    return worst
+
+
 def transparent_gain(z_bb, g, y):
     """Leading-order gain of the transparent quads: G = 0.45 Z_BB g / (1 + 0.2 Z_BB Y).
 

@@ -137,6 +137,48 @@ def test_conductance_along_the_gate():
     assert switching.conductance_along(gate, 0.02, GATES, DRAINS, TABLE) == pytest.approx([0, 0.006, 0.012])
 
 
+def pulse(duty, high=1.2, start=0.0):
+    """A gate waveform on the model's grid: high for `duty` of the period from `start` (a fraction)."""
+    phase = (np.arange(switching.SAMPLES) / switching.SAMPLES - start) % 1.0
+    return np.where(phase < duty, high, 0.0)
+
+
+def test_phase_imbalance_by_hand():
+    # g = 0.01 V_G, so |gamma_1| goes as the gate's high level and as sin(pi duty):
+    # a 3/16 phase is 20 log10(sin 0.1875 pi / sin 0.25 pi) = -2.094 dB from a 25% one,
+    # a phase at half the gate voltage -6.021 dB, and a 5/16 phase +1.407 dB
+    equal = {name: pulse(0.25, start=k / 4) for k, name in enumerate(("gip", "gin", "gqp", "gqn"))}
+    assert switching.phase_imbalance_db(equal, 0.02, GATES, DRAINS, TABLE) == pytest.approx(0, abs=1e-9)
+    short = dict(equal, gqn=pulse(0.1875, start=0.75))
+    assert switching.phase_imbalance_db(short, 0.02, GATES, DRAINS, TABLE) == pytest.approx(2.094, abs=1e-3)
+    low = dict(equal, gin=pulse(0.25, high=0.6, start=0.5))
+    assert switching.phase_imbalance_db(low, 0.02, GATES, DRAINS, TABLE) == pytest.approx(6.021, abs=1e-3)
+    wide = dict(equal, gqp=pulse(0.3125, start=0.25))
+    assert switching.phase_imbalance_db(wide, 0.02, GATES, DRAINS, TABLE) == pytest.approx(1.407, abs=1e-3)
+
+
+def test_phase_imbalance_takes_the_worst_either_way():
+    equal = {name: pulse(0.25) for name in ("gip", "gin", "gqp", "gqn")}
+    one = dict(equal, gin=pulse(0.1875), gqn=pulse(0.25, high=0.6))
+    other = dict(equal, gin=pulse(0.25, high=0.6), gqn=pulse(0.1875))
+    for gates in (one, other):
+        assert switching.phase_imbalance_db(gates, 0.02, GATES, DRAINS, TABLE) == pytest.approx(6.021, abs=1e-3)
+    # GIP itself off from the other three counts as well
+    assert switching.phase_imbalance_db(dict(equal, gip=pulse(0.1875)), 0.02, GATES, DRAINS, TABLE) \
+        == pytest.approx(2.094, abs=1e-3)
+
+
+def test_phase_imbalance_needs_four_live_phases():
+    equal = {name: pulse(0.25) for name in ("gip", "gin", "gqp", "gqn")}
+    with pytest.raises(switching.ModelError):
+        switching.phase_imbalance_db({"gip": equal["gip"]}, 0.02, GATES, DRAINS, TABLE)
+    with pytest.raises(switching.ModelError):
+        switching.phase_imbalance_db(dict(equal, gqp=np.zeros(switching.SAMPLES)), 0.02, GATES, DRAINS, TABLE)
+    without_gip = {name: equal["gin"] for name in ("gin", "gqp", "gqn", "gxx")}
+    with pytest.raises(switching.ModelError):
+        switching.phase_imbalance_db(without_gip, 0.02, GATES, DRAINS, TABLE)
+
+
 # quads over the LO harmonics
 
 F_LO, F_IF = 2.4e9, 50e6
@@ -449,6 +491,28 @@ def test_port_values_off_axis_short_or_unfinished_fail(tmp_path):
     write_port_run(tmp_path, 0.45)
     with pytest.raises(spice.SimError):
         model_blocks.port_values({}, tmp_path, 0.45)
+
+
+def test_lobuf_values_read_the_four_phases(tmp_path):
+    time = np.linspace(0, 1e-9, 40)
+    rows = [[x, 1.0, x, 2.0, x, 3.0, x, 4.0] for x in time]
+    (tmp_path / "lo_gate.dat").write_text("\n".join(" ".join(f"{v:g}" for v in row) for row in rows) + "\n")
+    values = model_blocks.lobuf_values({"lo_done": 1}, tmp_path)
+    assert [values["lo_gates"][name][0] for name in model_blocks.PHASES] == [1.0, 2.0, 3.0, 4.0]
+    assert values["lo_gate"][5] == 1.0
+    # a run that saved GIP alone, or did not finish, fails
+    (tmp_path / "lo_gate.dat").write_text("\n".join(f"{x:g} 1.0" for x in time) + "\n")
+    with pytest.raises(spice.SimError):
+        model_blocks.lobuf_values({"lo_done": 1}, tmp_path)
+    with pytest.raises(spice.SimError):
+        model_blocks.lobuf_values({}, tmp_path)
+
+
+def test_model_bench_takes_one_mode_alone():
+    with pytest.raises(ValueError):
+        model_bench.main(["--block"])
+    with pytest.raises(ValueError):
+        model_bench.main(["--blocks", "--blocks"])
 
 
 def test_wire_loads_from_the_top():
