@@ -7,7 +7,8 @@ now covers it. Rows DR1 to DR8 come from the first review, DR9 to DR13 from the
 second, DR14 to DR20 from the review of the first build, DR21 to DR27 from the
 review of the proposed transconductor isolation, and DR28 to DR34 from the
 review of the proposed replica servo for the CS P bias. Neither proposal was
-built. Severity is serious where a binding row could pass on a part that fails
+built. DR40 comes from the review of the second interface, whose other rows
+wait for that interface. Severity is serious where a binding row could pass on a part that fails
 in use.
 
 .. list-table::
@@ -173,8 +174,8 @@ in use.
        receiver transient runs at a 50 MHz IF over 80 ns with reltol 1e-3
        (benches/model_rx.sp), about 11 minutes at tt with the drawn blocks.
      - CI prints its wall time: 6848 s in the CI run of ff3c072, where the
-       LO buffer fault's rerun of the model bench timed out; not met
-       (README, Results)
+       LO buffer fault's rerun of the model bench timed out; with the merged
+       fingers of DR40, see there
    * - DR21
      - Review of the proposed isolation: a cascode on M_CG raises the quad
        common mode by 0.1 to 0.19 V, and at ss_hot and ss_cold the switches
@@ -268,6 +269,20 @@ in use.
      - minor
      - Servo not built. Kelvin-connect the replica sources.
      - extracted umara_gm, when drawn
+   * - DR40
+     - Review of the second interface: a 40-minute CI on 8 cores is up to
+       320 CPU-minutes, 160 minutes on a 2-core machine, past the 120-minute
+       landing limit, and the model fault reran the model bench's receiver
+       transient at every corner.
+     - moderate
+     - The drawn blocks are simulated with their parallel fingers merged into
+       one instance with m (layout/merge_fingers.py through the cells'
+       `extracted` key; w and ng summed lost the kit's fringe capacitance,
+       doc/failures/merged-fingers-fringe.md). The model bench is split: the
+       model_blocks bench runs the block runs and the model alone, and the LO
+       buffer fault is caught there by the own row lo_phase_balance.
+     - `.ci/run` prints its wall and CPU time against 30 minutes and 200
+       CPU-minutes; the README's per-bench table; doc/ci-time.md
 
 Changes from the plan
 ---------------------

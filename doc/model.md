@@ -6,6 +6,14 @@ the production trims, simulates each block with the fused codes, evaluates the m
 short transient of the whole receiver to check the model's gain against the transistors. The model does
 not see the receiver transient, and nothing in it is fitted to it.
 
+The same script serves two benches in signoff/umara.toml. `model` runs everything above and prints
+gain_error_db for the model_agreement row with the model's figures. `model_blocks`
+(`benches/model.py --blocks`) runs the block runs and the model alone, without the receiver transient,
+in a few minutes of one core a corner; it prints the same model figures and the phase balance of the LO
+(below), and it is the bench that the fault on a block the model reads reruns. The two share no results:
+each simulates what it needs. The rows iip3 and aux_path_benefit read the `model` bench, because the
+specification's rows name it.
+
 ## Block runs
 
 Every run uses the corner's header and the netlists that signoff hands the bench, so the drawn blocks
@@ -15,7 +23,7 @@ come in extracted. umara_bias at the fused TRIM_BIAS code feeds the bias lines o
 |---|---|---|
 | umara_ifload | operating point, then a differential current into the I pair at 50 MHz | IF common mode, R_L and C_L as the IF node sees them |
 | umara_quad | one switch per side against its gate and drain voltages, IF side at the IF common mode | switch current I(V_G, V_D), R_on, and the capacitance at XCG and XCS against the gate |
-| umara_lobuf | the benches' 25% LO pulses into the quads for four LO periods | the gate voltage of GIP over the last period |
+| umara_lobuf | the benches' 25% LO pulses into the quads for four LO periods | the gate voltage of GIP over the last period, and of GIN, GQP and GQN for the phase balance |
 | umara_gm | DC sweeps of XCG and of XCS, 300 mV either side of the IF common mode | the DC current that each node pushes into the quads against its voltage |
 | umara_gm | XCG and XCS held at their operating point (below), AC at 2.45 GHz | the port admittance matrix over RFIN, XCG and XCS at the fused code and at every AUX code |
 | umara_gm | the same, with .noise into each held port | noise current densities of the CG channel, the CS channels, the bleed and R_B |
@@ -136,11 +144,18 @@ a third of the receiver's; the gain error there is 0.12 and 0.06 dB. The transco
 noise are taken once, at the running operating point, and serve the static noise figure too, although
 in the noise run XCG and XCS sit at the static offsets.
 
-The model takes the gate waveform of GIP for all four phases, so a buffer that differs from phase to phase
-is not in it. The transistor run shows that as a gain error. With one output PMOS of umara_lobuf (phase IN)
-at a tenth of its width (tests/faults/lobuf_pmos_width_slip.patch), a run of the bench at tt on a patched
-copy gave gain_error_db of 4.02 dB (model 10.87 dB, transistors 6.86 dB), and the fault is planted in CI
-against the model_agreement row. Its run reruns the model bench at every corner in a copy; in the CI run
-of ff3c072 it had not finished after signoff's 60 minutes, so signoff/umara.toml now doubles the
-time-outs. The noise with the LO running and the IIP3 are estimates for
+The model takes the gate waveform of GIP for all four phases. The block runs keep the other three
+phases too, and `lo_phase_imbalance_db` is the largest difference, in dB, of one phase's first-harmonic
+switch conductance (at the running offset, CG and CS side) from GIP's; the own row lo_phase_balance holds
+it to 0.5 dB, half of the model_agreement row. The drawn quads load GIN and GQN with about 2 fF less than
+GIP and GQP, and the weakly driven switches at ss turn that into 0.29 dB at ss_cold and 0.30 dB at ss_hot
+(0.06 dB at tt, 0.03 dB at ff_hot; `signoff sim` of model_blocks on the merged netlists of commit ff9074f).
+With one output PMOS of umara_lobuf (phase IN) at a tenth of its width
+(tests/faults/lobuf_pmos_width_slip.patch) the IN switches barely open, and the same runs on a patched
+copy gave 152 dB at tt and 174 dB at ss_hot; the fault is planted in CI against lo_phase_balance, so its
+rerun is the model_blocks bench. Before the split the fault was caught by the gain error of the whole
+model bench (4.02 dB at tt), whose rerun with the receiver transient at every corner had not finished in
+signoff's 60 minutes in the CI run of ff3c072 (doc/ci-time.md).
+
+The noise with the LO running and the IIP3 are estimates for
 the reasons above.
