@@ -108,23 +108,39 @@ AUX path. The datasheet explains the misses under Known limitations.
 
 ## Use
 
+On a fresh machine these two commands do all the set-up. Each first makes sure
+that `python3` can import the packages the project imports (numpy, scipy,
+matplotlib, pytest, gdstk and klayout) and installs them with pip if it cannot:
+38 s on this machine into a new Python environment, 3 s when they are there.
+The EDA tools, the kit and `signoff` are the machine's (below).
+
 Simulate the receiver at the typical corner and print its gain, quadrature
-error and power (the production trim search, then a 140 ns transient with the
-LO running):
+error and power:
 
     make sim
 
-With both drawn blocks extracted, the signoff sim run of conv at tt on commit
-57b4670 took 38 minutes of one core on this machine, with two other jobs beside it. `signoff sim` exits with status 1 when any row misses its limit, whether or not
-it is pending, so make ends with "Error 1" as long as the conversion gain and S11
+It draws both drawn blocks into `build/layout/`, extracts them with Magic
+through `signoff extract` and merges the parallel fingers of each device into
+one instance (`build/merged/`, about 10 s), then runs `signoff sim` of conv at
+tt: the production trim search and a 140 ns transient with the LO running, 11
+to 12 minutes of one core. On a fresh clone with an empty HOME and a new Python
+environment with none of the packages, `make sim` took 678 s (11.3 minutes), pip included, on commit ea05c19. `signoff sim`
+exits with status 1 when any row misses its limit, whether or not it is
+pending, so make ends with "Error 1" as long as the conversion gain and S11
 with the LO running are missed at tt.
 
 Run the tests:
 
     make test
 
-Draw the switching quads and the transconductor into `build/layout/` and check
-them (DRC, LVS and one row each after extraction):
+On a fresh clone with an empty HOME and a new Python environment, it took 94 s,
+pip included, and pytest passed 174 tests in 59 s (the tests of the commit
+before the per-bench timing tool, which adds 4).
+
+Draw the switching quads and the transconductor into `build/layout/` (`make
+gds`), and with `make layout` extract and merge them for the receiver benches;
+check them on their own (DRC, LVS and one row each after extraction with wire
+resistance, on Magic's own netlists):
 
     make layout
     signoff run signoff/umara_quad.toml
