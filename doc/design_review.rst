@@ -282,7 +282,8 @@ in use.
        model_blocks bench runs the block runs and the model alone, and the LO
        buffer fault is caught there by the own row lo_phase_balance.
      - `.ci/run` prints its wall and CPU time against 30 minutes and 200
-       CPU-minutes; the README's per-bench table; doc/ci-time.md
+       CPU-minutes: 1178 s and 118 CPU-minutes on 8 cores in the CI run of
+       b40b0a3; the README's per-bench table; doc/ci-time.md
 
 Changes from the plan
 ---------------------

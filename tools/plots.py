@@ -77,6 +77,7 @@ def nf(runs, out):
                  color="tab:orange", label="tt mismatch sample")
     axis.axhline(4.5, color="k", linestyle="--", linewidth=0.8)
     axis.set_ylim(3, None)
+    axis.tick_params(axis="x", labelrotation=45, labelsize=8)
     finish(fig, axis, ("", "noise figure (dB)", "Noise figure at 2.4 GHz after trim, .noise, LO static"),
            out / "nf.png")
 

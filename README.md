@@ -24,56 +24,46 @@ sequencer brings the macro out of power-down.
 ## Results
 
 The table is signoff's `spec/table.md` from `signoff run signoff/umara.toml` in
-`.ci/run` on a clean clone of commit ff3c072 (production trims applied at every
-corner). The switching quads and the transconductor are simulated from their
-extracted layouts with capacitance only, and every other block from its
+`.ci/run` on a clean clone of commit b40b0a3, run with an empty HOME and
+CI=true on this machine's 8 cores (production trims applied at every corner).
+The switching quads and the transconductor are simulated from their extracted
+layouts with capacitance only, with the parallel fingers of each device merged
+into one instance (`layout/merge_fingers.py`), and every other block from its
 schematic with estimated wire loads, although signoff's status column names the
 schematic alone; the model's rows are the receiver model of doc/model.md
-against its own receiver transient. In that run the spec check was OPEN (27 of
-32 items passed, every failing item listed in `signoff/pending`), and 4 of the
-5 planted faults were caught, but the verdict was SIGNOFF FAIL: the run of the
-LO buffer fault, which reruns the model bench at every corner in a copy, had
-not finished after signoff's 60 minutes, and a time-out is a failure. The
-drawn blocks' own configurations, `signoff/umara_quad.toml` and
-`signoff/umara_gm.toml`, gave SIGNOFF PASS in the same run (zero DRC errors,
-LVS match, their own rows met), and pytest passed 148 tests. `.ci/run` exited
-with 1 after 6848 s on 8 cores, far over the 30 minutes we aim at: every finger
-of the drawn blocks is a device in the conv transient, the model bench runs its
-own receiver transient at every corner, and the fault runs it again.
+against its own receiver transient. In that run:
 
-Commit 0500173 doubles signoff's time-outs for the receiver (`patience = 2` in
-`signoff/umara.toml`). No whole CI run has been made on it, so whether the fault
-now finishes in time is not known; a `signoff run --only faults` started on it
-was stopped, because signoff first reruns the whole spec one bench at a time
-for such a run, which would have taken hours. From the times of the run of
-ff3c072, a whole CI run with the doubled time-out would take more than two
-hours. The commits after it change documents, the reasons in `signoff/pending`
-(they name ff3c072 beside 441b70c, with the same figures), the loop in
-`benches/model_blocks.py` that finds the switches' operating points, and the
-reading of each trim step's error (one function in `trim/procedure.py` for its
-limit check and the trim bench), both meant to compute what they did before.
-A `signoff sim` of the model bench at ss_hot on 9d6d4e0 printed the same 37
-figures as on 977a0f2. Commit 338f238 is checked only by pytest (148 passed)
-and by reading that run's saved transient again through the new code, which
-gave the same gain and S11; no bench ran on it.
+- `signoff/umara.toml`: SIGNOFF OPEN. The spec check was OPEN, 27 of 33 items
+  passed in 799 s, and the six that failed are all in `signoff/pending` with
+  their figures. The faults check passed 5 of 5 in 216 s: ready_count_early
+  by sequencer_bench (19473 failures), rb_width_slip by trim_aux_step (1155%
+  at ff_hot), cmfb_pmos_width_slip and rl_length_slip by cmfb_ota_margin
+  (-148.5 and -249.1 mV at ss_hot), lobuf_pmos_width_slip by lo_phase_balance
+  (206.9 dB at ss_cold).
+- `signoff/umara_gm.toml` and `signoff/umara_quad.toml`: SIGNOFF PASS (zero
+  DRC errors, LVS match, their own rows met, their LVS fault caught).
+- pytest passed 178 tests.
+- `.ci/run` exited 0 and printed a wall time of 1178 s (19 minutes) and a CPU
+  time of 7118 s (118 CPU-minutes) on 8 cores, against 30 minutes and 200
+  CPU-minutes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Input match S11, worst from 0.5 to 2.5 GHz, 0.3 pF pad at RFIN | at most -8 | -6.058 | dB | ss_hot | -8.056 | -6.058 | missed on the schematic |
-| Conversion gain, weaker of I and Q, 2.41 GHz RF, 2.4 GHz LO, 10 MHz IF | at least 16 | 9.75 | dB | ss_cold | 9.75 | 12.985 | missed on the schematic |
+| Conversion gain, weaker of I and Q, 2.41 GHz RF, 2.4 GHz LO, 10 MHz IF | at least 16 | 9.7592 | dB | ss_cold | 9.7592 | 12.988 | missed on the schematic |
 | Core noise figure at 2.4 GHz after trim, .noise with the quads static | at most 4.5 | 5.78 | dB | ss_hot | 3.898 | 5.78 | missed on the schematic |
-| Core noise figure after trim, mismatch samples at typical | at most 4.5 | 4.495 | dB | tt sample 7 | 4.319 | 4.495 | met on the schematic |
+| Core noise figure after trim, mismatch samples at typical | at most 4.5 | 4.757 | dB | tt sample 3 | 4.296 | 4.757 | missed on the schematic |
 | Reference current error after trim at 27 C, every process and supply, mismatch included | at most 4 | 2.1332 | % | ss_cold temp=27 vdd=1.08 sample 4 | 0.0128 | 2.1332 | met on the schematic |
 | Bias currents and IF common mode within 1% of final after PD release, LO static | at most 2 | 1.6992 | us | ss_cold | 1.6991 | 1.6992 | met on the schematic |
-| Supply current in power-down, LO inputs held low | at most 10 | 9.3842 | uA | ff_hot | 9.3842 | 9.3842 | met on the schematic |
-| Supply power with the LO running at 2.4 GHz | at most 20 | 16.943 | mW | tt | 16.943 | 16.943 | met on the schematic |
-| Input IP3 from the model | at least -10 | 9.8335 | dBm | ss_cold | 9.8335 | 15.656 | met on the schematic (stretch) |
-| Noise figure gained by the auxiliary path, from the model | at least 2 | 3.5792 | dB | ff_hot | 3.5792 | 7.7375 | met on the schematic (stretch) |
-| I and Q outputs at 10 MHz in quadrature, typical corner | at most 10 | 0.0022 | deg | tt | 0.0022 | 0.0022 | met on the schematic |
-| I and Q outputs at 10 MHz in quadrature, every corner | at most 10 | 1.6308 | deg | ss_hot | 0.0022 | 1.6308 | met on the schematic |
+| Supply current in power-down, LO inputs held low | at most 10 | 9.3846 | uA | ff_hot | 9.3846 | 9.3846 | met on the schematic |
+| Supply power with the LO running at 2.4 GHz | at most 20 | 16.933 | mW | tt | 16.933 | 16.933 | met on the schematic |
+| Input IP3 from the model | at least -10 | 9.8295 | dBm | ss_cold | 9.8295 | 15.655 | met on the schematic (stretch) |
+| Noise figure gained by the auxiliary path, from the model | at least 2 | 3.578 | dB | ff_hot | 3.578 | 7.7375 | met on the schematic (stretch) |
+| I and Q outputs at 10 MHz in quadrature, typical corner | at most 10 | 0.012 | deg | tt | 0.012 | 0.012 | met on the schematic |
+| I and Q outputs at 10 MHz in quadrature, every corner | at most 10 | 1.6255 | deg | ss_hot | 0.0087 | 1.6255 | met on the schematic |
 | Phase margin of the IF common-mode feedback loop | at least 45 | 95.494 | deg | ss_cold | 95.494 | 129.63 | met on the schematic |
 | Reference start-up from the zero-current state | at most 2 | 0.25427 | us | ss_hot | 0.16583 | 0.25427 | met on the schematic |
-| Model conversion gain against the transistors | at most 1 | 0.696 | dB | ss_cold | 0.0598 | 0.696 | met on the schematic |
+| Model conversion gain against the transistors | at most 1 | 0.6981 | dB | ss_cold | 0.057 | 0.6981 | met on the schematic |
 | Self-checking sequencer bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown sequencer outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -82,29 +72,91 @@ gave the same gain and S11; no bench ran on it.
 | V_DS of M_CG with all four LO phases high | at least 120 | 166.27 | mV | ss_cold | 166.27 | 264.52 | met on the schematic |
 | V_DS of M_CG with GIP high, as in the noise run | at least 120 | 145.7 | mV | tt | 145.7 | 216 | met on the schematic |
 | V_DS of M_CG at the end of wake-up | at least 120 | 166.27 | mV | ss_cold | 166.27 | 264.52 | met on the schematic |
-| VDD minus VL with the LO running | at least 150 | 374.75 | mV | ss_hot | 374.75 | 785.16 | met on the schematic |
+| VDD minus VL with the LO running | at least 150 | 374.72 | mV | ss_hot | 374.72 | 785.17 | met on the schematic |
 | Least V_DS minus V_DSsat of the OTA output cascode XMC2, its load XML2 and the feedback PMOS XMCMFB | at least 50 | 50.705 | mV | ss_hot | 50.705 | 336.52 | met on the schematic |
 | CMFB OTA output distance from the nearer rail | at least 100 | 372.06 | mV | ff_hot | 372.06 | 533.51 | met on the schematic |
-| CMFB OTA output distance from the nearer rail, mismatch samples | at least 100 | 419.97 | mV | tt sample 6 | 419.97 | 459.24 | met on the schematic |
-| Movement of either CS gate over the FFT window | at most 2 | 1.3117 | mV | ss_hot | 0.0144 | 1.3117 | met on the schematic |
-| S11 at 2.41 GHz with the LO running at 2.4 GHz, from the conv transient | at most -8 | -5.4116 | dB | ff_hot | -6.2617 | -5.4116 | missed on the schematic |
+| CMFB OTA output distance from the nearer rail, mismatch samples | at least 100 | 401.13 | mV | tt sample 2 | 401.13 | 463.13 | met on the schematic |
+| Largest difference of one LO phase's first-harmonic switch conductance from GIP's, model block runs | at most 0.5 | 0.3046 | dB | ss_hot | 0.0294 | 0.3046 | met on the schematic |
+| Movement of either CS gate over the FFT window | at most 2 | 1.3102 | mV | ss_hot | 0.0149 | 1.3102 | met on the schematic |
+| S11 at 2.41 GHz with the LO running at 2.4 GHz, from the conv transient | at most -8 | -5.41 | dB | ff_hot | -6.2609 | -5.41 | missed on the schematic |
 | READY rises no earlier than bias and IF common mode settle | at least 0 | 0.2782 | us | ss_cold | 0.2782 | 0.5806 | met on the schematic |
-| Supply current in power-down at every corner, LO inputs held low | at most 10 | 9.3842 | uA | ff_hot | 0.59682 | 9.3842 | met on the schematic |
-| Least V_DS minus V_DSsat of XMC2, XML2 and XMCMFB, mismatch samples | at least 50 | -31.923 | mV | ss_hot sample 8 | -31.923 | 365.05 | missed on the schematic |
+| Supply current in power-down at every corner, LO inputs held low | at most 10 | 9.3846 | uA | ff_hot | 0.59682 | 9.3846 | met on the schematic |
+| Least V_DS minus V_DSsat of XMC2, XML2 and XMCMFB, mismatch samples | at least 50 | -32.732 | mV | ss_hot sample 1 | -32.732 | 361.93 | missed on the schematic |
 | TRIM_BIAS step: ITEST at the chosen code against 25 uA, at 27 C and 1.2 V | at most 3 | 1.3544 | % | ff_hot | 0.0044 | 1.3544 | met on the schematic |
 | AUX step: IFIN over IFIP with GIP high at 100 MHz at the chosen code against the design ratio | at most 4 | 1.0566 | % | tt | 0.4987 | 1.0566 | met on the schematic |
 | Reference current step per TRIM_BIAS LSB at the chosen code, every corner; a residual of half a step stays under 2% | at most 4 | 3.3192 | % | ss_cold | 2.8316 | 3.3192 | met on the schematic (stretch) |
 
-In short, at tt the receiver converts 2.41 GHz to I and Q at 10 MHz with
-12.1 dB of gain and 0.0022 degrees of quadrature error, a noise figure of
-4.38 dB after trim, S11 of -7.6 dB and 16.9 mW. Conversion gain, static S11
-except at ff_hot, S11 with the LO running, the noise figure at 105 C and the
-CMFB saturation margin in three ss_hot mismatch samples are not met. The noise
-figure over 8 tt mismatch samples and the CMFB margin at ss_hot are met with
-little room (signoff/pending lists both). The receiver model's gain agrees
-with the transistors to within 0.70 dB at every corner, and it gives an IIP3 of
-9.8 dBm or more (an estimate) and 3.6 dB or more of noise figure gained by the
-AUX path. The datasheet explains the misses under Known limitations.
+At tt the receiver converts 2.41 GHz to I and Q at 10 MHz with 12.1 dB of
+gain and 0.012 degrees of quadrature error, a noise figure of 4.38 dB after
+trim, S11 of -7.6 dB and 16.9 mW. Conversion gain, static S11 except at
+ff_hot, S11 with the LO running, the noise figure at 105 C, the noise figure
+in two of the 8 tt mismatch samples and the CMFB saturation margin in five
+ss_hot mismatch samples are not met. The CMFB margin at ss_hot is met with 0.7
+mV to spare (signoff/pending lists it). The receiver model's gain agrees with
+the transistors to within 0.70 dB at every corner, and it gives an IIP3 of 9.8
+dBm or more (an estimate) and 3.6 dB or more of noise figure gained by the AUX
+path. The datasheet explains the misses under Known limitations.
+
+Against the table of the CI run of ff3c072, which simulated the drawn blocks
+finger by finger, every figure of the receiver rows is within 0.2 dB, 0.2 mW
+or 2%, but for these:
+
+- The noise figure over mismatch: 4.757 dB worst against 4.495 dB, and the row
+  is no longer met. The merged netlist draws the kit's width and length
+  mismatch once per device, as the schematic does, where the fingers drew it
+  once per finger and averaged it (doc/failures/nf-mismatch-merged.md). The
+  CMFB margin over the ss_hot samples moved for the same reason (-32.7 mV
+  worst against -31.9 mV; five samples under the row against three), and so
+  did the mismatch samples of the CMFB OTA's rail distance (401 mV worst
+  against 420 mV, met).
+- The quadrature error at tt: 0.012 degrees against 0.0022 degrees (0.0087
+  against 0.0022 at the best corner), all far
+  inside the 10-degree row; the finger-by-finger conv run at tt of 32cbd46
+  gave 0.0022 degrees beside 0.012 merged (doc/ci-time.md).
+- lo_phase_balance is a new row of our own (doc/model.md).
+
+Minutes of each bench per corner in that run, from `tools/bench_minutes.py`
+on its run folder: the span of each run folder's files, a run's time on one
+core (every run is single-threaded, and signoff ran eight at a time on eight
+cores). A cell with runs sums the run at the corner and its mismatch samples
+or supply points. The spans add up to a little more than the CPU time that
+`.ci/run` printed, which also holds the build, pytest and the drawn blocks'
+own configurations.
+
+| Bench | tt | ss_cold | ss_hot | ff_hot | All runs |
+|---|---|---|---|---|---|
+| cmfb | 0.7; 4.7 in 9 runs | 0.7; 6.1 in 9 runs | 0.6; 5.5 in 9 runs | 0.4 | 16.8 |
+| conv | 10.7 | 9.4 | 8.6 | 10.1 | 38.8 |
+| ipd | 1.4 | 1.9 | 1.2 | 1.7 | 6.2 |
+| iref | 0.1; 2.1 in 25 runs | 0.1; 2.5 in 25 runs | 0.1 | 0.1; 2.1 in 25 runs | 6.8 |
+| model | 3.4 | 3.9 | 3.6 | 3.6 | 14.5 |
+| model_blocks | 0.8 | 1.1 | 0.9 | 0.7 | 3.6 |
+| nf | 0.6; 4.6 in 9 runs | 0.7 | 0.7 | 0.5 | 6.5 |
+| s11 | 0.6 | 0.6 | 0.7 | 0.5 | 2.4 |
+| seq_flow | 1.6 |  |  |  | 1.6 |
+| seq_tb | 0.3 |  |  |  | 0.3 |
+| startup | 0.2 | 0.1 | 0.1 | 0.1 | 0.5 |
+| trim | 0.4 | 0.6 |  | 0.4 | 1.4 |
+| wake | 1.4 | 1.4 | 1.4 | 1.2 | 5.5 |
+| all benches |  |  |  |  | 104.9 |
+
+The planted faults rerun short benches in a copy:
+
+| Bench | tt | ss_cold | ss_hot | ff_hot | All runs |
+|---|---|---|---|---|---|
+| fault cmfb_pmos_width_slip, cmfb | 0.4 | 1.0 | 1.1 | 0.9 | 3.4 |
+| fault lobuf_pmos_width_slip, model_blocks | 0.7 | 1.7 | 1.9 | 1.8 | 6.2 |
+| fault rb_width_slip, trim | 0.8 | 0.4 |  | 0.8 | 2.0 |
+| fault ready_count_early, seq_tb | 0.3 |  |  |  | 0.3 |
+| fault rl_length_slip, cmfb | 0.6 | 1.1 | 1.1 | 1.0 | 3.8 |
+| all faults |  |  |  |  | 15.7 |
+
+doc/ci-time.md has the earlier CI runs and their times, and the comparison of
+the merged netlist with the finger-by-finger one. The commits after b40b0a3
+change documents, the reasons in `signoff/pending` (same keys, the figures of
+that run), the datasheet's plots (redrawn from that run's folders) and the
+labels of the noise figure plot's x axis; pytest passed on them, and no bench
+ran on them.
 
 ## Use
 
@@ -123,19 +175,22 @@ It draws both drawn blocks into `build/layout/`, extracts them with Magic
 through `signoff extract` and merges the parallel fingers of each device into
 one instance (`build/merged/`, about 10 s), then runs `signoff sim` of conv at
 tt: the production trim search and a 140 ns transient with the LO running, 11
-to 12 minutes of one core. On a fresh clone with an empty HOME and a new Python
-environment with none of the packages, `make sim` took 678 s (11.3 minutes), pip included, on commit ea05c19. `signoff sim`
-exits with status 1 when any row misses its limit, whether or not it is
-pending, so make ends with "Error 1" as long as the conversion gain and S11
-with the LO running are missed at tt.
+to 12 minutes of one core. On a fresh clone of commit ea05c19 with an empty
+HOME and a new Python environment with none of the packages, `make sim` took
+678 s, pip included, and printed 12.075 dB of gain, 0.012 degrees of
+quadrature error and 16.933 mW. `signoff sim` exits with status 1 when any row
+misses its limit, whether or not it is pending, so make ends with "Error 1" as
+long as the conversion gain and S11 with the LO running are missed at tt. The
+kit's PCell library warns there that the Python package psutil is missing; it
+asks only for process names, and the merged netlists came out byte for byte as
+on a machine with psutil.
 
 Run the tests:
 
     make test
 
-On a fresh clone with an empty HOME and a new Python environment, it took 94 s,
-pip included, and pytest passed 174 tests in 59 s (the tests of the commit
-before the per-bench timing tool, which adds 4).
+On a fresh clone of commit b40b0a3 with an empty HOME and a new Python
+environment, it took 78 s, pip included, and pytest passed 178 tests in 44 s.
 
 Draw the switching quads and the transconductor into `build/layout/` (`make
 gds`), and with `make layout` extract and merge them for the receiver benches;
@@ -181,9 +236,9 @@ listed in `signoff/pending` with its reason.
 | `tb/` | the sequencer testbench in Verilator and its reset test in Icarus |
 | `flow/` | the sequencer's configuration and constraints for the OpenROAD flow, and its run script |
 | `trim/` | the production trim procedure (doc/trim.md), which the receiver benches run before they measure |
-| `layout/` | gdstk layout scripts for the drawn blocks, with the kit's transistor PCells |
+| `layout/` | gdstk layout scripts for the drawn blocks, with the kit's transistor PCells, and the finger merge of their extracted netlists for the receiver benches |
 | `model/` | the receiver model: gain, match, noise and IIP3 from block runs, fed by `benches/model.py` |
-| `tools/` | gm/ID tables (`make gmid`), the ngspice runner and the measurements |
+| `tools/` | gm/ID tables (`make gmid`), the ngspice runner, the measurements, the datasheet plots and the per-bench minutes of a signoff run |
 | `tests/` | pytest for every measurement, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review and notes on design failures |

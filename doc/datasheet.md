@@ -78,11 +78,11 @@ designed balance against process and mismatch.
 ## Results
 
 The figures come from `signoff run signoff/umara.toml` in the CI run of commit
-ff3c072 on a clean clone (its verdict was SIGNOFF FAIL only because the run of
-one planted fault timed out; README, Results). The From column says what each figure was simulated
-on: extracted is the receiver with the switching quads and the transconductor
-from their extracted layouts (capacitance only) and every other block from its
-schematic with estimated wire loads; schematic is umara_bias alone, from its
+b40b0a3 on a clean clone (SIGNOFF OPEN; README, Results). The From column says
+what each figure was simulated on: extracted is the receiver with the switching
+quads and the transconductor from their extracted layouts (capacitance only,
+the parallel fingers of each device merged into one instance) and every other
+block from its schematic with estimated wire loads; schematic is umara_bias alone, from its
 schematic; model is the receiver model of doc/model.md, fed by block runs at
 the corner (its gain error is against the model bench's own receiver
 transient, extracted). Each figure is the worst over the corners tt (1.2 V,
@@ -95,7 +95,7 @@ transient, extracted). Each figure is the worst over the corners tt (1.2 V,
 | Noise figure after trim (dB) | extracted | 4.38 | 3.90 | 5.78 | 5.14 | at most 4.5 |
 | S11, all LO phases high (dB) | extracted | -7.6 | -6.8 | -6.1 | -8.1 | at most -8 |
 | S11 at 2.41 GHz, LO running (dB) | extracted | -5.8 | -6.3 | -5.8 | -5.4 | at most -8 |
-| Quadrature error (deg) | extracted | 0.0022 | 0.0039 | 1.6 | 0.0082 | at most 10 |
+| Quadrature error (deg) | extracted | 0.012 | 0.0087 | 1.6 | 0.013 | at most 10 |
 | Wake-up to settled and READY (us) | extracted | 1.70 | 1.70 | 1.70 | 1.70 | at most 2 |
 | Power-down current (uA) | extracted | 0.8 | 0.6 | 1.0 | 9.4 | at most 10 at ff_hot |
 | Active power (mW) | extracted | 16.9 |  |  |  | at most 20 at tt |
@@ -105,16 +105,17 @@ transient, extracted). Each figure is the worst over the corners tt (1.2 V,
 | Trim bias step error (%) | extracted | 0.00 | 0.33 |  | 1.35 | at most 3 |
 | Reference start-up (us) | schematic | 0.17 | 0.19 | 0.25 | 0.17 | at most 2 |
 | Model gain against transistors (dB) | model | 0.12 | 0.70 | 0.34 | 0.06 | at most 1 |
+| LO phase balance in the model's block runs (dB) | model | 0.06 | 0.29 | 0.30 | 0.03 | at most 0.5 (own row) |
 | Input IP3 (dBm) | model | 11.7 | 9.8 | 15.7 | 15.4 | at least -10 (stretch) |
 | Noise figure gained by the AUX path (dB) | model | 4.22 | 5.19 | 7.74 | 3.58 | at least 2 (stretch) |
 
 The reference current after trim is within 2.13% of 25 uA at 27 C over tt, ss
 and ff, 1.08 to 1.32 V and 8 mismatch samples (limit 4%; schematic). Over 8
-mismatch samples at tt the noise figure ranges from 4.32 to 4.50 dB (4.495 dB
-in the worst, met by 0.005 dB; extracted). The CMFB saturation margin holds 269
-mV or more over 8 samples at tt and 288 mV or more at ss_cold, but at ss_hot
-one of 8 samples puts the feedback PMOS in triode (-32 mV) and two more hold
-only 4 mV. Both trim steps run at 27 C and 1.2 V, so the trim rows have no
+mismatch samples at tt the noise figure ranges from 4.30 to 4.76 dB, over the
+row in two samples (4.70 and 4.76 dB; extracted; doc/failures/nf-mismatch-merged.md).
+The CMFB saturation margin holds 255 mV or more over 8 samples at tt and 295 mV
+or more at ss_cold, but at ss_hot three of 8 samples put the feedback PMOS in
+triode (-32.7, -14.4 and -1.7 mV) and two more hold 23.5 and 45.6 mV. Both trim steps run at 27 C and 1.2 V, so the trim rows have no
 ss_hot column. The sequencer's testbench found no failure and no unknown
 output, and the flow routed it with no violation and 0.29 ns and 0.12 ns of
 hold slack at the slow and fast corners (setup slack about 31 ns). The model's
@@ -276,6 +277,10 @@ so the receiver's figures in the table above include it.
 The switching quads and the transconductor are drawn, and the receiver benches
 simulate both extracted with capacitance only, because with the wire resistance
 the conv transient ran 30 times slower; the rows of the blocks alone include it.
+The receiver benches merge each device's parallel fingers into one instance,
+which gives the same nominal figures as Magic's finger-by-finger netlist (conv
+at tt within 0.001 dB and 0.01 mW, doc/ci-time.md) but draws the kit's mismatch
+once per device.
 The other blocks are schematics with estimated wire loads, and the estimated
 routes between blocks stay until the top is drawn. The rows below are not met
 and stand on the pending list with their figures.
@@ -287,8 +292,9 @@ and stand on the pending list with their figures.
   (doc/failures/transconductor-isolation.md). The drawn wiring of umara_gm
   costs another 1.2 dB at tt (doc/failures/gm-layout-parasitics.md).
 - The noise figure meets 4.5 dB at tt and ss_cold but not at 105 C, where the CS
-  devices and the switches dominate F - 1. Over 8 tt mismatch samples it meets
-  the row by 0.005 dB in the worst one.
+  devices and the switches dominate F - 1. Over 8 tt mismatch samples it
+  misses the row in two (4.76 dB worst), with the kit's width and length
+  mismatch drawn once per device (doc/failures/nf-mismatch-merged.md).
 - Static S11 misses -8 dB at every corner but ff_hot, because the drawn umara_gm
   adds about 350 fF at RFIN, and S11 with the LO running misses it with a 2.4 GHz
   LO, because the CS gate-drain capacitance sees the XCS swing. With the LO at
@@ -297,5 +303,5 @@ and stand on the pending list with their figures.
   nominal point, and in some mismatch samples it enters triode, because the CS
   N half runs above the P half there (doc/failures/cmfb-saturation-margin.md).
 - The model's IIP3 leaves out the CS output's distortion under the XCS swing,
-  and the model reads one LO phase for all four (doc/model.md, What the model
-  leaves out).
+  and the model reads one LO phase for all four; the own row lo_phase_balance
+  bounds what that costs (doc/model.md, What the model leaves out).

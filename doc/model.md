@@ -107,9 +107,10 @@ times the pad at tt) is not in the figure.
 
 ## Results
 
-The model bench in the CI run of commit ff3c072 (`signoff run signoff/umara.toml` on a clean clone),
-with umara_gm and umara_quad extracted. The transistor gain is the weaker of I and Q at a 50 MHz IF,
-read as the conv bench reads its own, and the nf bench's figure is from the same run.
+The model bench in the CI run of commit b40b0a3 (`signoff run signoff/umara.toml` on a clean clone),
+with umara_gm and umara_quad extracted and their fingers merged. The transistor gain is the weaker of I
+and Q at a 50 MHz IF, read as the conv bench reads its own, and the nf bench's figure is from the same
+run. Every figure below is also what the CI run of ff3c072 gave finger by finger, to the digits shown.
 
 | Corner | Model gain (dB) | Transistor gain (dB) | Error (dB) | S11 LO running, model / transistor (dB) | NF static, model / nf bench (dB) | NF LO running, estimate (dB) | IIP3 (dBm) | AUX benefit (dB) | V_D at XCG and XCS, model / transistor (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -118,8 +119,9 @@ read as the conv bench reads its own, and the nf bench's figure is from the same
 | ss_hot | 7.27 | 7.61 | 0.34 | -5.82 / -5.78 | 5.84 / 5.78 | 7.13 | 15.7 | 7.74 | -132, -127 / -140, -119 |
 | ff_hot | 11.31 | 11.37 | 0.06 | -5.66 / -5.68 | 5.30 / 5.14 | 5.13 | 15.4 | 3.58 | -11, 1 / -16, 8 |
 
-Alone, with two to three runs at a time on 8 cores, a run of the bench took about 15 minutes, 11 of
-them in the transient. At ss_cold the model's pad voltage and RF swings agree with a receiver run that
+In that run the bench took 3.4 to 3.9 minutes of one core a corner, and model_blocks, without the
+transient, 0.7 to 1.1 (README, Results); finger by finger it had taken about 15 minutes, 11 of them in
+the transient. At ss_cold the model's pad voltage and RF swings agree with a receiver run that
 saved them to within 2.5% (XCS 2.70 against 2.77 times the pad, a run of the first cut of the model),
 but its IF is 0.70 dB higher, so the model passes more current through the weakly driven switches than
 they carry. The row holds at every corner, and the model's static noise figure is within 0.16 dB of the

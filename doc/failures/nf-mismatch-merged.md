@@ -4,8 +4,9 @@ With the drawn blocks simulated finger by finger, noise_figure_mismatch was met:
 4.495 dB over the 8 tt samples (CI runs of 441b70c and ff3c072). With their fingers merged
 into one instance per device (layout/merge_fingers.py), the same row gave 4.30 to 4.76 dB,
 4.697 dB in sample 2 and 4.757 dB in sample 3 (`signoff run signoff/umara.toml` on commit
-ff9074f), while the nominal figures did not move: 4.382 dB at tt, 3.898 at ss_cold and
-5.78 at ss_hot, as in the finger-by-finger runs.
+ff9074f, and the same in the CI run of b40b0a3), while the nominal figures did not move:
+4.382 dB at tt, 3.898 at ss_cold and 5.78 at ss_hot, as in the finger-by-finger runs. The
+production trim chose AUX codes 2 and 1 in those two samples, and 3 to 5 in the other six.
 
 ## Cause
 
