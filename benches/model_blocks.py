@@ -212,7 +212,7 @@ PHASES = ("gip", "gin", "gqp", "gqn")
 def lobuf_deck(header, netlist, common_mode, gate_wire):
     """umara_lobuf driving the quads from the benches' 25% pulses; the last LO period of each phase is kept."""
     period = 1 / LO_HZ
-    wires = "\n".join(f"Cwire_{gate} {gate} 0 {gate_wire[gate]:g}" for gate in ("gip", "gin", "gqp", "gqn"))
+    wires = "\n".join(f"Cwire_{gate} {gate} 0 {gate_wire[gate]:g}" for gate in PHASES)
     body = f"""Vsup vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
 .param tlo={period:.6e} tedge=20p
@@ -555,9 +555,9 @@ def run_blocks(header, netlist, top_text, folder, codes):
     # turns on at 1.08 V and 105 C: its operating point comes from the node curves and the switch sweep
     values = spice.run(port_deck(header, netlist, codes, common_mode), folder, "model_ports")
     parameters.update(port_values(values, folder, common_mode))
-    parameters["lo_grid"] = switching.on_grid(parameters["lo_time"], parameters["lo_gate"], parameters["lo_period"])
     parameters["lo_phase_grids"] = {phase: switching.on_grid(parameters["lo_time"], gate, parameters["lo_period"])
                                     for phase, gate in parameters["lo_gates"].items()}
+    parameters["lo_grid"] = parameters["lo_phase_grids"]["gip"]
     # with the LO running all four switches share the DC; the noise run holds GIP high, so one carries it
     points = (("offset", "r_running", parameters["lo_grid"]), ("offset_static", "r_static", switching.static_gate(vdd)))
     for side in ("cg", "cs"):

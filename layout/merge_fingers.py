@@ -147,8 +147,8 @@ def merge(fingers):
     for _, name, nets, model, values in fingers:
         key = device_key(nets, model, values)
         if key not in devices:
-            merged = {key: value for key, value in values.items() if key not in SHARED + ("m",)}
-            merged.update({key: 0.0 for key in SHARED + ("m",)})
+            merged = {name: value for name, value in values.items() if name not in SHARED + ("m",)}
+            merged.update({name: 0.0 for name in SHARED + ("m",)})
             devices[key] = (name, list(nets), model, merged)
             order.append(key)
         first_nets, merged = devices[key][1], devices[key][3]
