@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup gmid seq gds layout layout-plot sim s11-lo crossed flow model-plot test signoff clean
+.PHONY: all setup gmid seq gds layout layout-plot sim s11-lo crossed interface flow model-plot test signoff clean
 
 all: setup gmid seq layout
 
@@ -65,6 +65,21 @@ s11-lo-%:
 # by hand only, 7 minutes with three runs at a time; figures in build/crossed/tables.md
 crossed:
 	$(PYTHON) tools/crossed.py
+
+# transconductor-to-quad interface variants (benches/blocks/interface), by hand only:
+# 16 runs of about 12 minutes of one core each, so about 25 minutes with make -j8;
+# figures in build/interface/VARIANT@CORNER.txt
+INTERFACE_VARIANTS := base way_a_pmos way_a_direct way_a_rail
+INTERFACE_RUNS := $(foreach v,$(INTERFACE_VARIANTS),$(foreach c,tt ss_cold ss_hot ff_hot,$(v)@$(c)))
+interface: $(addprefix interface/,$(INTERFACE_RUNS))
+
+interface/%: setup
+	mkdir -p build/interface
+	$(PYTHON) benches/blocks/interface.py $(subst @, ,$*) --state ip --static-only --out build/interface/$*-ip > build/interface/$*.part
+	$(PYTHON) benches/blocks/interface.py $(subst @, ,$*) --aux 0 --static-only --out build/interface/$*-aux0 >> build/interface/$*.part
+	$(PYTHON) benches/blocks/interface.py $(subst @, ,$*) --aux 7 --static-only --out build/interface/$*-aux7 >> build/interface/$*.part
+	$(PYTHON) benches/blocks/interface.py $(subst @, ,$*) --out build/interface/$* >> build/interface/$*.part
+	mv build/interface/$*.part build/interface/$*.txt
 
 # sequencer through the stock OpenROAD flow, about 2 minutes, work in build/flow
 flow:

@@ -379,3 +379,25 @@ def test_cmfb_margins_known_devices(tmp_path):
 def test_cmfb_margins_need_every_device(tmp_path):
     with pytest.raises(spice.SimError):
         margin_figures(tmp_path, 0.6, 0.05, devices=("xmc2", "xml2"))
+
+
+def test_conv_fast_post_known_answer(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+    import conv_fast_post
+
+    time = np.linspace(0, 80e-9, 32001)
+    amplitude = conv_post.RF_PEAK_V * 10 ** (15.0 / 20)
+    if_i = amplitude * np.cos(2 * math.pi * 50e6 * time)
+    if_q = 0.5 * amplitude * np.sin(2 * math.pi * 50e6 * time)
+    incident = np.cos(2 * math.pi * 2.45e9 * time)
+    voltage = 1.2 * incident
+    current = 0.8 * incident / 50
+    gates = np.full_like(time, 0.6)
+    columns = [if_i, if_q, voltage, current, gates, gates]
+    np.savetxt(tmp_path / "conv_fast.dat", np.column_stack([c for column in columns for c in (time, column)]))
+    values = conv_fast_post.figures(tmp_path / "conv_fast.dat")
+    assert values["gain_i_db"] == pytest.approx(15.0, abs=0.02)
+    assert values["gain_db"] == pytest.approx(15.0 + 20 * math.log10(0.5), abs=0.02)
+    assert values["s11_lo_db"] == pytest.approx(20 * math.log10(0.2), abs=0.05)
+    with pytest.raises(measure.MeasureError):
+        conv_fast_post.figures(tmp_path / "missing.dat")
