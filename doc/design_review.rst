@@ -7,9 +7,12 @@ now covers it. Rows DR1 to DR8 come from the first review, DR9 to DR13 from the
 second, DR14 to DR20 from the review of the first build, DR21 to DR27 from the
 review of the proposed transconductor isolation, and DR28 to DR34 from the
 review of the proposed replica servo for the CS P bias. Neither proposal was
-built. DR40 comes from the review of the second interface, whose other rows
-wait for that interface. Severity is serious where a binding row could pass on a part that fails
-in use.
+built. DR35 to DR42 come from the review of the second interface. Its short
+runs found no way that clears the bar to build, so none was built, and those
+rows are covered by the runs and tables in
+doc/failures/transconductor-isolation.md (`make interface` on commit 00220eb).
+Severity is serious where a binding row could pass on a part that fails in
+use.
 
 .. list-table::
    :header-rows: 1
@@ -269,6 +272,64 @@ in use.
      - minor
      - Servo not built. Kelvin-connect the replica sources.
      - extracted umara_gm, when drawn
+   * - DR35
+     - Review of the second interface: way A's R_L range left out the CMFB
+       PMOS in series and ff_hot, where V_th is lowest; the switches stay
+       saturated only while I_avg R_L is below V_GS - V_DSsat of the switch,
+       30 mV and the PMOS's V_DSsat + 30 mV.
+     - serious
+     - Not built: no variant of way A clears the bar. The stack table holds
+       the PMOS and every corner. With the PMOS no R_L fits at ff_hot (the
+       110 ohm variant leaves the PMOS in triode there), without it 266 ohm
+       fits, and a lowered LO rail allows 500 ohm. The gain still falls to
+       0.7, 9.1 and 6.6 dB at ss_cold, because XCG sags between the 25%
+       pulses.
+     - stack table and runs of way_a_pmos, way_a_direct and way_a_rail at
+       tt, ss_cold, ss_hot and ff_hot in
+       doc/failures/transconductor-isolation.md
+   * - DR36
+     - Review: under way A, with GIP high alone, all of a side's switch DC
+       enters one IF node, so the static benches and the AUX trim would see
+       another circuit.
+     - serious
+     - In the way A variants the static runs hold GIP and GQP high, and the CG
+       and CS switch DC are made equal (no bleed, CS P diode 12% wider). The IF
+       nodes then sit within 70 mV of their running averages (130 mV with
+       the lowered LO rail), but XCG sits 70 to 210 mV above its own, because
+       the 25% pulses leave moments with no switch fully on. No static state reproduces that sag. The noise
+       figure in that state is read on the sum of I and Q, because on one pair
+       the two on switches of a side add noise that no running state has.
+     - static against running node voltages, per variant and corner, in
+       doc/failures/transconductor-isolation.md
+   * - DR37
+     - Review: way B's OTA inputs sit at V(XCG), where a tailed PMOS pair has
+       no room at ss_hot and an NMOS pair leaves the switches below
+       threshold.
+     - serious
+     - Way B dropped. V(XCG) must reach 502 mV at ss_hot, a PMOS pair takes
+       at most 468 mV there, and an NMOS pair leaves the switches 384 mV of
+       V_GS at ss_cold. Only a tail-less inverter fits, and its current then
+       varies 36 times over the corners.
+     - benches/blocks/inverter_trip.sp at the four corners and the base static
+       run; window table in doc/failures/transconductor-isolation.md
+   * - DR38
+     - Review: the noise budget failed at ss_hot on the first cut's own
+       figures once the baseband resistor takes its 17.5 dB value.
+     - serious
+     - The noise table is written at ss_hot per variant from the noise
+       summary. F - 1 is 2.15 to 3.16 against 1.82. The CS halves, their gate
+       resistors, R_B and M_CG alone take 1.5 to 1.6, so no IF interface meets
+       the row without a quieter CS.
+     - noise table at ss_hot in doc/failures/transconductor-isolation.md,
+       beside the static noise figure of each variant at ss_hot
+   * - DR39
+     - Review: at 17.5 dB, way B's OTA input noise needs 35 to 100 mS per
+       device, 11 to 33 mW for two OTAs, over the 20 mW row.
+     - serious
+     - Way B dropped. With the inverter OTA of DR37, a 0.15 share at ss_hot
+       needs 90 to 130 mS per inverter, so four inverters draw 46 to 66 mW at
+       tt, beside the 16.5 mW of the rest.
+     - way B's power line in doc/failures/transconductor-isolation.md
    * - DR40
      - Review of the second interface: a 40-minute CI on 8 cores is up to
        320 CPU-minutes, 160 minutes on a 2-core machine, past the 120-minute
@@ -284,6 +345,23 @@ in use.
      - `.ci/run` prints its wall and CPU time against 30 minutes and 200
        CPU-minutes: 1178 s and 118 CPU-minutes on 8 cores in the CI run of
        b40b0a3; the README's per-bench table; doc/ci-time.md
+   * - DR41
+     - Review: under way A the AUX slices carry net CS DC, so the trim range
+       moves the IF nodes by more than the 30 mV saturation margin.
+     - moderate
+     - The way A stack must hold codes 0 and 7. In way_a_direct at ff_hot
+       code 7 takes the CS switch to -9 mV of margin (19 mV at code 4);
+       M_CG's margin does not move with the code.
+     - static runs at AUX codes 0, 4 and 7 per variant and corner in
+       doc/failures/transconductor-isolation.md
+   * - DR42
+     - Review: way B's Q OTA is least stable with only GIP high, where its
+       inputs see only off switches.
+     - moderate
+     - Not run: way B was dropped at DR37 and DR39, before an OTA was
+       designed. The loop bench with GIP high alone comes with that OTA if
+       way B is taken up again.
+     - none; way B not built
 
 Changes from the plan
 ---------------------

@@ -213,11 +213,13 @@ default the last `signoff run signoff/umara.toml` in `build/signoff/`:
 
     make model-plot
 
-Two longer runs stay outside CI. `make -j2 s11-lo` runs conv at tt with the LO
-at 0.5 and 1.5 GHz, for S11 with the LO running across the band, and
+Three longer runs stay outside CI. `make -j2 s11-lo` runs conv at tt with the LO
+at 0.5 and 1.5 GHz, for S11 with the LO running across the band,
 `make crossed` runs the shortest bench of each block at crossings of process,
 passives, supply and temperature that the locked corners leave out
-(doc/crossed-corners.md).
+(doc/crossed-corners.md), and `make -j8 interface` runs the variants of the
+transconductor-to-quad interface at the four corners, about 15 minutes on 8
+cores (doc/failures/transconductor-isolation.md).
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, with ngspice 45, Verilator, Icarus Verilog, Yosys, KLayout, the IHP SG13G2 kit under

@@ -288,8 +288,10 @@ and stand on the pending list with their figures.
 - Conversion gain misses 16 dB at every corner. With the LO running, the quads
   turn the IF voltage back into an RF swing at XCG and XCS, and the capacitance
   and output conductance there take the current before the switches. Cascoding
-  the transconductors does not fit 1.08 V
-  (doc/failures/transconductor-isolation.md). The drawn wiring of umara_gm
+  the transconductors does not fit 1.08 V, and short runs of a second
+  interface, with the DC carried through saturated switches or a
+  transimpedance IF stage, did worse at the slow corners or broke the power
+  row (doc/failures/transconductor-isolation.md). The drawn wiring of umara_gm
   costs another 1.2 dB at tt (doc/failures/gm-layout-parasitics.md).
 - The noise figure meets 4.5 dB at tt and ss_cold but not at 105 C, where the CS
   devices and the switches dominate F - 1. Over 8 tt mismatch samples it

@@ -80,4 +80,6 @@ switches. The trials that led there are candidates 5 to 8 in doc/failures/transc
 
 Above 1.6 kohm R_L buys less than 0.3 dB per step. The next decibels need less shunt at XCS, which costs S11 with the
 LO running (smaller switches) or the noise figure (a smaller or longer CS), or a better match with the LO running, which
-costs the static S11 (neutralization).
+costs the static S11 (neutralization). The second interface of the plan, current commutation through saturated
+switches or a transimpedance IF stage, was tried on short runs and recorded in doc/failures/transconductor-isolation.md:
+its best variant gave 9.1 dB at ss_cold where the passive quads give 13.0 dB in the same run.
