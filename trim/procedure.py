@@ -80,10 +80,15 @@ def load_context():
             "\n".join((ROOT / "spice" / f"{c}.spice").read_text() for c in spice.CELLS), folder)
 
 
-def static_deck(title, header, netlist, body, gip_high=True, source_dtemp=0.0):
-    """The receiver with the LO static: GIP high alone, or all four phases high."""
-    phases = {"loip": True, "loin": not gip_high, "loqp": not gip_high, "loqn": not gip_high}
-    lo = "\n".join(f"R{name} lo_{'on' if on else 'off'} {name} 100" for name, on in phases.items())
+def static_deck(title, header, netlist, body, gip_high=True, source_dtemp=0.0, high=None, extra=""):
+    """The receiver with the LO static: GIP high alone, all four phases high, or the phases in `high`.
+
+    `extra` holds element and parameter lines that follow the fixture.
+    """
+    if high is None:
+        high = ("loip",) if gip_high else ("loip", "loin", "loqp", "loqn")
+    lo = "\n".join(f"R{name} lo_{'on' if name in high else 'off'} {name} 100"
+                   for name in ("loip", "loin", "loqp", "loqn"))
     return f"""{title}
 {header}
 {netlist}
@@ -95,6 +100,7 @@ Vcore_en core_en 0 {{vdd}}
 Vlo_on lo_on 0 {{vdd}}
 Vlo_off lo_off 0 0
 {lo}
+{extra}
 .control
 set num_threads=1
 {body}

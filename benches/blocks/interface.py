@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import conv_post  # noqa: E402
 import nf  # noqa: E402
 from tools import measure, spice  # noqa: E402
+from trim import procedure  # noqa: E402
 
 VARIANTS = ROOT / "benches" / "blocks" / "interface"
 BOLTZMANN = 1.380649e-23
@@ -41,7 +42,6 @@ NOISE_GROUPS = {
 }
 NOISE_LINE = re.compile(r"^onoise_(\S+)\s*=\s*(\S+)\s*$")
 
-PHASES = ("loip", "loin", "loqp", "loqn")
 STATES = {"ip": ("loip",), "ip_qp": ("loip", "loqp")}
 PROBES = {
     "mip1": ("xquad.xmip1", "nmos"), "mip2": ("xquad.xmip2", "nmos"),
@@ -89,7 +89,6 @@ def short_name(node):
 
 
 def static_deck(header, netlist, state, aux_code, rail_drop, source_dtemp, output="v(ifip, ifin)"):
-    lo = "\n".join(f"R{name} lo_{'on' if name in STATES[state] else 'off'} {name} 100" for name in PHASES)
     lines = ["op", "let power_static_mw = -i(vsup) * v(vdd) * 1000", 'echo "power_static_mw = $&power_static_mw"']
     for name, (path, kind) in PROBES.items():
         if not re.search(rf"(?mi)^x{path.split('.x')[-1]}\s", netlist):
@@ -109,27 +108,11 @@ def static_deck(header, netlist, state, aux_code, rail_drop, source_dtemp, outpu
                   f'echo "v_{short_name(node)}_mv = $&v_{short_name(node)}_mv"']
     lines += [f"noise {output} vrf lin 1 {NOISE_HZ:g} {NOISE_HZ:g} 1", "setplot noise1",
               "let input_density = inoise_spectrum^2", 'echo "input_density = $&input_density"', "print all"]
-    body = "\n".join(lines)
-    return f"""interface: static, {state} high
-{header}
-{netlist}
-.include benches/rx_fixture.inc
-.param aux_code={aux_code} lo_rail_drop={rail_drop:g} source_dtemp={source_dtemp:g}
-Vrf src 0 dc 0 ac 1
-Vbias_en bias_en 0 {{vdd}}
-Vcore_en core_en 0 {{vdd}}
-Vlo_on lo_on 0 {{vdd}}
-Vlo_off lo_off 0 0
-{lo}
-
-* I and Q summed, for the noise with GIP and GQP high, where each pair carries half the current
-Bsum iq_sum 0 v=v(ifip)+v(ifqp)-v(ifin)-v(ifqn)
-.control
-set num_threads=1
-{body}
-.endc
-.end
-"""
+    # I and Q summed, for the noise with GIP and GQP high, where each pair carries half the current
+    extra = (f".param aux_code={aux_code} lo_rail_drop={rail_drop:g}\n"
+             "Bsum iq_sum 0 v=v(ifip)+v(ifqp)-v(ifin)-v(ifqn)")
+    return procedure.static_deck(f"interface: static, {state} high", header, netlist, "\n".join(lines),
+                                 source_dtemp=source_dtemp, high=STATES[state], extra=extra)
 
 
 def running_deck(header, netlist, aux_code, rail_drop):
