@@ -350,10 +350,12 @@ use.
        moves the IF nodes by more than the 30 mV saturation margin.
      - moderate
      - The way A stack must hold codes 0 and 7. In way_a_direct at ff_hot
-       code 7 takes the CS switch to -9 mV of margin (19 mV at code 4);
-       M_CG's margin does not move with the code.
-     - static runs at AUX codes 0, 4 and 7 per variant and corner in
-       doc/failures/transconductor-isolation.md
+       the static state at code 7 takes the CS switch to -9 mV of margin (19
+       mV at code 4). With the LO running IFIN moves a third as much, because
+       every IF node then averages both sides, so the DR36 balance holds at
+       the design code only. M_CG's V_DS does not move with the code.
+     - static runs and LO-running transients at AUX codes 0, 4 and 7 per
+       variant and corner in doc/failures/transconductor-isolation.md
    * - DR42
      - Review: way B's Q OTA is least stable with only GIP high, where its
        inputs see only off switches.

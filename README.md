@@ -24,7 +24,7 @@ sequencer brings the macro out of power-down.
 ## Results
 
 The table is signoff's `spec/table.md` from `signoff run signoff/umara.toml` in
-`.ci/run` on a clean clone of commit b40b0a3, run with an empty HOME and
+`.ci/run` on a clean clone of commit 32f9835, run with an empty HOME and
 CI=true on this machine's 8 cores (production trims applied at every corner).
 The switching quads and the transconductor are simulated from their extracted
 layouts with capacitance only, with the parallel fingers of each device merged
@@ -34,18 +34,21 @@ schematic alone; the model's rows are the receiver model of doc/model.md
 against its own receiver transient. In that run:
 
 - `signoff/umara.toml`: SIGNOFF OPEN. The spec check was OPEN, 27 of 33 items
-  passed in 799 s, and the six that failed are all in `signoff/pending` with
-  their figures. The faults check passed 5 of 5 in 216 s: ready_count_early
+  passed in 806 s, and the six that failed are all in `signoff/pending` with
+  their figures. The faults check passed 5 of 5 in 194 s: ready_count_early
   by sequencer_bench (19473 failures), rb_width_slip by trim_aux_step (1155%
   at ff_hot), cmfb_pmos_width_slip and rl_length_slip by cmfb_ota_margin
   (-148.5 and -249.1 mV at ss_hot), lobuf_pmos_width_slip by lo_phase_balance
   (206.9 dB at ss_cold).
 - `signoff/umara_gm.toml` and `signoff/umara_quad.toml`: SIGNOFF PASS (zero
   DRC errors, LVS match, their own rows met, their LVS fault caught).
-- pytest passed 178 tests.
-- `.ci/run` exited 0 and printed a wall time of 1178 s (19 minutes) and a CPU
-  time of 7118 s (118 CPU-minutes) on 8 cores, against 30 minutes and 200
+- pytest passed 186 tests.
+- `.ci/run` exited 0 and printed a wall time of 1168 s (19 minutes) and a CPU
+  time of 7135 s (118 CPU-minutes) on 8 cores, against 30 minutes and 200
   CPU-minutes.
+
+No circuit changed since the CI run of b40b0a3, and every figure of the table
+is the same as in that run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -125,38 +128,35 @@ own configurations.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | All runs |
 |---|---|---|---|---|---|
-| cmfb | 0.7; 4.7 in 9 runs | 0.7; 6.1 in 9 runs | 0.6; 5.5 in 9 runs | 0.4 | 16.8 |
-| conv | 10.7 | 9.4 | 8.6 | 10.1 | 38.8 |
-| ipd | 1.4 | 1.9 | 1.2 | 1.7 | 6.2 |
-| iref | 0.1; 2.1 in 25 runs | 0.1; 2.5 in 25 runs | 0.1 | 0.1; 2.1 in 25 runs | 6.8 |
-| model | 3.4 | 3.9 | 3.6 | 3.6 | 14.5 |
-| model_blocks | 0.8 | 1.1 | 0.9 | 0.7 | 3.6 |
-| nf | 0.6; 4.6 in 9 runs | 0.7 | 0.7 | 0.5 | 6.5 |
-| s11 | 0.6 | 0.6 | 0.7 | 0.5 | 2.4 |
+| cmfb | 0.7; 5.2 in 9 runs | 0.8; 5.6 in 9 runs | 0.8; 5.8 in 9 runs | 0.6 | 17.2 |
+| conv | 10.9 | 9.3 | 9.0 | 10.9 | 40.1 |
+| ipd | 1.4 | 1.8 | 1.1 | 1.7 | 6.0 |
+| iref | 0.1; 1.9 in 25 runs | 0.1; 2.4 in 25 runs | 0.1 | 0.1; 2.1 in 25 runs | 6.5 |
+| model | 3.6 | 3.6 | 3.5 | 3.6 | 14.3 |
+| model_blocks | 0.8 | 0.9 | 0.9 | 0.8 | 3.4 |
+| nf | 0.6; 5.1 in 9 runs | 0.6 | 0.6 | 0.5 | 6.8 |
+| s11 | 0.6 | 0.7 | 0.7 | 0.4 | 2.5 |
 | seq_flow | 1.6 |  |  |  | 1.6 |
-| seq_tb | 0.3 |  |  |  | 0.3 |
-| startup | 0.2 | 0.1 | 0.1 | 0.1 | 0.5 |
-| trim | 0.4 | 0.6 |  | 0.4 | 1.4 |
-| wake | 1.4 | 1.4 | 1.4 | 1.2 | 5.5 |
-| all benches |  |  |  |  | 104.9 |
+| seq_tb | 0.4 |  |  |  | 0.4 |
+| startup | 0.2 | 0.2 | 0.2 | 0.2 | 0.7 |
+| trim | 0.5 | 0.5 |  | 0.4 | 1.4 |
+| wake | 1.2 | 1.3 | 1.5 | 1.2 | 5.2 |
+| all benches |  |  |  |  | 106.0 |
 
 The planted faults rerun short benches in a copy:
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | All runs |
 |---|---|---|---|---|---|
-| fault cmfb_pmos_width_slip, cmfb | 0.4 | 1.0 | 1.1 | 0.9 | 3.4 |
-| fault lobuf_pmos_width_slip, model_blocks | 0.7 | 1.7 | 1.9 | 1.8 | 6.2 |
-| fault rb_width_slip, trim | 0.8 | 0.4 |  | 0.8 | 2.0 |
+| fault cmfb_pmos_width_slip, cmfb | 0.4 | 0.9 | 1.0 | 0.8 | 3.0 |
+| fault lobuf_pmos_width_slip, model_blocks | 1.7 | 1.1 | 1.4 | 1.4 | 5.6 |
+| fault rb_width_slip, trim | 0.4 | 0.9 |  | 0.8 | 2.2 |
 | fault ready_count_early, seq_tb | 0.3 |  |  |  | 0.3 |
-| fault rl_length_slip, cmfb | 0.6 | 1.1 | 1.1 | 1.0 | 3.8 |
-| all faults |  |  |  |  | 15.7 |
+| fault rl_length_slip, cmfb | 0.5 | 1.1 | 1.2 | 0.9 | 3.7 |
+| all faults |  |  |  |  | 14.7 |
 
 doc/ci-time.md has the earlier CI runs and their times, and the comparison of
-the merged netlist with the finger-by-finger one. The commits after b40b0a3
-change documents, the reasons in `signoff/pending` (same keys, the figures of
-that run), the datasheet's plots (redrawn from that run's folders) and the
-labels of the noise figure plot's x axis; pytest passed on them, and no bench
-ran on them.
+the merged netlist with the finger-by-finger one. The commits after 32f9835
+change documents only.
 
 ## Use
 

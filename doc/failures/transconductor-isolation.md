@@ -154,8 +154,8 @@ runs, with the running average of the IF node current (half the two on switches'
 | way_a_direct | ff_hot | 474 | 183 | - | 247 | 0.93 | 266 |
 
 The PMOS in series needs more than it leaves at ff_hot, where the currents run 1.9 times their tt value, so the plan's
-way A has no R_L at all there (with 110 ohm the CMFB PMOS ran in triode at ff_hot, V_DS - V_DSsat of -153 mV). Without the PMOS,
-ff_hot allows 266 ohm. The LO rail lever moves the binding corner: it buys 210 mV at ff_hot but only 84 mV at ss_hot,
+way A has no R_L at all there (with 110 ohm the CMFB PMOS ran in triode at ff_hot, V_DS - V_DSsat of -153 mV).
+Without the PMOS, ff_hot allows 266 ohm. The LO rail lever moves the binding corner: it buys 210 mV at ff_hot but only 84 mV at ss_hot,
 where M_CG has no more to give. way_a_rail takes 500 ohm, which both corners allow (its static runs leave the CS switch
 102 to 155 mV of margin at ff_hot).
 
@@ -165,55 +165,92 @@ balance, below). XCG and XCS do not. With 25% pulses there are moments in each L
 no switch fully on, so M_CG and the CS discharge XCG and XCS, and their running averages sit well below the static
 values (static / running, mV):
 
-| Variant | Corner | XCG | XCS | IFIP | IFIN | M_CG V_DS - V_DSsat, static |
-|---|---|---|---|---|---|---|
-| way_a_pmos | tt | 700 / 600 | 695 / 620 | 947 / 943 | 941 / 943 | 272 |
-| way_a_pmos | ss_cold | 526 / 361 | 533 / 440 | 704 / 707 | 710 / 707 | 241 |
-| way_a_pmos | ss_hot | 588 / 374 | 587 / 468 | 870 / 867 | 869 / 867 | 112 |
-| way_a_pmos | ff_hot | 873 / 754 | 853 / 758 | 1148 / 1135 | 1122 / 1135 | 249 |
-| way_a_direct | tt | 710 / 610 | 702 / 628 | 1064 / 1079 | 1046 / 1079 | 281 |
-| way_a_direct | ss_cold | 544 / 386 | 549 / 454 | 996 / 1027 | 1004 / 1027 | 258 |
-| way_a_direct | ss_hot | 593 / 384 | 591 / 471 | 930 / 987 | 925 / 988 | 117 |
-| way_a_direct | ff_hot | 869 / 752 | 846 / 757 | 1107 / 1114 | 1048 / 1114 | 245 |
-| way_a_rail | tt | 493 / 423 | 533 / 500 | 973 / 1054 | 1090 / 1054 | 74 |
-| way_a_rail | ss_cold | 343 / 150 | 402 / 478 | 941 / 1026 | 1055 / 1026 | 64 |
-| way_a_rail | ss_hot | 515 / 323 | 532 / 454 | 819 / 948 | 872 / 949 | 43 |
-| way_a_rail | ff_hot | 684 / 600 | 703 / 642 | 957 / 1034 | 1023 / 1034 | 69 |
+| Variant | Corner | XCG | XCS | IFIP | IFIN | V_DS of M_CG | V_DSsat of M_CG, static |
+|---|---|---|---|---|---|---|---|
+| way_a_pmos | tt | 700 / 600 | 695 / 620 | 947 / 943 | 941 / 943 | 415 / 322 | 143 |
+| way_a_pmos | ss_cold | 526 / 361 | 533 / 440 | 704 / 707 | 710 / 707 | 350 / 194 | 109 |
+| way_a_pmos | ss_hot | 588 / 374 | 587 / 468 | 870 / 867 | 869 / 867 | 273 / 86 | 161 |
+| way_a_pmos | ff_hot | 873 / 754 | 853 / 758 | 1148 / 1135 | 1122 / 1135 | 429 / 320 | 180 |
+| way_a_direct | tt | 710 / 610 | 702 / 628 | 1064 / 1079 | 1046 / 1079 | 424 / 332 | 143 |
+| way_a_direct | ss_cold | 544 / 386 | 549 / 454 | 996 / 1027 | 1004 / 1027 | 367 / 217 | 109 |
+| way_a_direct | ss_hot | 593 / 384 | 591 / 471 | 930 / 987 | 925 / 988 | 278 / 94 | 161 |
+| way_a_direct | ff_hot | 869 / 752 | 846 / 757 | 1107 / 1114 | 1048 / 1114 | 425 / 318 | 180 |
+| way_a_rail | tt | 493 / 423 | 533 / 500 | 973 / 1054 | 1090 / 1054 | 221 / 158 | 148 |
+| way_a_rail | ss_cold | 343 / 150 | 402 / 478 | 941 / 1026 | 1055 / 1026 | 176 / 22 | 112 |
+| way_a_rail | ss_hot | 515 / 323 | 532 / 454 | 819 / 948 | 872 / 949 | 206 / 51 | 163 |
+| way_a_rail | ff_hot | 684 / 600 | 703 / 642 | 957 / 1034 | 1023 / 1034 | 254 / 179 | 185 |
 
 At ss_hot XCG falls by about 210 mV, more than M_CG's 112 to 117 mV of static margin, so M_CG runs in triode with the
-LO running, and at ss_cold, where the LO buffers' edges are slowest, way_a_rail's XCG falls to 22 mV above RFIN (150 against
-128 mV). That, not R_L, takes the gain at the slow corners: way_a_direct has room for 629 ohm at ss_hot and still
-gives 10.7 dB there. A static bench cannot show this sag, and the fix would be gate pulses that overlap, which the
+LO running (86 and 94 mV of V_DS against 161 mV of V_DSsat), and at ss_cold, where the LO buffers' edges are slowest,
+way_a_rail's XCG falls to 22 mV above RFIN. That, not R_L, takes the gain at the slow corners: way_a_direct has room
+for 629 ohm at ss_hot and still gives 10.7 dB there. A static bench cannot show this sag, and the fix would be gate pulses that overlap, which the
 25% LO of the specification rules out, or a DC path that holds XCG in the gaps, which is the bleed that way A
 removes. way_a_rail also breaks the DR36 balance: its lower switch sources pull XCS down, and through the CS output
-conductance the net CS DC falls from 1.08 mA in way_a_direct to 0.42 mA at tt (CG side 0.45 mA per switch, CS side 0.21 mA).
+conductance the net CS DC falls from 1.08 mA in way_a_direct to 0.42 mA at tt (CG side 0.45 mA per switch, CS side
+0.21 mA).
 
-S11 with the LO running. Way A stops the IF swing at XCS, but the saturated switch presents only 1/(g_m + g_mb) there,
-12 to 16 mS at about 0.5 to 1 mA, against the CS's 66 mS. The .ac runs give an RF swing at XCS of 2.0 to 2.5 times
+S11 with the LO running. Way A stops the IF swing at XCS, but the saturated switch presents only 1/(g_m + g_mb) there.
+At 1 mA in 144 um, the gm/ID tables of `make gmid` at L 0.18 um give g_m of 12 to 17 mS over the corners, against
+the CS's 66 mS. The .ac runs give an RF swing at XCS of 2.0 to 2.5 times
 the pad in the static state for way_a_pmos and way_a_direct (3.5 for way_a_rail at tt) against 0.5 to 0.8 for base
 at tt, ss_cold and ff_hot. The CS gate-drain capacitance sees that swing at the RF, so S11 with the LO running only
 improves from -5.3 to -7.0 dB to -6.7 to -8.4 dB. The -9 dB bar needs no more than about 1.0 pF at RFIN with the LO
 running, pad included (Input capacitance, in the plan), and the LO-running transients of way A give 1.2 to 1.5 pF
-(base 1.3 to 1.9 pF), from the port current at 2.41 GHz. A g_m of the CS switch
-several times g_CS would take several mA per switch, which the stack above cannot carry.
+(base 1.3 to 1.9 pF), from the port current at 2.41 GHz. A g_m of the CS switch several times g_CS would take
+several mA per switch, which the stack above cannot carry.
 
-The AUX codes (DR41). Codes 0 and 7 move the CS switch current by -0.11 to +0.08 mA at tt and -0.20 to +0.14 mA at
-ff_hot (way_a_direct), and the CS-side IF node by +30 to -21 mV at tt and +51 to -35 mV at ff_hot. At ff_hot code 7
-takes the CS switch out of saturation in way_a_direct (-9 mV), with code 4 at 19 mV, so the stack must hold the
-extreme code, as DR41 says (static runs at codes 0, 4 and 7, CS switch current, IFIN, its margin, in mA / mV / mV):
+The AUX codes (DR41). Codes 0 and 7 ran on commit 32f9835 as `benches/blocks/interface.py VARIANT CORNER --aux 0`
+and `--aux 7` for the three way A variants at the four corners, a static run and a transient each, 24 runs in 28
+minutes on 8 cores; their static figures are the same, to the last digit printed, as those of `make interface` at
+these codes. Code 4 is the `make interface` run.
 
-| Variant | Corner | CG switch (mA) | code 0 | code 4 | code 7 |
-|---|---|---|---|---|---|
-| way_a_pmos | tt | 0.48 | 0.42 / 947 / 108 | 0.53 / 941 / 109 | 0.60 / 937 / 110 |
-| way_a_pmos | ff_hot | 0.81 | 0.85 / 1133 / 91 | 1.07 / 1122 / 90 | 1.22 / 1114 / 88 |
-| way_a_direct | tt | 0.48 | 0.43 / 1076 / 230 | 0.54 / 1046 / 209 | 0.62 / 1025 / 194 |
-| way_a_direct | ss_hot | 0.47 | 0.40 / 954 / 199 | 0.49 / 925 / 181 | 0.56 / 905 / 167 |
-| way_a_direct | ff_hot | 0.81 | 0.85 / 1099 / 59 | 1.05 / 1048 / 19 | 1.19 / 1013 / -9 |
-| way_a_rail | tt | 0.45 | 0.17 / 1108 / 445 | 0.21 / 1090 / 434 | 0.23 / 1077 / 426 |
-| way_a_rail | ff_hot | 0.79 | 0.52 / 1075 / 195 | 0.64 / 1023 / 155 | 0.71 / 988 / 127 |
+| Variant | Corner | Code | CS switch, static (mA) | IFIN static / running (mV) | CS switch margin, static (mV) | V_DS of M_CG static / running (mV) | gain (dB) |
+|---|---|---|---|---|---|---|---|
+| way_a_pmos | tt | 0 | 0.42 | 947 / 943 | 108 | 415 / 322 | 5.12 |
+| way_a_pmos | tt | 4 | 0.53 | 941 / 943 | 109 | 415 / 322 | 6.56 |
+| way_a_pmos | tt | 7 | 0.60 | 937 / 943 | 110 | 415 / 322 | 7.46 |
+| way_a_pmos | ss_cold | 0 | 0.18 | 713 / 707 | 73 | 350 / 194 | -0.00 |
+| way_a_pmos | ss_cold | 4 | 0.22 | 710 / 707 | 76 | 350 / 194 | 0.67 |
+| way_a_pmos | ss_cold | 7 | 0.25 | 708 / 706 | 77 | 350 / 194 | 1.30 |
+| way_a_pmos | ss_hot | 0 | 0.39 | 875 / 867 | 125 | 273 / 86 | 2.06 |
+| way_a_pmos | ss_hot | 4 | 0.48 | 869 / 867 | 127 | 273 / 86 | 2.76 |
+| way_a_pmos | ss_hot | 7 | 0.55 | 865 / 867 | 128 | 273 / 86 | 3.43 |
+| way_a_pmos | ff_hot | 0 | 0.85 | 1133 / 1135 | 91 | 428 / 320 | 6.68 |
+| way_a_pmos | ff_hot | 4 | 1.07 | 1122 / 1135 | 90 | 429 / 320 | 8.13 |
+| way_a_pmos | ff_hot | 7 | 1.22 | 1114 / 1136 | 88 | 429 / 320 | 9.02 |
+| way_a_direct | tt | 0 | 0.43 | 1076 / 1088 | 230 | 424 / 333 | 12.74 |
+| way_a_direct | tt | 4 | 0.54 | 1046 / 1079 | 209 | 424 / 332 | 14.16 |
+| way_a_direct | tt | 7 | 0.62 | 1025 / 1072 | 194 | 424 / 331 | 15.06 |
+| way_a_direct | ss_cold | 0 | 0.20 | 1019 / 1028 | 367 | 367 / 218 | 8.27 |
+| way_a_direct | ss_cold | 4 | 0.24 | 1004 / 1027 | 359 | 367 / 217 | 9.12 |
+| way_a_direct | ss_cold | 7 | 0.28 | 994 / 1026 | 352 | 367 / 217 | 9.81 |
+| way_a_direct | ss_hot | 0 | 0.40 | 954 / 988 | 199 | 278 / 94 | 9.90 |
+| way_a_direct | ss_hot | 4 | 0.49 | 925 / 988 | 181 | 278 / 94 | 10.69 |
+| way_a_direct | ss_hot | 7 | 0.56 | 905 / 986 | 167 | 278 / 93 | 11.37 |
+| way_a_direct | ff_hot | 0 | 0.85 | 1099 / 1132 | 59 | 425 / 320 | 14.13 |
+| way_a_direct | ff_hot | 4 | 1.05 | 1048 / 1114 | 19 | 425 / 318 | 15.54 |
+| way_a_direct | ff_hot | 7 | 1.19 | 1013 / 1102 | -9 | 425 / 317 | 16.39 |
+| way_a_rail | tt | 0 | 0.17 | 1108 / 1057 | 445 | 221 / 158 | 14.33 |
+| way_a_rail | tt | 4 | 0.21 | 1090 / 1054 | 434 | 221 / 158 | 15.38 |
+| way_a_rail | tt | 7 | 0.23 | 1077 / 1052 | 426 | 221 / 158 | 16.06 |
+| way_a_rail | ss_cold | 0 | 0.03 | 1058 / 1026 | 563 | 176 / 22 | 6.25 |
+| way_a_rail | ss_cold | 4 | 0.04 | 1055 / 1026 | 564 | 176 / 22 | 6.62 |
+| way_a_rail | ss_cold | 7 | 0.04 | 1053 / 1026 | 564 | 176 / 22 | 6.82 |
+| way_a_rail | ss_hot | 0 | 0.30 | 908 / 946 | 216 | 206 / 51 | 11.86 |
+| way_a_rail | ss_hot | 4 | 0.36 | 872 / 949 | 191 | 206 / 51 | 11.96 |
+| way_a_rail | ss_hot | 7 | 0.41 | 848 / 948 | 173 | 206 / 51 | 12.45 |
+| way_a_rail | ff_hot | 0 | 0.52 | 1075 / 1050 | 195 | 254 / 181 | 17.54 |
+| way_a_rail | ff_hot | 4 | 0.64 | 1023 / 1034 | 155 | 254 / 179 | 18.85 |
+| way_a_rail | ff_hot | 7 | 0.71 | 988 / 1023 | 127 | 254 / 178 | 19.65 |
 
-In way_a_pmos the CMFB holds the IF node, so the codes move the PMOS instead. M_CG's margin does not move with the
-code in any variant.
+The codes move the CS switch current by -0.11 to +0.08 mA at tt and -0.20 to +0.14 mA at ff_hot (way_a_direct). With
+GIP and GQP high IFIN carries only the CS side, so the static state moves it by +30 to -21 mV at tt and +51 to -35 mV
+at ff_hot, and at ff_hot code 7 takes the CS switch out of saturation (-9 mV, 19 mV at code 4). With the LO running
+every IF node averages both sides, and IFIN moves by a third of that (16 and 30 mV from code 0 to 7). So the DR36
+balance holds only at the design code, and away from it the static state shows more DC movement than the running
+circuit has, which the stack must hold at the extreme codes as DR41 says. In way_a_pmos the CMFB holds the IF node
+and the codes move the PMOS instead. M_CG's V_DS, static and running, does not move with the code in any variant,
+and the gain rises by 2 to 3 dB from code 0 to 7 as g_CS grows.
 
 ### Noise at ss_hot (DR38)
 
