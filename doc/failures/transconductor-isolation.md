@@ -281,7 +281,8 @@ below the measured noise figures by up to 0.09 in F.
 
 The OTA's inputs sit at V(XCG), which must hold M_CG at V_DSsat + 30 mV above RFIN. From the base static run with
 GIP high, and from `benches/blocks/inverter_trip.sp` (self-biased inverters at three P to N ratios, run through
-`tools/spice.py --cells` at each corner) for the thresholds, taking V_GS at V_th + 50 mV and 100 mV for a tail:
+`tools/spice.py --cells` at each corner on commit e8e98c7, the deck as added in 00220eb) for the thresholds, taking
+V_GS at V_th + 50 mV and 100 mV for a tail (thresholds of the P to N ratio 2 inverter at its trip point):
 
 | Corner | V(XCG) needed (mV) | PMOS pair, highest input (mV) | NMOS pair, lowest input (mV) | switch V_GS at that input (mV) | inverter trip, ratio 2 (mV) | inverter current (mA) |
 |---|---|---|---|---|---|---|
