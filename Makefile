@@ -67,7 +67,7 @@ crossed:
 	$(PYTHON) tools/crossed.py
 
 # transconductor-to-quad interface variants (benches/blocks/interface), by hand only:
-# 16 runs of about 12 minutes of one core each, so about 25 minutes with make -j8;
+# 16 runs of up to 14 minutes of one core each, about 15 minutes with make -j8;
 # figures in build/interface/VARIANT@CORNER.txt
 INTERFACE_VARIANTS := base way_a_pmos way_a_direct way_a_rail
 INTERFACE_RUNS := $(foreach v,$(INTERFACE_VARIANTS),$(foreach c,tt ss_cold ss_hot ff_hot,$(v)@$(c)))

@@ -33,6 +33,15 @@ def quad_share(log_text):
     return sum(v * v for v in quad) / (total * total)
 
 
+def noise_figures(input_density, log_text):
+    """Noise figure, the quads' share of the output noise, and the noise figure without that share."""
+    nf_db = measure.noise_figure_db(input_density, 4 * BOLTZMANN * T0_K * SOURCE_OHM)
+    # the switches' share is an estimate: the quads are static in this run
+    share = quad_share(log_text)
+    without_quads = 10 * math.log10(10 ** (nf_db / 10) * (1 - share))
+    return nf_db, share, without_quads
+
+
 def main():
     header, netlist, folder = procedure.load_context()
     codes = procedure.production_codes(header, netlist, folder)
@@ -60,11 +69,7 @@ def main():
     values = spice.run(deck, folder, "noise")
     log = (Path(folder) / "noise.log").read_text()
 
-    nf_db = measure.noise_figure_db(values["input_density"], 4 * BOLTZMANN * T0_K * SOURCE_OHM)
-    # the switches' share is an estimate: the quads are static in this run
-    share = quad_share(log)
-    factor = 10 ** (nf_db / 10)
-    without_quads = 10 * math.log10(factor * (1 - share))
+    nf_db, _, without_quads = noise_figures(values["input_density"], log)
 
     print(f"nf_db = {nf_db:.3f}")
     print(f"nf_mixer_estimate_db = {nf_db - without_quads:.3f}")

@@ -43,7 +43,7 @@ def test_noise_shares_needs_source_and_devices():
 
 
 def test_static_figures_without_quads():
-    values = {"input_density": 4 * interface.BOLTZMANN * interface.T0_K * interface.SOURCE_OHM * 2.0,
+    values = {"input_density": 4 * interface.nf.BOLTZMANN * interface.nf.T0_K * interface.nf.SOURCE_OHM * 2.0,
               "v_ifip_mv": 900.0, "onoise_spectrum": 1.0}
     log = "onoise_spectrum = 4.0e-08\n" + SUMMARY.replace("onoise_spectrum = 4.0e-08\n", "")
     figures = interface.static_figures(values, log)
@@ -54,10 +54,21 @@ def test_static_figures_without_quads():
     assert "onoise_spectrum" not in figures and figures["v_ifip_mv"] == 900.0
 
 
-def test_fixture_drops_the_top():
-    text = interface.fixture()
-    assert "umara_rx.spice" not in text
-    assert "Xrx pad" in text
+def test_simulate_inlines_the_fixture_without_the_top(tmp_path, monkeypatch):
+    seen = {}
+    monkeypatch.setattr(interface.spice, "run", lambda deck, folder, name: seen.update(deck=deck) or {})
+    interface.simulate("title\n.include benches/rx_fixture.inc\n.end\n", tmp_path, "run")
+    assert "umara_rx.spice" not in seen["deck"] and "rx_fixture" not in seen["deck"]
+    assert "Xrx pad" in seen["deck"]
+
+
+def test_conv_elements_are_conv_deck_sources_and_window():
+    text = interface.conv_elements()
+    assert text.startswith(".include benches/rx_fixture.inc")
+    assert "Vloqn loqn_s hold" in text and ".csparam fft_stop=140e-9" in text
+    assert ".control" not in text and "conv: " not in text
+    assert interface.RF_HZ == pytest.approx(2.41e9)
+    assert interface.WINDOW_S == pytest.approx((40e-9, 140e-9))
 
 
 def test_nodes_skip_vl_without_it():

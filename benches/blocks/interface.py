@@ -1,7 +1,6 @@
 """Short runs of a transconductor-to-quad interface: the static state, then one run with the LO running."""
 
 import argparse
-import math
 import re
 import shutil
 import subprocess
@@ -13,17 +12,14 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import conv_post  # noqa: E402
 import nf  # noqa: E402
-from tools import measure, spice  # noqa: E402
+from tools import spice  # noqa: E402
 from trim import procedure  # noqa: E402
 
 VARIANTS = ROOT / "benches" / "blocks" / "interface"
-BOLTZMANN = 1.380649e-23
-T0_K = 290.0
-SOURCE_OHM = 50.0
-NOISE_HZ = 2.4e9
-RF_HZ = 2.41e9
-IF_HZ = 10e6
-WINDOW_S = (40e-9, 140e-9)
+# the LO-running run drives the receiver as conv does, with conv's RF, LO and window
+CONV_DECK = ROOT / "benches" / "conv.sp"
+RF_HZ = conv_post.deck_rf_hz(CONV_DECK)
+WINDOW_S = conv_post.deck_window(CONV_DECK)
 
 # way_a_rail feeds the LO buffers from an ideal rail this far below VDD, for diagnosis only.
 # Each drop is M_CG's V_DS margin over 30 mV in the way_a_direct static run at that corner.
@@ -69,13 +65,22 @@ def cells(variant, folder):
     return "\n".join(parts)
 
 
-def fixture():
-    """The receiver bench fixture without its include of the top, which the variant's netlist carries."""
-    text = (ROOT / "benches" / "rx_fixture.inc").read_text()
+def simulate(deck, folder, name):
+    """Run a deck with the receiver fixture inlined, without its include of the top, which the variant carries."""
+    fixture = (ROOT / "benches" / "rx_fixture.inc").read_text()
     include = ".include spice/umara_rx.spice\n"
-    if include not in text:
+    if include not in fixture:
         raise spice.SimError("rx_fixture.inc no longer includes the top as expected")
-    return text.replace(include, "")
+    return spice.run(deck.replace(".include benches/rx_fixture.inc", fixture.replace(include, "")), folder, name)
+
+
+def conv_elements():
+    """conv.sp's fixture, RF source, LO and window lines: all between its title and its options."""
+    text = CONV_DECK.read_text()
+    elements, options, _ = text.partition("\n.option method=gear\n")
+    if not options:
+        raise spice.SimError(f"{CONV_DECK.name} no longer sets its options as expected")
+    return elements.split("\n", 1)[1]
 
 
 def nodes(netlist):
@@ -106,7 +111,7 @@ def static_deck(header, netlist, state, aux_code, rail_drop, source_dtemp, outpu
     for node in nodes(netlist):
         lines += [f"let v_{short_name(node)}_mv = v({node}) * 1000",
                   f'echo "v_{short_name(node)}_mv = $&v_{short_name(node)}_mv"']
-    lines += [f"noise {output} vrf lin 1 {NOISE_HZ:g} {NOISE_HZ:g} 1", "setplot noise1",
+    lines += [f"noise {output} vrf lin 1 {nf.NOISE_HZ:g} {nf.NOISE_HZ:g} 1", "setplot noise1",
               "let input_density = inoise_spectrum^2", 'echo "input_density = $&input_density"', "print all"]
     # I and Q summed, for the noise with GIP and GQP high, where each pair carries half the current
     extra = (f".param aux_code={aux_code} lo_rail_drop={rail_drop:g}\n"
@@ -134,24 +139,8 @@ def running_deck(header, netlist, aux_code, rail_drop):
     return f"""interface: LO running, RF {RF_HZ:g} Hz at -40 dBm
 {header}
 {netlist}
-.include benches/rx_fixture.inc
+{conv_elements()}
 .param aux_code={aux_code} lo_rail_drop={rail_drop:g}
-Vrf src 0 dc 0 sin(0 6.325m {RF_HZ:g})
-Vbias_en bias_en 0 {{vdd}}
-Vcore_en core_en 0 {{vdd}}
-
-* all four phases high until 0.5 ns, then 25% pulses at 2.4 GHz with 20 ps edges through 100 ohm
-.param tlo={{1/2.4e9}} tedge=20p tstart=1n
-Vhold hold 0 pulse({{vdd}} 0 0.5n {{tedge}} {{tedge}} 1 2)
-Vloip loip_s hold pulse(0 {{vdd}} {{tstart}} {{tedge}} {{tedge}} {{tlo/4-tedge}} {{tlo}})
-Vloqp loqp_s hold pulse(0 {{vdd}} {{tstart+tlo/4}} {{tedge}} {{tedge}} {{tlo/4-tedge}} {{tlo}})
-Vloin loin_s hold pulse(0 {{vdd}} {{tstart+tlo/2}} {{tedge}} {{tedge}} {{tlo/4-tedge}} {{tlo}})
-Vloqn loqn_s hold pulse(0 {{vdd}} {{tstart+3*tlo/4}} {{tedge}} {{tedge}} {{tlo/4-tedge}} {{tlo}})
-Rloip loip_s loip 100
-Rloin loin_s loin 100
-Rloqp loqp_s loqp 100
-Rloqn loqn_s loqn 100
-
 .option method=gear
 .control
 set num_threads=1
@@ -198,10 +187,8 @@ def noise_shares(log_text):
 def static_figures(values, log_text):
     figures = {k: v for k, v in values.items()
                if not k.startswith(("onoise", "inoise", "frequency", "input_density"))}
-    figures["nf_db"] = measure.noise_figure_db(values["input_density"], 4 * BOLTZMANN * T0_K * SOURCE_OHM)
-    share = nf.quad_share(log_text)
-    figures["quad_share"] = share
-    figures["nf_without_quads_db"] = 10 * math.log10(10 ** (figures["nf_db"] / 10) * (1 - share))
+    figures["nf_db"], figures["quad_share"], figures["nf_without_quads_db"] = nf.noise_figures(
+        values["input_density"], log_text)
     for group, value in noise_shares(log_text).items():
         figures[f"share_{group}"] = value
     return figures
@@ -224,13 +211,14 @@ def main(argv=None):
     header = spice.header(args.corner)
     temp = float(re.search(r"(?m)^\.temp\s+(\S+)", header).group(1))
 
-    deck = static_deck(header, netlist, args.state, args.aux, rail_drop, T0_K - 273.15 - temp)
+    source_dtemp = nf.T0_K - 273.15 - temp
+    deck = static_deck(header, netlist, args.state, args.aux, rail_drop, source_dtemp)
     run = folder / f"static_{args.state}_aux{args.aux}"
-    values = spice.run(deck.replace(".include benches/rx_fixture.inc", fixture()), run, "static")
+    values = simulate(deck, run, "static")
     figures = static_figures(values, (run / "static.log").read_text())
     if args.state == "ip_qp":
-        deck = static_deck(header, netlist, args.state, args.aux, rail_drop, T0_K - 273.15 - temp, "v(iq_sum)")
-        values = spice.run(deck.replace(".include benches/rx_fixture.inc", fixture()), run, "static_sum")
+        deck = static_deck(header, netlist, args.state, args.aux, rail_drop, source_dtemp, "v(iq_sum)")
+        values = simulate(deck, run, "static_sum")
         summed = static_figures(values, (run / "static_sum.log").read_text())
         figures.update({f"sum_{name}": summed[name] for name in summed
                         if name == "nf_db" or name.startswith(("share_", "quad_share"))})
@@ -241,10 +229,10 @@ def main(argv=None):
 
     deck = running_deck(header, netlist, args.aux, rail_drop)
     run = folder / f"running_aux{args.aux}"
-    values = spice.run(deck.replace(".include benches/rx_fixture.inc", fixture()), run, "running")
+    values = simulate(deck, run, "running")
     for name in sorted(values):
         print(f"running_aux{args.aux}.{name} = {values[name]:.4f}")
-    for name, value in conv_post.figures(run / "running.dat", WINDOW_S, rf_hz=RF_HZ, if_hz=IF_HZ).items():
+    for name, value in conv_post.figures(run / "running.dat", WINDOW_S, rf_hz=RF_HZ).items():
         print(f"running_aux{args.aux}.{name} = {value:.4f}")
     return 0
 
