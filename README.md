@@ -24,7 +24,7 @@ sequencer brings the macro out of power-down.
 ## Results
 
 The table is signoff's `spec/table.md` from `signoff run signoff/umara.toml` in
-`.ci/run` on a clean clone of commit 32f9835, run with an empty HOME and
+`.ci/run` on a clean clone of commit 1b6fb58, run with an empty HOME and
 CI=true on this machine's 8 cores (production trims applied at every corner).
 The switching quads and the transconductor are simulated from their extracted
 layouts with capacitance only, with the parallel fingers of each device merged
@@ -34,17 +34,17 @@ schematic alone; the model's rows are the receiver model of doc/model.md
 against its own receiver transient. In that run:
 
 - `signoff/umara.toml`: SIGNOFF OPEN. The spec check was OPEN, 27 of 33 items
-  passed in 806 s, and the six that failed are all in `signoff/pending` with
-  their figures. The faults check passed 5 of 5 in 194 s: ready_count_early
+  passed in 856 s, and the six that failed are all in `signoff/pending` with
+  their figures. The faults check passed 5 of 5 in 244 s: ready_count_early
   by sequencer_bench (19473 failures), rb_width_slip by trim_aux_step (1155%
   at ff_hot), cmfb_pmos_width_slip and rl_length_slip by cmfb_ota_margin
   (-148.5 and -249.1 mV at ss_hot), lobuf_pmos_width_slip by lo_phase_balance
   (206.9 dB at ss_cold).
 - `signoff/umara_gm.toml` and `signoff/umara_quad.toml`: SIGNOFF PASS (zero
   DRC errors, LVS match, their own rows met, their LVS fault caught).
-- pytest passed 186 tests.
-- `.ci/run` exited 0 and printed a wall time of 1168 s (19 minutes) and a CPU
-  time of 7135 s (118 CPU-minutes) on 8 cores, against 30 minutes and 200
+- pytest passed 187 tests.
+- `.ci/run` exited 0 and printed a wall time of 1263 s (21 minutes) and a CPU
+  time of 7623 s (127 CPU-minutes) on 8 cores, against 30 minutes and 200
   CPU-minutes.
 
 No circuit changed since the CI run of b40b0a3, and every figure of the table
@@ -128,35 +128,34 @@ own configurations.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | All runs |
 |---|---|---|---|---|---|
-| cmfb | 0.7; 5.2 in 9 runs | 0.8; 5.6 in 9 runs | 0.8; 5.8 in 9 runs | 0.6 | 17.2 |
-| conv | 10.9 | 9.3 | 9.0 | 10.9 | 40.1 |
-| ipd | 1.4 | 1.8 | 1.1 | 1.7 | 6.0 |
-| iref | 0.1; 1.9 in 25 runs | 0.1; 2.4 in 25 runs | 0.1 | 0.1; 2.1 in 25 runs | 6.5 |
-| model | 3.6 | 3.6 | 3.5 | 3.6 | 14.3 |
-| model_blocks | 0.8 | 0.9 | 0.9 | 0.8 | 3.4 |
-| nf | 0.6; 5.1 in 9 runs | 0.6 | 0.6 | 0.5 | 6.8 |
-| s11 | 0.6 | 0.7 | 0.7 | 0.4 | 2.5 |
-| seq_flow | 1.6 |  |  |  | 1.6 |
+| cmfb | 0.6; 5.7 in 9 runs | 0.7; 6.4 in 9 runs | 0.7; 6.5 in 9 runs | 0.5 | 19.1 |
+| conv | 10.9 | 9.8 | 9.1 | 10.8 | 40.6 |
+| ipd | 1.7 | 2.1 | 1.4 | 1.8 | 7.0 |
+| iref | 0.1; 2.1 in 25 runs | 0.1; 2.6 in 25 runs | 0.1 | 0.1; 2.2 in 25 runs | 7.0 |
+| model | 3.7 | 3.8 | 3.3 | 3.9 | 14.8 |
+| model_blocks | 1.1 | 1.3 | 1.2 | 1.0 | 4.5 |
+| nf | 0.6; 5.2 in 9 runs | 0.7 | 0.6 | 0.5 | 7.0 |
+| s11 | 0.6 | 0.7 | 0.6 | 0.5 | 2.4 |
+| seq_flow | 1.9 |  |  |  | 1.9 |
 | seq_tb | 0.4 |  |  |  | 0.4 |
-| startup | 0.2 | 0.2 | 0.2 | 0.2 | 0.7 |
-| trim | 0.5 | 0.5 |  | 0.4 | 1.4 |
-| wake | 1.2 | 1.3 | 1.5 | 1.2 | 5.2 |
-| all benches |  |  |  |  | 106.0 |
+| startup | 0.2 | 0.1 | 0.2 | 0.2 | 0.6 |
+| trim | 0.6 | 0.7 |  | 0.5 | 1.8 |
+| wake | 1.4 | 1.4 | 1.4 | 1.3 | 5.6 |
+| all benches |  |  |  |  | 112.6 |
 
 The planted faults rerun short benches in a copy:
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | All runs |
 |---|---|---|---|---|---|
-| fault cmfb_pmos_width_slip, cmfb | 0.4 | 0.9 | 1.0 | 0.8 | 3.0 |
-| fault lobuf_pmos_width_slip, model_blocks | 1.7 | 1.1 | 1.4 | 1.4 | 5.6 |
-| fault rb_width_slip, trim | 0.4 | 0.9 |  | 0.8 | 2.2 |
+| fault cmfb_pmos_width_slip, cmfb | 1.1 | 0.7 | 1.0 | 1.0 | 3.8 |
+| fault lobuf_pmos_width_slip, model_blocks | 2.2 | 1.3 | 1.9 | 1.7 | 7.1 |
+| fault rb_width_slip, trim | 1.1 | 0.6 |  | 1.0 | 2.8 |
 | fault ready_count_early, seq_tb | 0.3 |  |  |  | 0.3 |
-| fault rl_length_slip, cmfb | 0.5 | 1.1 | 1.2 | 0.9 | 3.7 |
-| all faults |  |  |  |  | 14.7 |
+| fault rl_length_slip, cmfb | 0.7 | 1.5 | 1.5 | 1.2 | 4.8 |
+| all faults |  |  |  |  | 18.8 |
 
 doc/ci-time.md has the earlier CI runs and their times, and the comparison of
-the merged netlist with the finger-by-finger one. The commits after 32f9835
-change documents only.
+the merged netlist with the finger-by-finger one.
 
 ## Use
 
@@ -174,10 +173,10 @@ error and power:
 It draws both drawn blocks into `build/layout/`, extracts them with Magic
 through `signoff extract` and merges the parallel fingers of each device into
 one instance (`build/merged/`, about 10 s), then runs `signoff sim` of conv at
-tt: the production trim search and a 140 ns transient with the LO running, 11
-to 12 minutes of one core. On a fresh clone of commit ea05c19 with an empty
+tt: the production trim search and a 140 ns transient with the LO running, 10
+to 12 minutes of one core. On a fresh clone of commit 1b6fb58 with an empty
 HOME and a new Python environment with none of the packages, `make sim` took
-678 s, pip included, and printed 12.075 dB of gain, 0.012 degrees of
+600 s, pip included, and printed 12.075 dB of gain, 0.012 degrees of
 quadrature error and 16.933 mW. `signoff sim` exits with status 1 when any row
 misses its limit, whether or not it is pending, so make ends with "Error 1" as
 long as the conversion gain and S11 with the LO running are missed at tt. The
@@ -189,8 +188,8 @@ Run the tests:
 
     make test
 
-On a fresh clone of commit b40b0a3 with an empty HOME and a new Python
-environment, it took 78 s, pip included, and pytest passed 178 tests in 44 s.
+On a fresh clone of commit 1b6fb58 with an empty HOME and a new Python
+environment, it took 116 s, pip included, and pytest passed 187 tests in 72 s.
 
 Draw the switching quads and the transconductor into `build/layout/` (`make
 gds`), and with `make layout` extract and merge them for the receiver benches;
