@@ -157,6 +157,21 @@ The planted faults rerun short benches in a copy:
 doc/ci-time.md has the earlier CI runs and their times, and the comparison of
 the merged netlist with the finger-by-finger one.
 
+## Rows out of reach
+
+Conversion gain (at least 16 dB; 9.76 dB at ss_cold as built, 15.2 dB at tt at
+best on the schematic) and the noise figure at 105 C (at most 4.5 dB; 5.78 dB at
+ss_hot as built, 4.90 dB at best on the schematic) cannot be met by this topology
+at 1.08 V, and the locked limits mark both out of reach with their records. With
+almost no DC through them the passive quads pass the IF voltage back to XCG and
+XCS, so the gain saturates near 2.2 g/Y, and no cascode fits under 1.08 V. With
+the CG matched, the cancellation leaves the channel noise at F - 1 = gamma T/T0
+whatever the CS to CG ratio, and the CS halves alone spend most of the row at
+105 C. Both rows are still simulated and printed unmet in every run. A later
+change may trade at most 0.3 dB of gain at any corner, and tt noise figure only
+as far as the mismatch row still holds. doc/datasheet.md (Rows out of reach) has
+the reasoning and the records.
+
 ## Use
 
 On a fresh machine these two commands do all the set-up. Each first makes sure

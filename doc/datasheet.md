@@ -272,6 +272,36 @@ so the receiver's figures in the table above include it.
 
 ![umara_gm layout](plots/umara_gm_layout.png)
 
+## Rows out of reach
+
+Two rows of the specification cannot be met by this topology at 1.08 V. They are
+marked out of reach in the locked limits, are still simulated and printed unmet in
+every run, and are the only rows that may stand at a release.
+
+| Row | Limit | As built, worst | Best on record |
+|---|---|---|---|
+| Conversion gain | at least 16 dB | 9.76 dB at ss_cold (extracted) | 15.2 dB at tt and 12.96 dB at ss_cold, short schematic runs |
+| Noise figure at 105 C | at most 4.5 dB | 5.78 dB at ss_hot (extracted) | 4.90 dB at ss_hot, schematic |
+
+The gain is capped by the passive quads. With almost no DC through them the
+switches are in triode, so they pass the IF voltage back to XCG and XCS, and the
+admittance there takes signal current before it reaches the loads. The gain
+therefore saturates near 2.2 g/Y however large R_L is made. A cascode would isolate
+the transconductors, but there is no room for one at 1.08 V, and carrying the DC
+through saturated switches lost more at the slow corners than it gained
+(doc/failures/conversion-gain.md, doc/failures/transconductor-isolation.md).
+
+The noise figure at 105 C is set by the cancellation itself. With the CG matched,
+the CS share 4k/(1+k)^2 and the CG residue (k-1)^2/(1+k)^2 add to 1 for any CS to CG
+ratio k, so the channel noise gives F - 1 of gamma T/T0. With gamma about 1 for the
+N half and 2.4 for the P half, the CS halves alone take 1.2 to 1.4 of the 1.82 that
+the row allows at ss_hot, before R_B, M_CG, the switches and the loads
+(doc/failures/gm-noise-figure.md).
+
+A later change may trade at most 0.3 dB of conversion gain at any corner against
+the figures above, and may spend tt noise figure only as far as the mismatch row
+(every one of 8 tt samples at most 4.5 dB) still holds.
+
 ## Known limitations
 
 The switching quads and the transconductor are drawn, and the receiver benches
@@ -285,18 +315,11 @@ The other blocks are schematics with estimated wire loads, and the estimated
 routes between blocks stay until the top is drawn. The rows below are not met
 and stand on the pending list with their figures.
 
-- Conversion gain misses 16 dB at every corner. With the LO running, the quads
-  turn the IF voltage back into an RF swing at XCG and XCS, and the capacitance
-  and output conductance there take the current before the switches. Cascoding
-  the transconductors does not fit 1.08 V, and short runs of a second
-  interface, with the DC carried through saturated switches or a
-  transimpedance IF stage, did worse at the slow corners or broke the power
-  row (doc/failures/transconductor-isolation.md). The drawn wiring of umara_gm
-  costs another 1.2 dB at tt (doc/failures/gm-layout-parasitics.md).
-- The noise figure meets 4.5 dB at tt and ss_cold but not at 105 C, where the CS
-  devices and the switches dominate F - 1. Over 8 tt mismatch samples it
-  misses the row in two (4.76 dB worst), with the kit's width and length
-  mismatch drawn once per device (doc/failures/nf-mismatch-merged.md).
+- Conversion gain and the noise figure at 105 C are out of reach (Rows out of
+  reach).
+- Over 8 tt mismatch samples the noise figure misses the row in two (4.76 dB
+  worst), with the kit's width and length mismatch drawn once per device
+  (doc/failures/nf-mismatch-merged.md).
 - Static S11 misses -8 dB at every corner but ff_hot, because the drawn umara_gm
   adds about 350 fF at RFIN, and S11 with the LO running misses it with a 2.4 GHz
   LO, because the CS gate-drain capacitance sees the XCS swing. With the LO at
