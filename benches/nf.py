@@ -79,6 +79,12 @@ def main():
     print(f"vds_cg_mv = {values['vds_cg_mv']:.1f}")
     for code in (0, 4, 7):
         print(f"cs_imbalance_code{code}_ma = {codes['imbalance'][code]:.4f}")
+
+    # M_CG in the AUX search's own state, at 27 C and 1.2 V and the fused code
+    vds_trim, sat_trim = codes["headroom"][codes["aux_code"]]
+    print(f"cs_imbalance_trim_ma = {codes['imbalance'][codes['aux_code']]:.4f}")
+    print(f"vds_cg_trim_mv = {vds_trim:.1f}")
+    print(f"sat_cg_trim_mv = {sat_trim:.1f}")
     return 0
 
 

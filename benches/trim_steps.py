@@ -26,7 +26,7 @@ def step_errors(currents, trim_code, ratios, aux_code, design_ratio=None):
 def main():
     header, netlist, folder = procedure.load_context()
     trim_code, currents = procedure.search_trim_bias(header, netlist, folder)
-    aux_code, ratios, _ = procedure.search_aux(header, netlist, folder, trim_code)
+    aux_code, ratios, _, _ = procedure.search_aux(header, netlist, folder, trim_code)
     for name, value in step_errors(currents, trim_code, ratios, aux_code).items():
         print(f"{name} = {value:.4f}")
     print(f"itest_ua = {currents[trim_code]:.4f}")

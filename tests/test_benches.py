@@ -90,6 +90,30 @@ def test_trim_rows_hold_the_procedure_limits():
     assert rows["trim_aux_step"]["max"] == procedure.AUX_LIMIT_PCT
 
 
+def test_cg_device_schematic_and_extracted():
+    schematic = """.subckt umara_quad XCG XCS
+XM1 XCG VGC RFIN VSS sg13_lv_nmos w=1u l=0.13u
+.ends umara_quad
+.subckt umara_gm RFIN XCG XCS
+XMR VGR VGR RS VSS sg13_lv_nmos w=5.1u l=0.13u
+XMCG XCG VGC RFIN VSS sg13_lv_nmos w=183.6u l=0.13u ng=36
+.ends umara_gm
+"""
+    assert procedure.cg_device(schematic) == "xmcg"
+    extracted = ".subckt umara_gm RFIN XCG XCS\nX13 XCG pb bls VDD sg13_lv_pmos w=2.8e-06\n" \
+                "X11 XCG vgc RFIN VSS sg13_lv_nmos w=5.1e-06 m=36\n.ends\n"
+    assert procedure.cg_device(extracted) == "x11"
+
+
+def test_cg_device_missing_or_swapped_fails():
+    # drain and source swapped, a PMOS, and the device outside umara_gm are none of them M_CG
+    for text in (".subckt umara_gm A\nXMCG RFIN VGC XCG VSS sg13_lv_nmos\n.ends\n",
+                 ".subckt umara_gm A\nXMCG XCG VGC RFIN VSS sg13_lv_pmos\n.ends\n",
+                 "XMCG XCG VGC RFIN VSS sg13_lv_nmos\n", ""):
+        with pytest.raises(spice.SimError):
+            procedure.cg_device(text)
+
+
 # gm/ID table
 
 def test_gmid_rows_known_point():

@@ -21,12 +21,16 @@ BIAS_LIMIT_PCT = 3.0
 AUX_LIMIT_PCT = 4.0
 TRIM_CODES = range(16)
 AUX_CODES = range(8)
-# IFIN over IFIP with GIP high at 100 MHz at code 4, from the AUX search of the
-# nf bench at tt with the nominal design (ratio_4 in its trim_aux.log), with the
+# IFIN over IFIP with GIP and GQP high at 100 MHz at code 4, from the AUX search of
+# the trim bench at tt with the nominal design (ratio_4 in its trim_aux.log), with the
 # quads and the transconductor extracted. It moves with R_L, the CS output
 # resistance, the quads and the drawn wiring, so it is taken again after such changes.
-DESIGN_RATIO = 3.02
+DESIGN_RATIO = 3.89
 AUX_TONE_HZ = 100e6
+# GIP and GQP together split the CG current between IFIP and IFQP, so the unbled part
+# of it and the CS imbalance drop half as much across R_L as with GIP alone, and M_CG
+# keeps its headroom in every mismatch sample
+TRIM_STATE = ("loip", "loqp")
 # R_L as drawn, for reading the CS imbalance from the IFIN drop
 RL_NOMINAL = 800.0
 
@@ -109,6 +113,24 @@ set num_threads=1
 """
 
 
+def cg_device(netlist):
+    """Name of M_CG inside umara_gm, schematic or extracted: the NMOS from XCG to RFIN with its gate on VGC."""
+    inside = False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "umara_gm"
+        elif key == ".ends":
+            inside = False
+        elif inside and key.startswith("x") and len(words) > 5 \
+                and [w.lower() for w in words[1:4]] == ["xcg", "vgc", "rfin"] and words[5] == "sg13_lv_nmos":
+            return key
+    raise spice.SimError("no M_CG (XCG VGC RFIN sg13_lv_nmos) in umara_gm")
+
+
 def search_trim_bias(header, netlist, folder):
     """ITEST current in uA for every TRIM_BIAS code, at 27 C and 1.2 V."""
     head = at_conditions(header, TRIM_TEMP_C, TRIM_VDD_V)
@@ -125,24 +147,34 @@ def search_trim_bias(header, netlist, folder):
 
 
 def search_aux(header, netlist, folder, trim_code, design_ratio=None):
-    """IFIN over IFIP for every AUX code with GIP high, and the code nearest the design ratio."""
+    """IFIN over IFIP for every AUX code with GIP and GQP high, and the code nearest the design ratio.
+
+    Also returns, per code, the CS imbalance in mA, and V_DS of M_CG and its V_DS minus V_DSsat in mV.
+    """
     head = at_conditions(header, TRIM_TEMP_C, TRIM_VDD_V)
+    cg = cg_device(netlist)
     steps = [alter_codes("trim", trim_code, 4, TRIM_VDD_V)]
     for code in AUX_CODES:
         steps.append(alter_codes("aux", code, 3, TRIM_VDD_V))
         steps.append("op")
-        # DC current the quad carries out of IFIN into XCS: the CS imbalance
-        steps.append(f"let cs_imbalance = (v(xrx.xifload.vl) - v(ifin)) / {RL_NOMINAL} + (v(ifip) - v(ifin)) / 20e3")
+        # DC current the quads carry out of the CS-side IF nodes into XCS: the CS imbalance
+        steps.append(f"let cs_imbalance = (2 * v(xrx.xifload.vl) - v(ifin) - v(ifqn)) / {RL_NOMINAL}"
+                     " + (v(ifip) - v(ifin) + v(ifqp) - v(ifqn)) / 20e3")
         steps.append(f"let cs_imbalance_ma = cs_imbalance * 1000\necho \"imbalance_{code} = $&cs_imbalance_ma\"")
+        steps.append(f"let vds_cg_mv = (v(xrx.xcg) - v(pad)) * 1000\necho \"vds_cg_{code} = $&vds_cg_mv\"")
+        steps.append(f"let sat_cg_mv = 1000 * (@n.xrx.xgm.{cg}.nsg13_lv_nmos[vds] - @n.xrx.xgm.{cg}.nsg13_lv_nmos[vdss])"
+                     f"\necho \"sat_cg_{code} = $&sat_cg_mv\"")
         steps.append(f"ac lin 1 {AUX_TONE_HZ:g} {AUX_TONE_HZ:g}")
         steps.append(f"let ratio = mag(v(ifin)) / mag(v(ifip))\necho \"ratio_{code} = $&ratio\"")
-    values = spice.run(static_deck("trim search: AUX", head, netlist, "\n".join(steps)), folder, "trim_aux")
+    values = spice.run(static_deck("trim search: AUX", head, netlist, "\n".join(steps), high=TRIM_STATE),
+                       folder, "trim_aux")
     ratios = {code: values.get(f"ratio_{code}") for code in AUX_CODES}
     imbalance = {code: values.get(f"imbalance_{code}") for code in AUX_CODES}
+    headroom = {code: (values.get(f"vds_cg_{code}"), values.get(f"sat_cg_{code}")) for code in AUX_CODES}
     target = design_ratio if design_ratio is not None else DESIGN_RATIO
     if target is None:
         raise spice.SimError("no design ratio for the AUX trim")
-    return measure.nearest_code(ratios, target), ratios, imbalance
+    return measure.nearest_code(ratios, target), ratios, imbalance, headroom
 
 
 def error_percent(value, target):
@@ -177,7 +209,7 @@ def check_aux(ratios, code, design_ratio=None):
 def production_codes(header, netlist, folder):
     trim_code, currents = search_trim_bias(header, netlist, folder)
     check_bias(currents, trim_code)
-    aux_code, ratios, imbalance = search_aux(header, netlist, folder, trim_code)
+    aux_code, ratios, imbalance, headroom = search_aux(header, netlist, folder, trim_code)
     check_aux(ratios, aux_code)
     return {"trim_code": trim_code, "aux_code": aux_code, "currents": currents,
-            "ratios": ratios, "imbalance": imbalance}
+            "ratios": ratios, "imbalance": imbalance, "headroom": headroom}
