@@ -61,6 +61,24 @@ echo "sat_margin_xml2_mv = $&sat_margin_xml2_mv"
 echo "sat_margin_cmfb_mv = $&sat_margin_cmfb_mv"
 echo "ota_sat_margin_mv = $&ota_sat_margin_mv"
 
+* CS balance and the currents at VL
+let i_csn_ma = 1000 * $IDS(xrx.xgm umara_gm xcs gn g0n g1n g2n)
+let i_csp_ma = 1000 * $IDS(xrx.xgm umara_gm xcs gp g0p g1p g2p)
+let cs_imbalance_ma = i_csn_ma - i_csp_ma
+let i_cmfb_ma = 1000 * abs(@n.xrx.xifload.xmcmfb.nsg13_lv_pmos[ids])
+let i_sink_ma = 1000 * abs(@n.xrx.xifload.xmsink.nsg13_lv_nmos[ids])
+echo "i_csn_ma = $&i_csn_ma"
+echo "i_csp_ma = $&i_csp_ma"
+echo "cs_imbalance_ma = $&cs_imbalance_ma"
+echo "i_cmfb_ma = $&i_cmfb_ma"
+echo "i_sink_ma = $&i_sink_ma"
+let v_ifcm_mv = 250 * (v(ifip) + v(ifin) + v(ifqp) + v(ifqn))
+let v_xcs_mv = 1000 * v(xrx.xcs)
+let v_cmref_mv = 1000 * v(xrx.xifload.vcmref)
+echo "v_ifcm_mv = $&v_ifcm_mv"
+echo "v_xcs_mv = $&v_xcs_mv"
+echo "v_cmref_mv = $&v_cmref_mv"
+
 ac dec 40 1k 20g
 let loop = -v(xrx.xifload.ota) / v(xrx.xifload.gate)
 let mag = abs(loop)

@@ -8,6 +8,7 @@ a bench post script in benches/ whose main(folder) reads what the deck wrote.
 """
 
 import importlib
+import re
 import sys
 from pathlib import Path
 
@@ -18,9 +19,48 @@ from trim import procedure  # noqa: E402
 from tools import measure, spice  # noqa: E402
 
 
+# $IDS(path cell net gate ...) in a deck: the summed drain current of the cell's MOS devices
+# with drain or source on net and gate on one of the listed nets. Merged extraction renames
+# the devices, so they are found by their nets in whichever netlist runs.
+SUMMED_CURRENT = re.compile(r"\$IDS\(([^)]*)\)")
+
+
+def cell_lines(netlist, cell):
+    """Logical lines of one subcircuit, continuations joined."""
+    lines, inside = [], False
+    for raw in netlist.splitlines():
+        line = raw.strip()
+        words = line.lower().split()
+        if words[:2] == [".subckt", cell.lower()]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif inside and line and not line.startswith("*"):
+            lines.append(line.split("$")[0].split(";")[0])
+    return lines
+
+
+def summed_current(netlist, argument):
+    path, cell, net, *gates = argument.lower().split()
+    terms = []
+    for line in cell_lines(netlist, cell):
+        words = line.lower().split()
+        if len(words) < 6 or not re.fullmatch(r"sg13_(lv|hv)_(nmos|pmos)", words[5]):
+            continue
+        name, drain, gate, source = words[:4]
+        if net in (drain, source) and gate in gates:
+            terms.append(f"abs(@n.{path}.{name}.n{words[5]}[ids])")
+    if not terms:
+        raise spice.SimError(f"no device of {cell} on {net} with its gate on {' '.join(gates)}")
+    return "(" + " + ".join(terms) + ")"
+
+
 def trimmed_deck(deck_text, header, netlist, codes):
     title, body = deck_text.split("\n", 1)
     body = body.replace("$ROOT", str(ROOT))
+    body = SUMMED_CURRENT.sub(lambda match: summed_current(netlist, match.group(1)), body)
     fused = f".param trim_code={codes['trim_code']} aux_code={codes['aux_code']}"
     if "\n.include benches/rx_fixture.inc\n" not in "\n" + body:
         raise spice.SimError("deck does not include the receiver fixture")

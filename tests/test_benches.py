@@ -318,6 +318,23 @@ def test_trimmed_deck_needs_fixture():
         trimmed.trimmed_deck("title\nR1 a 0 1k\n.end\n", "* h", "* c", {"trim_code": 8, "aux_code": 4})
 
 
+def test_summed_current_finds_devices_by_nets():
+    cells = """.subckt umara_gm XCS VDD VSS
+X5 VSS gn XCS VSS sg13_lv_nmos w=1.8e-06 l=1.3e-07 m=65
+X16 VDD gp XCS VDD sg13_lv_pmos w=1.5e-06 l=1.3e-07 m=65
+X45 XCS g0n VSS VSS sg13_lv_nmos w=1.8e-06
++ l=1.3e-07 m=5
+X63 XCS g1n cap_cmim l=20u w=20u
+.ends
+"""
+    deck = "title\n.include benches/rx_fixture.inc\nlet i = $IDS(xrx.xgm umara_gm xcs gn g0n)\n.end\n"
+    text = trimmed.trimmed_deck(deck, "* h", cells, {"trim_code": 8, "aux_code": 4})
+    assert ("let i = (abs(@n.xrx.xgm.x5.nsg13_lv_nmos[ids]) + abs(@n.xrx.xgm.x45.nsg13_lv_nmos[ids]))"
+            in text)
+    with pytest.raises(spice.SimError):
+        trimmed.summed_current(cells, "xrx.xgm umara_gm xcs g2n")
+
+
 def test_wake_main_needs_supply(tmp_path, monkeypatch):
     write_wake(tmp_path / "wake.dat", 100e-9, 2.7e-6)
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
