@@ -68,7 +68,7 @@ devices differ by about 1.5% of L per half, and the servo does not see it. With 
 8 finger replica, the imbalance left over mismatch is about 0.14 mA sigma at tt, against 0.25 mA today.
 The budget of the record then gives, at ss_hot, a nominal margin of 905 - 630 - 248.5 x 0.17 = 233 mV,
 a sigma of sqrt(34.8^2 + (248.5 x 0.14)^2) = 49 mV, and about 135 mV for the least of 8 samples at
-2 sigma. At ss_cold XMCMFB keeps 0.95 mA nominal, so the loop stays closed with three sigma to spare.
+2 sigma. At ss_cold XMCMFB keeps 0.83 mA nominal, so the loop stays closed with about five sigma to spare.
 
 ## Start-up and wake-up
 

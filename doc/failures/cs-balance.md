@@ -55,9 +55,9 @@ follows VCMREF, spreads by 34.8 mV sigma. The margin's sigma is then
 sqrt((1.67 x 34.8)^2 + (248.5 x 0.23)^2) = 81 mV against 79.5 mV measured.
 
 Taking the least of 8 samples at 2 sigma, the row needs a nominal imbalance at ss_hot of at most 0.08 mA
-with today's spread. At ss_cold the loop stays closed while the sink covers the P half's lead, so with a
-0.82 mA sink and the same spread the nominal imbalance must stay above about -0.25 mA. That window is 0.33
-mA wide, while the nominal imbalance moves by 1.10 mA from ss_cold to ss_hot. A change of any ratio or
+with today's spread. At ss_cold the loop stays closed while XMCMFB keeps some current, and there
+I_FB = 0.83 mA + I_imb (sink 0.815 mA, the rest of I_RL 0.01 mA), so with 0.1 mA kept at 2 sigma the
+nominal imbalance must stay above -0.33 mA. That window is 0.41 mA wide, while the nominal imbalance moves by 1.10 mA from ss_cold to ss_hot. A change of any ratio or
 size moves all corners together, so no sizing closes it; the circuit has to take the corner dependence
 out.
 
