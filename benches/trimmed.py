@@ -25,27 +25,10 @@ from tools import measure, spice  # noqa: E402
 SUMMED_CURRENT = re.compile(r"\$IDS\(([^)]*)\)")
 
 
-def cell_lines(netlist, cell):
-    """Logical lines of one subcircuit, continuations joined."""
-    lines, inside = [], False
-    for raw in netlist.splitlines():
-        line = raw.strip()
-        words = line.lower().split()
-        if words[:2] == [".subckt", cell.lower()]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            break
-        elif inside and line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif inside and line and not line.startswith("*"):
-            lines.append(line.split("$")[0].split(";")[0])
-    return lines
-
-
 def summed_current(netlist, argument):
     path, cell, net, *gates = argument.lower().split()
     terms = []
-    for line in cell_lines(netlist, cell):
+    for line in spice.cell_lines(netlist, cell):
         words = line.lower().split()
         if len(words) < 6 or not re.fullmatch(r"sg13_(lv|hv)_(nmos|pmos)", words[5]):
             continue

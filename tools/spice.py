@@ -105,6 +105,23 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def cell_lines(netlist, cell):
+    """Logical lines of one subcircuit, continuations joined."""
+    lines, inside = [], False
+    for raw in netlist.splitlines():
+        line = raw.strip()
+        words = line.lower().split()
+        if words[:2] == [".subckt", cell.lower()]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif inside and line and not line.startswith("*"):
+            lines.append(line.split("$")[0].split(";")[0])
+    return lines
+
+
 def context():
     """Header and netlist paths: signoff's when it runs us, else None."""
     head = os.environ.get("SIGNOFF_HEADER")

@@ -115,19 +115,11 @@ set num_threads=1
 
 def cg_device(netlist):
     """Name of M_CG inside umara_gm, schematic or extracted: the NMOS from XCG to RFIN with its gate on VGC."""
-    inside = False
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        key = words[0].lower()
-        if key == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == "umara_gm"
-        elif key == ".ends":
-            inside = False
-        elif inside and key.startswith("x") and len(words) > 5 \
-                and [w.lower() for w in words[1:4]] == ["xcg", "vgc", "rfin"] and words[5] == "sg13_lv_nmos":
-            return key
+    for line in spice.cell_lines(netlist, "umara_gm"):
+        words = line.lower().split()
+        if len(words) > 5 and words[0].startswith("x") and words[1:4] == ["xcg", "vgc", "rfin"] \
+                and words[5] == "sg13_lv_nmos":
+            return words[0]
     raise spice.SimError("no M_CG (XCG VGC RFIN sg13_lv_nmos) in umara_gm")
 
 
