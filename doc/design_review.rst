@@ -11,6 +11,11 @@ built. DR35 to DR42 come from the review of the second interface. Its short
 runs found no way that clears the bar to build, so none was built, and those
 rows are covered by the runs and tables in
 doc/failures/transconductor-isolation.md (`make interface` on commit 00220eb).
+DR43, DR46 and DR47 come from a review of the as-built receiver and of the
+records of its missed rows. SA1 to SA4 come from the review of a balance servo
+sensed at the IF loads, which was not built (doc/failures/cs-balance-servo.md),
+and SR1 to SR5 from the review of the replica servo on the CS bias diodes, which
+was built with their fixes (doc/failures/cs-balance.md).
 Severity is serious where a binding row could pass on a part that fails in
 use.
 
@@ -364,6 +369,64 @@ use.
        designed. The loop bench with GIP high alone comes with that OTA if
        way B is taken up again.
      - none; way B not built
+   * - DR43
+     - Review: the AUX search holds GIP high alone, so the unbled CG current
+       drops across three quarters of R_L at IFIP and the CS imbalance across
+       a quarter; a sample with little V_DS of M_CG reads the CG path low and
+       fuses a low code.
+     - serious
+     - The AUX search holds GIP and GQP high, so the CG share falls to a
+       quarter of R_L, and its design ratio was taken again. The imbalance
+       term stays, and the CS balance servo (SR1 to SR5) takes it down.
+     - own row cg_headroom_trim (V_DS of M_CG in the search's state at the
+       fused code, at least 120 mV over 8 tt samples) and
+       noise_figure_mismatch; doc/failures/trim-state-headroom.md
+   * - DR46
+     - Review: with the CG matched, the channel noise gives F - 1 of gamma
+       T/T0 whatever the CS to CG ratio, and the passive quads cap the gain
+       near 2.2 g/Y.
+     - analysis
+     - conversion_gain and noise_figure carry out_of_reach in the locked
+       limits and are printed unmet; the datasheet and README state both
+       with their best figures and what a later change may trade.
+     - the two rows in every CI run; doc/datasheet.md, Rows out of reach
+   * - DR47
+     - Review: S11 misses at three corners, and four levers named in the
+       records were never tried.
+     - serious
+     - A breakdown of the capacitance at RFIN per contributor, then each
+       lever on short runs with its cost (doc/failures/s11-input-capacitance.md).
+     - s11 at every corner on the extracted transconductor
+   * - SA1
+     - Review: the servo's OTA as drawn closes a positive loop, and a
+       cmfb-style deck would print a margin near 250 degrees for it.
+     - serious
+     - Not built. The servo that was built prints its loop phase at low
+       frequency beside its margin.
+     - none for this servo; SR rows for the one built
+   * - SA2
+     - Review: the servo's output starts at VDD and must fall 0.4 V before
+       the correction conducts, so a part needing little correction at
+       ss_hot settles 2.25 us after PD release.
+     - serious
+     - Not built.
+     - none; not built
+   * - SA3
+     - Review: the servo nulls all of the current drawn from R_L, which
+       holds the unbled CG current (0.31 mA at ss_hot) beside the CS
+       imbalance, so it would unbalance the CS and take M_CG's headroom with
+       GIP high at ss_hot.
+     - serious
+     - Not built. A servo sensed at the loads needs the bleed to carry I_CG
+       to within about 0.05 mA first.
+     - none; not built
+   * - SA4
+     - Review: with the LO held low the servo senses only its level shift,
+       so its offset may drive the correction to its limit before the LO
+       starts.
+     - moderate
+     - Not built.
+     - none; not built
 
 Changes from the plan
 ---------------------
