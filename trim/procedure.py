@@ -27,9 +27,9 @@ AUX_CODES = range(8)
 # resistance, the quads and the drawn wiring, so it is taken again after such changes.
 DESIGN_RATIO = 3.89
 AUX_TONE_HZ = 100e6
-# GIP and GQP together split the CG current between IFIP and IFQP, so the unbled part
-# of it and the CS imbalance drop half as much across R_L as with GIP alone, and M_CG
-# keeps its headroom in every mismatch sample
+# GIP and GQP together split the CG current between IFIP and IFQP, so its unbled part
+# drops across a quarter of R_L at IFIP instead of three quarters, and M_CG keeps more
+# of its headroom in the search
 TRIM_STATE = ("loip", "loqp")
 # R_L as drawn, for reading the CS imbalance from the IFIN drop
 RL_NOMINAL = 800.0
