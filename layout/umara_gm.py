@@ -39,7 +39,7 @@ SHARED = {"XCG"}
 # of every finger runs beside the neighbouring source stubs, so a stub that crosses the channel
 # puts its side walls on the supply. With a shared XCS track in the middle of the channel, the
 # first drawing gave XCS 430 fF to VSS and 145 fF to VDD.
-NEAR = ["XCS", "RFIN", "GN", "GP", "G2N", "G2P", "G1N", "G1P", "G0N", "G0P"]
+NEAR = ["XCS", "RFIN", "GN", "GP"]
 
 
 def nearness(net):
@@ -55,21 +55,19 @@ UNIT_FINGERS = 5
 # pieces, NAME~ a resistor with its ends swapped.
 ROWS = [
     ("bias_n", False, False, ["XMENN", "XMA0N", "XMA1N", "XMA2N", "XMKG", "XMKR", "XMKC", "XMKN", "XMKNB",
-                              "XMKNX", "XT0NN", "XT0NO", "XT0PN", "XT1NN", "XT1NO", "XT1PN", "XT2NN", "XT2NO",
-                              "XT2PN", "XMDG", "XMNB", "XMNF", "XMLNX/2", "XMLN", "XMLNX/2",
+                              "XMKNX", "XMDG", "XMNB", "XMNF", "XMLNX/2", "XMLN", "XMLNX/2",
                               "XMNXD/2", "XMNXS/2", "XMNXS/2", "XMNXD/2", "XMDN"]),
     ("bias_p", True, False, ["XMENP", "XMA0P", "XMA1P", "XMA2P", "XMKB", "XMKF", "XMKP", "XMKPB", "XMKPX",
-                             "XT0NP", "XT0PP", "XT0PO", "XT1NP", "XT1PP", "XT1PO", "XT2NP", "XT2PP", "XT2PO",
                              "XMPB", "XMPR", "XMPF", "XMLPX/2", "XMLP", "XMLPX/2", "XMDP"]),
     ("mirror_p", False, False, ["XMPXD/2", "XMPXS/2", "XMPXS/2", "XMPXD/2"]),
-    ("rf_n", False, False, ["XMCSN", "XMR", "XMCG/3", "T", "XMCG/3", "T", "XMCG/3", "XRB~", "T"]),
-    ("rf_p", True, False, ["XMCSP", "XMBL", "T"]),
-    ("resistors", False, True, ["XRGN", "XR0N", "XR1N", "XR2N", "XRGP", "XR0P", "XR1P", "XR2P",
-                                "XRPB", "XRISO", "XRR", "XRBL~"]),
+    ("rf_n", False, False, ["XMCSN", "XMR", "XMCG/3", "T", "XMCG/3", "T", "XMCG/3", "XRB~", "T",
+                            "XS0N", "XS1N", "T", "XS2N", "T"]),
+    ("rf_p", True, False, ["XMCSP", "XMBL", "T", "XS0P", "XS1P", "T", "XS2P", "T"]),
+    ("resistors", False, True, ["XRGN", "XRGP", "XRPB", "XRISO", "XRR", "XRBL~"]),
 ]
-# the big caps in a row over everything, the slice caps in columns left of the resistors
+# the caps in a row over everything
 CAP_ROW = ["XCCN", "XCCP", "XCDEC", "XCPB"]
-SLICE_CAPS = [["XC2N"], ["XC2P"], ["XC1N", "XC0N"], ["XC1P", "XC0P"]]
+SLICE_CAPS = []
 
 
 def cuts(cell, layer, x1, x2, y1, y2, size, pitch):
@@ -106,7 +104,7 @@ for line in SPICE.read_text().splitlines():
     index = next(i for i, field in enumerate(fields) if field in MODELS)
     params = {key: float(value.rstrip("u")) for key, value in (field.split("=") for field in fields[index + 1:])}
     devices[fields[0]] = dict(kind=MODELS[fields[index]], nets=fields[1:index], **params)
-assert len(devices) == 87, f"expected 87 devices in {SPICE}, found {len(devices)}"
+assert len(devices) == 63, f"expected 63 devices in {SPICE}, found {len(devices)}"
 
 
 # Row items in their own frame: v = 0 at the active edge on the gate side, gates at v < 0.
@@ -495,6 +493,8 @@ for net in PORTS:
     track = max((track for track in landed if track[2] == net), key=lambda track: len(landed[track]))
     x = round(statistics.median(landed[track]), 2)
     y1, y2 = track_y(track)
+    # a net with few pins has a track shorter than its pin
+    rect(top, METAL2, x - 0.5, x + 0.5, y1, y2)
     rect(top, (10, 2), x - 0.5, x + 0.5, y1, y2)
     top.add(gdstk.Label(net, (x, (y1 + y2) / 2), layer=10, texttype=25))
 

@@ -59,54 +59,32 @@ XMDP BP BP VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 $ 4 fingers as in a P unit, 50
 * half of what 0.9 and 0.75 um fingers gave.
 * We keep both devices narrow and dense: their gate and overlap capacitance, with the Miller gain
 * to XCS, sets S11 at ss_cold, and at a fixed S11 more current buys more than more width.
-XCCN RFIN GN cap_cmim w=51u l=51u $ 3.9 pF, keeps 95% of the RF at the gate
+XCCN RFIN GN cap_cmim w=63.3u l=63.3u $ 6 pF, 3.9 pF for the 13 main units and 0.3 pF per slice unit, whose gate-drain capacitance it also carries on or off
 XRGN BN GN VSS rppd w=0.5u l=7.5u $ 4 kohm, tau 16 ns with the coupling capacitor
 XMCSN XCS GN VSS VSS sg13_lv_nmos w=117u l=0.13u ng=65 $ gm/ID 9.4 at L 0.13 um, tt table (gamma 0.98); 50 uA per 1.8 um finger
-XCCP RFIN GP cap_cmim w=51u l=51u $ 3.9 pF, keeps 95% of the RF at the gate
+XCCP RFIN GP cap_cmim w=63.3u l=63.3u $ 6 pF, as XCCN
 XRGP BP GP VSS rppd w=0.5u l=7.5u $ 4 kohm, tau 16 ns with the coupling capacitor
 XMCSP XCS GP VDD VDD sg13_lv_pmos w=97.5u l=0.13u ng=65 $ gm/ID 5.9 at L 0.13 um, tt table (gamma 2.4); no denser, since the bias block's IBCSP sink is already 2% short at ss_hot
 
 * AUX slices: each bit switches an N and a P slice together so the CS stays balanced.
-* Each slice has its own coupling capacitor, because a series switch at the gate would add its noise.
-* The slice gate resistors are 15 kohm: their noise reaches RFIN through the coupling capacitor, on or off.
-XT0NN BN AUX0 SN0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
-XT0NP BN AUX0B SN0 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
-XT0NO SN0 AUX0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ slice off clamp
-XC0N RFIN G0N cap_cmim w=14.2u l=14.2u $ 1/13 of CCN
-XR0N SN0 G0N VSS rppd w=0.5u l=29.3u $ 15 kohm, tau 4.5 ns with the coupling capacitor
-XM0N XCS G0N VSS VSS sg13_lv_nmos w=9u l=0.13u ng=5 $ one N unit, 6% of g_CS
-XT0PN BP AUX0 SP0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
-XT0PP BP AUX0B SP0 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
-XT0PO SP0 AUX0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ slice off clamp
-XC0P RFIN G0P cap_cmim w=14.2u l=14.2u $ 1/13 of CCP
-XR0P SP0 G0P VSS rppd w=0.5u l=29.3u $ 15 kohm, tau 4.5 ns with the coupling capacitor
-XM0P XCS G0P VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=5 $ one P unit
+* The slices share the main gate nets and are switched at their sources. Their own coupling
+* capacitors, gate resistors and gate nets put about 140 fF of drawn capacitance on RFIN.
+* Each source switch is sized for about 0.1 of the slice's g_m in degeneration, so its noise
+* stays near a tenth of the slice's own.
+XS0N SN0 AUX0 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6 $ source switch, about 40 ohm at ss_cold
+XM0N XCS GN SN0 VSS sg13_lv_nmos w=9u l=0.13u ng=5 $ one N unit, 6% of g_CS
+XS0P SP0 AUX0B VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 $ source switch; gamma of the P half allows twice the N half's degeneration
+XM0P XCS GP SP0 VDD sg13_lv_pmos w=7.5u l=0.13u ng=5 $ one P unit
 
-XT1NN BN AUX1 SN1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
-XT1NP BN AUX1B SN1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
-XT1NO SN1 AUX1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ slice off clamp
-XC1N RFIN G1N cap_cmim w=20u l=20u $ 2/13 of CCN
-XR1N SN1 G1N VSS rppd w=0.5u l=29.3u $ 15 kohm, tau 9 ns with the coupling capacitor
-XM1N XCS G1N VSS VSS sg13_lv_nmos w=18u l=0.13u ng=10 $ two N units
-XT1PN BP AUX1 SP1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
-XT1PP BP AUX1B SP1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
-XT1PO SP1 AUX1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ slice off clamp
-XC1P RFIN G1P cap_cmim w=20u l=20u $ 2/13 of CCP
-XR1P SP1 G1P VSS rppd w=0.5u l=29.3u $ 15 kohm, tau 9 ns with the coupling capacitor
-XM1P XCS G1P VDD VDD sg13_lv_pmos w=15u l=0.13u ng=10 $ two P units
+XS1N SN1 AUX1 VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12 $ source switch, 2 x XS0N
+XM1N XCS GN SN1 VSS sg13_lv_nmos w=18u l=0.13u ng=10 $ two N units
+XS1P SP1 AUX1B VDD VDD sg13_lv_pmos w=40u l=0.13u ng=10 $ source switch, 2 x XS0P
+XM1P XCS GP SP1 VDD sg13_lv_pmos w=15u l=0.13u ng=10 $ two P units
 
-XT2NN BN AUX2 SN2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
-XT2NP BN AUX2B SN2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
-XT2NO SN2 AUX2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ slice off clamp
-XC2N RFIN G2N cap_cmim w=28.3u l=28.3u $ 4/13 of CCN
-XR2N SN2 G2N VSS rppd w=0.5u l=29.3u $ 15 kohm, tau 18 ns with the coupling capacitor
-XM2N XCS G2N VSS VSS sg13_lv_nmos w=36u l=0.13u ng=20 $ four N units
-XT2PN BP AUX2 SP2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
-XT2PP BP AUX2B SP2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ bias switch, carries no DC
-XT2PO SP2 AUX2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ slice off clamp
-XC2P RFIN G2P cap_cmim w=28.3u l=28.3u $ 4/13 of CCP
-XR2P SP2 G2P VSS rppd w=0.5u l=29.3u $ 15 kohm, tau 18 ns with the coupling capacitor
-XM2P XCS G2P VDD VDD sg13_lv_pmos w=30u l=0.13u ng=20 $ four P units
+XS2N SN2 AUX2 VSS VSS sg13_lv_nmos w=96u l=0.13u ng=24 $ source switch, 4 x XS0N
+XM2N XCS GN SN2 VSS sg13_lv_nmos w=36u l=0.13u ng=20 $ four N units
+XS2P SP2 AUX2B VDD VDD sg13_lv_pmos w=80u l=0.13u ng=20 $ source switch, 4 x XS0P
+XM2P XCS GP SP2 VDD sg13_lv_pmos w=30u l=0.13u ng=20 $ four P units
 
 * power-down clamps; the CS gates follow their bias nodes through the gate resistors
 XMKG IBCG ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ clamp, no DC when on
