@@ -21,8 +21,8 @@ RF_HZ = 2.45e9
 IF_HZ = 50e6
 AUX_CODES = range(8)
 
-# gate nodes of the CS main devices and of the AUX slices, as named in umara_gm
-CS_GATES = ("gn", "gp", "g0n", "g0p", "g1n", "g1p", "g2n", "g2p")
+# CS gate nodes, which the AUX slices share, as named in umara_gm
+CS_GATES = ("gn", "gp")
 # bias lines that a block run does not use end in sources near their diode voltages
 LINE_HOLD_V = {"ibcg": 0.45, "ibcsn": 0.45, "ibcsp": 0.7, "ibcm": 0.45}
 GATE_SWEEP_V = 0.1

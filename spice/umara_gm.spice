@@ -60,10 +60,10 @@ XMDP BP BP VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 $ 4 fingers as in a P unit, 50
 * We keep both devices narrow and dense: their gate and overlap capacitance, with the Miller gain
 * to XCS, sets S11 at ss_cold, and at a fixed S11 more current buys more than more width.
 XCCN RFIN GN cap_cmim w=63.3u l=63.3u $ 6 pF, 3.9 pF for the 13 main units and 0.3 pF per slice unit, whose gate-drain capacitance it also carries on or off
-XRGN BN GN VSS rppd w=0.5u l=7.5u $ 4 kohm, tau 16 ns with the coupling capacitor
+XRGN BN GN VSS rppd w=0.5u l=4.9u $ 2.6 kohm, tau 16 ns with the coupling capacitor, so the gates settle before the conv window at ss_hot
 XMCSN XCS GN VSS VSS sg13_lv_nmos w=117u l=0.13u ng=65 $ gm/ID 9.4 at L 0.13 um, tt table (gamma 0.98); 50 uA per 1.8 um finger
 XCCP RFIN GP cap_cmim w=63.3u l=63.3u $ 6 pF, as XCCN
-XRGP BP GP VSS rppd w=0.5u l=7.5u $ 4 kohm, tau 16 ns with the coupling capacitor
+XRGP BP GP VSS rppd w=0.5u l=4.9u $ 2.6 kohm, as XRGN
 XMCSP XCS GP VDD VDD sg13_lv_pmos w=97.5u l=0.13u ng=65 $ gm/ID 5.9 at L 0.13 um, tt table (gamma 2.4); no denser, since the bias block's IBCSP sink is already 2% short at ss_hot
 
 * AUX slices: each bit switches an N and a P slice together so the CS stays balanced.

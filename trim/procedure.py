@@ -25,7 +25,7 @@ AUX_CODES = range(8)
 # nf bench at tt with the nominal design (ratio_4 in its trim_aux.log), with the
 # quads and the transconductor extracted. It moves with R_L, the CS output
 # resistance, the quads and the drawn wiring, so it is taken again after such changes.
-DESIGN_RATIO = 2.94
+DESIGN_RATIO = 2.93
 AUX_TONE_HZ = 100e6
 # R_L as drawn, for reading the CS imbalance from the IFIN drop
 RL_NOMINAL = 800.0
