@@ -42,7 +42,7 @@ XMREF VCMREF PBIAS VDD VDD sg13_lv_pmos w=16u l=1u ng=8   ; 25 uA, replica 12.5 
 * at tt, so VCMREF also holds M_CG's V_DS margin and moves with I x R like the
 * core. A 0.13 um switch replica turned off at 1.08 V and 105 C once its source
 * rose to 0.6 V and railed VCMREF, so the replica is long and wide.
-XMSW VCMREF VDD VRB VSS sg13_lv_nmos w=32u l=1u ng=16    ; switch replica, gate at VDD; at 8 um its 29 mV at ss_hot left the CMFB PMOS 40 mV of margin, at 32 um it drops about 7 mV there and VCMREF sits 21 mV lower
+XMSW VCMREF VDD VRB VSS sg13_lv_nmos w=32u l=1u ng=16    ; switch replica, gate at VDD; at 8 um its 29 mV at ss_hot left the CMFB PMOS 40 mV of margin, at 32 um it drops about 8 mV there and VCMREF sits 21 mV lower
 XRREP VRB VSS VSS rppd w=1u l=110u                         ; 28 kohm, 0.44 V at tt; at 32 kohm the common mode left the feedback PMOS in triode at ss_hot
 XRSR1 VCMREF VREFS VSS rppd w=0.5u l=157u                  ; 4 x 80 kohm in parallel, the 0.25 V shift of VCM
 XRSR2 VCMREF VREFS VSS rppd w=0.5u l=157u

@@ -217,8 +217,7 @@ the kit's nmos, pmos, rppd and cmim PCells and every size read from
 `spice/umara_gm.spice`. Its devices stand in six rows. From the bottom these are
 the bias NMOS, the bias PMOS (logic inverters, switches and clamps of both), the
 8 x PMOS mirror, the NMOS RF row, the PMOS RF row and the resistors. The coupling
-capacitors, XCDEC and XCPB form a row on top, and the slice capacitors stand in
-columns left of the resistors.
+capacitors, XCDEC and XCPB form a row on top.
 
 The CS devices are drawn as units of 5 fingers (1.8 um N, 1.5 um P), 13 for the
 main device and 1, 2 and 4 for the AUX slices, in the same common-centroid order in
@@ -226,6 +225,8 @@ the N and the P row (M main, 0 to 2 the slices):
 
     MMM2M 1M2M0 MM2M1 M2MMM
 
+The slices share the main devices' gate nets, and their source switches stand at the
+right end of the N and the P RF row.
 A tie stands between groups of five and a two-finger dummy at each end. The N and
 P units are stacked with their drains facing each other, and XCS has a Metal2 track
 right beside each row, joined by spines. XCG lies between them, shared by M_CG and
@@ -242,7 +243,7 @@ RFIN and the CS gate nets have the tracks nearest their rows, because every
 micrometre of a drain stub beside a source stub adds capacitance to the supply
 (doc/failures/gm-layout-parasitics.md). The supplies have wide tracks and several spines. A port is labelled on
 the track where most of its pins land, so RFIN is on the M_CG sources and VSS on
-the CS sources. The block measures 182.7 um by 226.5 um.
+the CS sources. The block measures 207.3 um by 222.5 um.
 
 `signoff run signoff/umara_gm.toml` checks DRC and LVS and measures the CG
 transconductance at 2.4 GHz on the block alone (`benches/gm_alone.sp`). The bias
