@@ -68,12 +68,12 @@ XMCSP XCS GP VDD VDD sg13_lv_pmos w=97.5u l=0.13u ng=65 $ gm/ID 5.9 at L 0.13 um
 
 * AUX slices: each bit switches an N and a P slice together so the CS stays balanced.
 * The slices share the main gate nets and are switched at their sources. Their own coupling
-* capacitors, gate resistors and gate nets put about 140 fF of drawn capacitance on RFIN.
-* Each source switch is sized for about 0.1 of the slice's g_m in degeneration, so its noise
-* stays near a tenth of the slice's own.
-XS0N SN0 AUX0 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6 $ source switch, about 40 ohm at ss_cold
+* capacitors, gate resistors and gate nets had put about 140 fF of wiring on RFIN.
+* The source switches degenerate a slice by about 0.06 of its g_m (N) and 0.15 (P) at tt, so
+* with the P half's gamma of 2.4 each adds about 6% to its slice's noise.
+XS0N SN0 AUX0 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6 $ source switch, about 26 ohm at tt
 XM0N XCS GN SN0 VSS sg13_lv_nmos w=9u l=0.13u ng=5 $ one N unit, 6% of g_CS
-XS0P SP0 AUX0B VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 $ source switch; gamma of the P half allows twice the N half's degeneration
+XS0P SP0 AUX0B VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5 $ source switch, about 100 ohm at tt
 XM0P XCS GP SP0 VDD sg13_lv_pmos w=7.5u l=0.13u ng=5 $ one P unit
 
 XS1N SN1 AUX1 VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12 $ source switch, 2 x XS0N

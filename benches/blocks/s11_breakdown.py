@@ -161,7 +161,8 @@ def table(values, omega, gm):
 
     add("pad (fixture)", 1j * omega * PAD_F)
     add("wire estimate in umara_rx", 1j * omega * RX_WIRE_F)
-    add("M_CG (source)", y("rfin", "mcg_s", "built"))
+    # Magic may name either diffusion of M_CG its drain
+    add("M_CG (source)", y("rfin", "mcg_s", "built") + y("rfin", "mcg_d", "built"))
     add("R_B", y("rfin", "rb", "built"))
     for group in ("supply", "xcg", "xcs", "other"):
         add(f"RFIN wiring to {group}", y("rfin", f"w_{group}", "built"))
