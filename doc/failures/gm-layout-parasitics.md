@@ -60,3 +60,5 @@ The gate side is set by the floorplan: every gate net has a track along its row 
 row, and the spines cross the rows to the capacitors. Moving the gate resistors under their spines would save
 the second track, about 25 fF in all. A larger step needs fewer gate nets or smaller coupling capacitors, both
 changes of the circuit.
+The AUX slices now share the main gate nets, which took 71 to 76 fF of gate wiring off RFIN (Static S11:
+capacitance at RFIN).
