@@ -25,7 +25,7 @@ AUX_CODES = range(8)
 # the trim bench at tt with the nominal design (ratio_4 in its trim_aux.log), with the
 # quads and the transconductor extracted. It moves with R_L, the CS output
 # resistance, the quads and the drawn wiring, so it is taken again after such changes.
-DESIGN_RATIO = 3.89
+DESIGN_RATIO = 3.79
 AUX_TONE_HZ = 100e6
 # GIP and GQP together split the CG current between IFIP and IFQP, so its unbled part
 # drops across a quarter of R_L at IFIP instead of three quarters, and M_CG keeps more
