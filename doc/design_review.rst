@@ -15,7 +15,8 @@ DR43, DR46 and DR47 come from a review of the as-built receiver and of the
 records of its missed rows. SA1 to SA4 come from the review of a balance servo
 sensed at the IF loads, which was not built (doc/failures/cs-balance-servo.md),
 and SR1 to SR5 from the review of the replica servo on the CS bias diodes, which
-was built with their fixes (doc/failures/cs-balance.md).
+was built on a branch with their fixes and then not kept, for the failing case
+in SR6 that its runs found (doc/failures/cs-balance.md).
 Severity is serious where a binding row could pass on a part that fails in
 use.
 
@@ -427,6 +428,50 @@ use.
      - moderate
      - Not built.
      - none; not built
+   * - SR1
+     - Review: the preset holds the servo output at 0 V in power-down while
+       its reference climbs at wake-up, so the pairs start at full
+       correction the wrong way.
+     - serious
+     - The dominant-pole capacitor returns to VMID, so the pairs start
+       balanced.
+     - on the branch: wake at every corner, CS halves within 0.112% of
+       final at READY
+   * - SR2
+     - Review: the P correction pair drains into BP at 0.26 V at ss_hot and
+       runs in triode where the correction is needed.
+     - moderate
+     - The P correction folds through an NMOS diode near 0.4 V, mirrored
+       1:1 into BP.
+     - on the branch: pair and tail saturation margin in the servo deck,
+       57.7 mV least of 8 at ss_hot
+   * - SR3
+     - Review: balancing at VCMREF needs 8 to 9% per half at ss_hot, and
+       three sigma of mismatch reaches the 15% end stop.
+     - moderate
+     - 90 uA tails, and a row holding each pair's share to 20 to 80%.
+     - on the branch: shares 52.6 to 74.2% over 8 ss_hot samples
+   * - SR4
+     - Review: the OTA's offset and two separately fed level shifts leave
+       about 55 uA of imbalance.
+     - minor
+     - VCMREF itself is brought in and both inputs are shifted inside
+       umara_gm from one line.
+     - on the branch: nominal imbalance at most 0.016 mA at every corner
+   * - SR5
+     - Review: the plan states no CPU time for its deck.
+     - minor
+     - One servo AC deck a corner at the fused code.
+     - on the branch: 1.2 to 2.1 CPU-minutes a corner
+   * - SR6
+     - Build: with the halves balanced at VCMREF, XCS no longer sags under
+       the N half's surplus at ss_hot, and the CS-side switches, whose gates
+       see 1.08 V against a 0.6 V common mode, stay nearly off.
+     - serious
+     - The servo was not kept. The CMFB margin rows are met without it
+       after the input-match change (DR47).
+     - conv at ss_hot on a trial merge: 5.41 dB against 13.16 dB without
+       the servo
 
 Changes from the plan
 ---------------------
