@@ -21,16 +21,17 @@ BIAS_LIMIT_PCT = 3.0
 AUX_LIMIT_PCT = 4.0
 TRIM_CODES = range(16)
 AUX_CODES = range(8)
-# IFIN over IFIP with GIP and GQP high at 100 MHz at code 4, from the AUX search of
-# the trim bench at tt with the nominal design (ratio_4 in its trim_aux.log), with the
-# quads and the transconductor extracted. It moves with R_L, the CS output
-# resistance, the quads and the drawn wiring, so it is taken again after such changes.
-DESIGN_RATIO = 3.79
+# IFIN over IFIP in TRIM_STATE at 100 MHz at code 4, from the AUX search of the trim
+# bench at tt with the nominal design (ratio_4 in its trim_aux.log), with the quads and
+# the transconductor extracted. It moves with R_L, the CS stage, the quads and the drawn
+# wiring, so it is taken again after such changes.
+DESIGN_RATIO = 2.93
 AUX_TONE_HZ = 100e6
-# GIP and GQP together split the CG current between IFIP and IFQP, so its unbled part
-# drops across a quarter of R_L at IFIP instead of three quarters, and M_CG keeps more
-# of its headroom in the search
-TRIM_STATE = ("loip", "loqp")
+# GIP alone high. With GQP high as well the unbled CG current drops across a quarter of
+# R_L at IFIP instead of three quarters, but with the folded AUX slices that state fuses
+# a code at ss whose gain the model misses by more than its row allows
+# (doc/failures/trim-state-headroom.md), so the search stays in this state.
+TRIM_STATE = ("loip",)
 # R_L as drawn, for reading the CS imbalance from the IFIN drop
 RL_NOMINAL = 800.0
 
@@ -142,7 +143,7 @@ def search_trim_bias(header, netlist, folder):
 
 
 def search_aux(header, netlist, folder, trim_code, design_ratio=None):
-    """IFIN over IFIP for every AUX code with GIP and GQP high, and the code nearest the design ratio.
+    """IFIN over IFIP for every AUX code in TRIM_STATE, and the code nearest the design ratio.
 
     Also returns, per code, the CS imbalance in mA, and V_DS of M_CG and its V_DS minus V_DSsat in mV.
     """
