@@ -376,11 +376,13 @@ use.
        a quarter; a sample with little V_DS of M_CG reads the CG path low and
        fuses a low code.
      - serious
-     - The AUX search holds GIP and GQP high, so the CG share falls to a
-       quarter of R_L, and its design ratio was taken again. The imbalance
-       term stays, and the CS balance servo (SR1 to SR5) takes it down.
+     - Open. Holding GQP high as well cuts the CG share to a quarter of
+       R_L and met the noise figure row, and the replica servo took the
+       imbalance down, but the first moved the ss code to where the model
+       misses its row and the second took the gain at ss_hot (SR6), so
+       neither was kept and the search holds GIP alone.
      - own row cg_headroom_trim (V_DS of M_CG in the search's state at the
-       fused code, at least 120 mV over 8 tt samples) and
+       fused code, at least 120 mV over 8 tt samples, pending) and
        noise_figure_mismatch; doc/failures/trim-state-headroom.md
    * - DR46
      - Review: with the CG matched, the channel noise gives F - 1 of gamma
@@ -396,8 +398,12 @@ use.
        records were never tried.
      - serious
      - A breakdown of the capacitance at RFIN per contributor, then each
-       lever on short runs with its cost (doc/failures/s11-input-capacitance.md).
-     - s11 at every corner on the extracted transconductor
+       lever on short runs with its cost. The slices folded onto the CS
+       gate nets and a wider switch replica are kept: -6.90 dB at ss_hot
+       and -7.36 dB at ss_cold, met at tt and ff_hot. No further lever
+       reaches -8 dB at ss_hot without a series inductance at the input
+       (doc/failures/s11-input-capacitance.md).
+     - s11 at every corner on the extracted transconductor (pending)
    * - SA1
      - Review: the servo's OTA as drawn closes a positive loop, and a
        cmfb-style deck would print a margin near 250 degrees for it.

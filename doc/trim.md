@@ -31,23 +31,25 @@ prints the step at the chosen code as step_pct).
 
 ## Step 2: AUX
 
-TRIM_BIAS stays at the code from step 1. GIP and GQP are held high and the other two LO
-inputs low, so IFIP and IFQP carry the CG path and IFIN and IFQN the CS path. A 100 MHz
-tone is applied at RFIN. For each of the 8 AUX codes the tester reads the IFIN and IFIP
-amplitudes and their ratio, and the code whose ratio is nearest the design ratio is chosen.
-The design ratio is 3.89. It is IFIN over IFIP at code 4 on the nominal part (tt, 27 C,
-1.2 V) with the quads and the transconductor extracted, and it is set again whenever R_L,
-the CS stage, the quads or the drawn wiring change.
+TRIM_BIAS stays at the code from step 1. GIP is held high and the other three LO inputs
+low, so IFIP carries the CG path alone and IFIN the CS path. A 100 MHz tone is applied at
+RFIN. For each of the 8 AUX codes the tester reads the IFIN and IFIP amplitudes and their
+ratio, and the code whose ratio is nearest the design ratio is chosen. The design ratio
+is 2.93. It is IFIN over IFIP at code 4 on the nominal part (tt, 27 C, 1.2 V) with the
+quads and the transconductor extracted, and it is set again whenever R_L, the CS stage,
+the quads or the drawn wiring change.
 
-The search reads the CG path through M_CG, so M_CG must keep its headroom in every part.
-The CMFB holds the mean of the four IF nodes, so with GIP alone high the unbled CG current
-drops across about three quarters of R_L at IFIP, and with GQP high as well it splits over
-two loads and drops across a quarter. The CS N to P imbalance drops across R_L / 4 in both
-states, so it stays the larger term where the P half leads. Over the 8 tt mismatch samples
-the second state raised V_DS of M_CG in the search in six samples, but it fell from 93 to 82
-mV in the sample where the P half led most, and the noise figure's worst sample went from
-4.757 to 4.618 dB (doc/failures/trim-state-headroom.md). The nf bench prints V_DS of M_CG in this state at the fused code
-(vds_cg_trim_mv), and the own row cg_headroom_trim holds it at 120 mV over the 8 tt samples.
+The search reads the CG path through M_CG, so M_CG should keep its headroom in every part.
+The CMFB holds the mean of the four IF nodes, so the unbled CG current drops across about
+three quarters of R_L at IFIP, and where the P half of the CS leads, its surplus drops
+across a quarter. In three of the 8 tt mismatch samples V_DS of M_CG in the search is 91
+to 103 mV, the CG path reads low and the search fuses codes 0 and 1, and those samples
+miss the noise figure row. The nf bench prints V_DS of M_CG in this state at the fused
+code (vds_cg_trim_mv), and the own row cg_headroom_trim holds it at 120 mV over the 8 tt
+samples; it is on the pending list. Holding GQP high as well takes the CG share down to a
+quarter of R_L and met the noise figure row over the samples, but at ss it fuses a code
+at which the receiver model misses the transistors' gain at ss_hot by more than its row
+allows, so it was not kept (doc/failures/trim-state-headroom.md).
 
 The step passes when the chosen ratio is within 4% of the design ratio. One AUX code moves
 the ratio by 2.4 to 4.5% (trim_aux.log of `signoff sim` of nf at tt on commit 57b4670), so a part inside the trim range lands within

@@ -241,5 +241,7 @@ and the noise run's V_DS of M_CG at ff_hot has only 25 mV to give (doc/failures/
 With the input-match change alone the CMFB margin rows are met: the wider switch replica lowers
 VCMREF by 21 mV at ss_hot, and the folded slices carry less P current, so the least of 8 ss_hot
 samples holds 81.0 mV (`signoff sim signoff/umara.toml cmfb --corner ss_hot --samples 8` on the same
-trial without the servo). The row cg_headroom_trim, which the servo met, then misses (83.7 mV in one
-of 8 tt samples), and noise_figure_mismatch is met (4.484 dB at worst).
+trial without the servo, and the same in `signoff run --only spec` on 227c13c). The row
+cg_headroom_trim, which the servo met, misses without it: 83.7 mV in the worst of 8 tt samples with
+the AUX search at GIP and GQP high, 91.0 mV with it at GIP alone as kept
+(doc/failures/trim-state-headroom.md).

@@ -60,3 +60,45 @@ PSP puts V_DSsat of M_CG at about 150 mV at its density, so V_DS minus V_DSsat i
 the search state is 1 mV for the nominal part at code 4 and -73 mV in sample 3.
 The nf bench prints it as sat_cg_trim_mv. The own row cg_headroom_trim holds V_DS
 at 120 mV, as the other M_CG rows do.
+
+## Later attempts
+
+The input-match change (doc/failures/s11-input-capacitance.md) folds the AUX slices
+onto the CS gate nets, which moves the trim's ratios and the CS balance, so the
+samples below are new draws and only the worst figures compare.
+
+| # | State of the search, circuit | Design ratio | Worst V_DS in the search (mV) | Worst NF over 8 tt samples (dB) | Other rows | Kept |
+|---|---|---|---|---|---|---|
+| 3 | GIP and GQP high, folded slices and the replica servo of doc/failures/cs-balance.md (trial merge, see there) | 3.81 | 151.8 | 4.563 (sample 5, code 3) | conv at ss_hot 5.41 dB against 13.16 | no, the servo takes the gain at ss_hot |
+| 4 | GIP and GQP high, folded slices | 3.79 | 83.7 (sample 5) | 4.484 (met) | model_agreement 1.085 dB at ss_hot against 1 dB | no |
+| 5 | GIP alone high, folded slices | 2.93 | 91.0 (sample 3) | 4.755 (sample 5, code 0) | every row met before still met | yes |
+
+Attempt 4 is `signoff run signoff/umara.toml --only spec` on ff8910b, the merge of
+the input-match change with the design ratio 3.79. It met the noise
+figure row and the CMFB mismatch row, and missed cg_headroom_trim in two samples. At
+ss the search then fuses code 5, where with GIP alone it fuses 4, and at code 5 the
+model's gain at ss_hot is 1.085 dB under the transistors' (0.99 dB at code 4). The
+model's miss at ss_hot came with the folded slices and its cause was not found, so
+attempt 4 could not be kept without a model row that was met before failing.
+Attempt 5 is the same run on 227c13c.
+
+Per sample in attempt 5 (GIP alone, AUX search at 27 C and 1.2 V, imbalance N less P):
+
+| Sample | Code | V_DS (mV) | I_imb (mA) | NF (dB) |
+|---|---|---|---|---|
+| 1 | 4 | 182.3 | -0.092 | 4.348 |
+| 2 | 1 | 103.0 | -0.107 | 4.671 |
+| 3 | 0 | 91.0 | -0.180 | 4.745 |
+| 4 | 6 | 158.1 | -0.166 | 4.324 |
+| 5 | 0 | 94.6 | -0.190 | 4.755 |
+| 6 | 4 | 151.9 | -0.021 | 4.288 |
+| 7 | 3 | 140.0 | -0.037 | 4.372 |
+| 8 | 4 | 180.4 | -0.135 | 4.333 |
+
+## Status
+
+Not fixed. noise_figure_mismatch and cg_headroom_trim stand on the pending list with
+the figures of attempt 5. What holds M_CG's headroom in the search is a CS balance
+that follows mismatch (attempt 3 showed it) without holding XCS at VCMREF at ss_hot,
+or the search state of attempt 4 with a model that follows the folded slices at
+ss_hot.
