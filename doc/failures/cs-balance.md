@@ -245,3 +245,22 @@ trial without the servo, and the same in `signoff run --only spec` on 227c13c). 
 cg_headroom_trim, which the servo met, misses without it: 83.7 mV in the worst of 8 tt samples with
 the AUX search at GIP and GQP high, 91.0 mV with it at GIP alone as kept
 (doc/failures/trim-state-headroom.md).
+
+The 8 ss_hot samples as kept (`signoff run signoff/umara.toml --only spec` on 227c13c, the
+input-match change without the servo; imbalance N less P, margin the least of XMC2, XML2 and
+XMCMFB, set by XMCMFB in every sample):
+
+| Sample | Imbalance (mA) | XMCMFB (mA) | Sink (mA) | Margin (mV) |
+|---|---|---|---|---|
+| nominal | +0.700 | 2.606 | 1.749 | 99.6 |
+| 1 | +0.617 | 2.556 | 1.796 | 101.7 |
+| 2 | +0.485 | 2.409 | 1.741 | 149.7 |
+| 3 | +0.349 | 2.163 | 1.663 | 167.3 |
+| 4 | +0.439 | 2.286 | 1.699 | 156.3 |
+| 5 | +0.348 | 2.190 | 1.702 | 168.0 |
+| 6 | +0.806 | 2.734 | 1.781 | 81.0 |
+| 7 | +0.780 | 2.647 | 1.721 | 96.1 |
+| 8 | +0.467 | 2.286 | 1.711 | 159.5 |
+
+The N half still leads by 0.35 to 0.81 mA at ss_hot. The margin holds because VCMREF, and with
+it VL, sits lower there.
