@@ -24,7 +24,7 @@ sequencer brings the macro out of power-down.
 ## Results
 
 The table is signoff's `spec/table.md` from `signoff run signoff/umara.toml` in
-`.ci/run` on a clean clone of commit 1b6fb58, run with an empty HOME and
+`.ci/run` on a clean clone of commit d5a3189, run with an empty HOME and
 CI=true on this machine's 8 cores (production trims applied at every corner).
 The switching quads and the transconductor are simulated from their extracted
 layouts with capacitance only, with the parallel fingers of each device merged
@@ -33,134 +33,139 @@ schematic with estimated wire loads, although signoff's status column names the
 schematic alone; the model's rows are the receiver model of doc/model.md
 against its own receiver transient. In that run:
 
-- `signoff/umara.toml`: SIGNOFF OPEN. The spec check was OPEN, 27 of 33 items
-  passed in 856 s, and the six that failed are all in `signoff/pending` with
-  their figures. The faults check passed 5 of 5 in 244 s: ready_count_early
-  by sequencer_bench (19473 failures), rb_width_slip by trim_aux_step (1155%
-  at ff_hot), cmfb_pmos_width_slip and rl_length_slip by cmfb_ota_margin
-  (-148.5 and -249.1 mV at ss_hot), lobuf_pmos_width_slip by lo_phase_balance
-  (206.9 dB at ss_cold).
+- `signoff/umara.toml`: SIGNOFF OPEN. The spec check was OPEN, 28 of 34 items
+  passed in 774 s, and the six that failed are all in `signoff/pending` with
+  their figures. Conversion gain and the noise figure carry out_of_reach in
+  the locked limits, and signoff printed for each "there is no file" for its
+  records, which name a file and a section (signoff/pending says so). The
+  faults check passed 5 of 5 in 176 s: ready_count_early by sequencer_bench
+  (19473 failures), rb_width_slip by trim_aux_step (1203% at ff_hot),
+  cmfb_pmos_width_slip and rl_length_slip by cmfb_ota_margin (-129.7 and
+  -132.9 mV at ss_hot), lobuf_pmos_width_slip by lo_phase_balance (207.4 dB at
+  ss_cold).
 - `signoff/umara_gm.toml` and `signoff/umara_quad.toml`: SIGNOFF PASS (zero
   DRC errors, LVS match, their own rows met, their LVS fault caught).
-- pytest passed 187 tests.
-- `.ci/run` exited 0 and printed a wall time of 1263 s (21 minutes) and a CPU
-  time of 7623 s (127 CPU-minutes) on 8 cores, against 30 minutes and 200
+- pytest passed 194 tests.
+- `.ci/run` exited 0 and printed a wall time of 1091 s (18 minutes) and a CPU
+  time of 6670 s (111 CPU-minutes) on 8 cores, against 30 minutes and 200
   CPU-minutes.
 
-No circuit changed since the CI run of b40b0a3, and every figure of the table
-is the same as in that run.
+The commits after d5a3189 change records, the design review and the layout
+plot only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input match S11, worst from 0.5 to 2.5 GHz, 0.3 pF pad at RFIN | at most -8 | -6.058 | dB | ss_hot | -8.056 | -6.058 | missed on the schematic |
-| Conversion gain, weaker of I and Q, 2.41 GHz RF, 2.4 GHz LO, 10 MHz IF | at least 16 | 9.7592 | dB | ss_cold | 9.7592 | 12.988 | missed on the schematic |
-| Core noise figure at 2.4 GHz after trim, .noise with the quads static | at most 4.5 | 5.78 | dB | ss_hot | 3.898 | 5.78 | missed on the schematic |
-| Core noise figure after trim, mismatch samples at typical | at most 4.5 | 4.757 | dB | tt sample 3 | 4.296 | 4.757 | missed on the schematic |
+| Input match S11, worst from 0.5 to 2.5 GHz, 0.3 pF pad at RFIN | at most -8 | -6.9 | dB | ss_hot | -8.665 | -6.9 | missed on the schematic |
+| Conversion gain, weaker of I and Q, 2.41 GHz RF, 2.4 GHz LO, 10 MHz IF | at least 16 | 9.8689 | dB | ss_cold | 9.8689 | 13.159 | missed on the schematic |
+| Core noise figure at 2.4 GHz after trim, .noise with the quads static | at most 4.5 | 5.72 | dB | ss_hot | 3.897 | 5.72 | missed on the schematic |
+| Core noise figure after trim, mismatch samples at typical | at most 4.5 | 4.755 | dB | tt sample 5 | 4.288 | 4.755 | missed on the schematic |
 | Reference current error after trim at 27 C, every process and supply, mismatch included | at most 4 | 2.1332 | % | ss_cold temp=27 vdd=1.08 sample 4 | 0.0128 | 2.1332 | met on the schematic |
 | Bias currents and IF common mode within 1% of final after PD release, LO static | at most 2 | 1.6992 | us | ss_cold | 1.6991 | 1.6992 | met on the schematic |
-| Supply current in power-down, LO inputs held low | at most 10 | 9.3846 | uA | ff_hot | 9.3846 | 9.3846 | met on the schematic |
-| Supply power with the LO running at 2.4 GHz | at most 20 | 16.933 | mW | tt | 16.933 | 16.933 | met on the schematic |
-| Input IP3 from the model | at least -10 | 9.8295 | dBm | ss_cold | 9.8295 | 15.655 | met on the schematic (stretch) |
-| Noise figure gained by the auxiliary path, from the model | at least 2 | 3.578 | dB | ff_hot | 3.578 | 7.7375 | met on the schematic (stretch) |
-| I and Q outputs at 10 MHz in quadrature, typical corner | at most 10 | 0.012 | deg | tt | 0.012 | 0.012 | met on the schematic |
-| I and Q outputs at 10 MHz in quadrature, every corner | at most 10 | 1.6255 | deg | ss_hot | 0.0087 | 1.6255 | met on the schematic |
-| Phase margin of the IF common-mode feedback loop | at least 45 | 95.494 | deg | ss_cold | 95.494 | 129.63 | met on the schematic |
+| Supply current in power-down, LO inputs held low | at most 10 | 9.4321 | uA | ff_hot | 9.4321 | 9.4321 | met on the schematic |
+| Supply power with the LO running at 2.4 GHz | at most 20 | 16.847 | mW | tt | 16.847 | 16.847 | met on the schematic |
+| Input IP3 from the model | at least -10 | 9.6285 | dBm | ss_cold | 9.6285 | 15.406 | met on the schematic (stretch) |
+| Noise figure gained by the auxiliary path, from the model | at least 2 | 3.3713 | dB | ff_hot | 3.3713 | 7.0931 | met on the schematic (stretch) |
+| I and Q outputs at 10 MHz in quadrature, typical corner | at most 10 | 0.0142 | deg | tt | 0.0142 | 0.0142 | met on the schematic |
+| I and Q outputs at 10 MHz in quadrature, every corner | at most 10 | 0.9859 | deg | ss_hot | 0.0029 | 0.9859 | met on the schematic |
+| Phase margin of the IF common-mode feedback loop | at least 45 | 106.71 | deg | tt | 106.71 | 136.24 | met on the schematic |
 | Reference start-up from the zero-current state | at most 2 | 0.25427 | us | ss_hot | 0.16583 | 0.25427 | met on the schematic |
-| Model conversion gain against the transistors | at most 1 | 0.6981 | dB | ss_cold | 0.057 | 0.6981 | met on the schematic |
+| Model conversion gain against the transistors | at most 1 | 0.9919 | dB | ss_hot | 0.0572 | 0.9919 | met on the schematic |
 | Self-checking sequencer bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown sequencer outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup and hold slack at the slow corner, 5% derate | at least 0 | 0.2883 | ns | tt | 0.2883 | 0.2883 | met |
 | Worst setup and hold slack at the fast corner, 5% derate | at least 0 | 0.1219 | ns | tt | 0.1219 | 0.1219 | met |
-| V_DS of M_CG with all four LO phases high | at least 120 | 166.27 | mV | ss_cold | 166.27 | 264.52 | met on the schematic |
-| V_DS of M_CG with GIP high, as in the noise run | at least 120 | 145.7 | mV | tt | 145.7 | 216 | met on the schematic |
-| V_DS of M_CG at the end of wake-up | at least 120 | 166.27 | mV | ss_cold | 166.27 | 264.52 | met on the schematic |
-| VDD minus VL with the LO running | at least 150 | 374.72 | mV | ss_hot | 374.72 | 785.17 | met on the schematic |
-| Least V_DS minus V_DSsat of the OTA output cascode XMC2, its load XML2 and the feedback PMOS XMCMFB | at least 50 | 50.705 | mV | ss_hot | 50.705 | 336.52 | met on the schematic |
-| CMFB OTA output distance from the nearer rail | at least 100 | 372.06 | mV | ff_hot | 372.06 | 533.51 | met on the schematic |
-| CMFB OTA output distance from the nearer rail, mismatch samples | at least 100 | 401.13 | mV | tt sample 2 | 401.13 | 463.13 | met on the schematic |
-| Largest difference of one LO phase's first-harmonic switch conductance from GIP's, model block runs | at most 0.5 | 0.3046 | dB | ss_hot | 0.0294 | 0.3046 | met on the schematic |
-| Movement of either CS gate over the FFT window | at most 2 | 1.3102 | mV | ss_hot | 0.0149 | 1.3102 | met on the schematic |
-| S11 at 2.41 GHz with the LO running at 2.4 GHz, from the conv transient | at most -8 | -5.41 | dB | ff_hot | -6.2609 | -5.41 | missed on the schematic |
-| READY rises no earlier than bias and IF common mode settle | at least 0 | 0.2782 | us | ss_cold | 0.2782 | 0.5806 | met on the schematic |
-| Supply current in power-down at every corner, LO inputs held low | at most 10 | 9.3846 | uA | ff_hot | 0.59682 | 9.3846 | met on the schematic |
-| Least V_DS minus V_DSsat of XMC2, XML2 and XMCMFB, mismatch samples | at least 50 | -32.732 | mV | ss_hot sample 1 | -32.732 | 361.93 | missed on the schematic |
+| V_DS of M_CG with all four LO phases high | at least 120 | 161.8 | mV | ss_cold | 161.8 | 243.21 | met on the schematic |
+| V_DS of M_CG with GIP high, as in the noise run | at least 120 | 141.7 | mV | ff_hot | 141.7 | 199.4 | met on the schematic |
+| V_DS of M_CG at the end of wake-up | at least 120 | 161.8 | mV | ss_cold | 161.8 | 243.21 | met on the schematic |
+| V_DS of M_CG in the AUX search's state at the fused code, mismatch samples | at least 120 | 91 | mV | tt sample 3 | 91 | 182.3 | missed on the schematic |
+| VDD minus VL with the LO running | at least 150 | 402.6 | mV | ss_hot | 402.6 | 778.51 | met on the schematic |
+| Least V_DS minus V_DSsat of the OTA output cascode XMC2, its load XML2 and the feedback PMOS XMCMFB | at least 50 | 99.625 | mV | ss_hot | 99.625 | 330.1 | met on the schematic |
+| CMFB OTA output distance from the nearer rail | at least 100 | 370.95 | mV | ff_hot | 370.95 | 528.33 | met on the schematic |
+| CMFB OTA output distance from the nearer rail, mismatch samples | at least 100 | 409.98 | mV | tt sample 4 | 409.98 | 447.91 | met on the schematic |
+| Largest difference of one LO phase's first-harmonic switch conductance from GIP's, model block runs | at most 0.5 | 0.2902 | dB | ss_hot | 0.0285 | 0.2902 | met on the schematic |
+| Movement of either CS gate over the FFT window | at most 2 | 1.2723 | mV | ss_hot | 0.0174 | 1.2723 | met on the schematic |
+| S11 at 2.41 GHz with the LO running at 2.4 GHz, from the conv transient | at most -8 | -5.8039 | dB | ff_hot | -6.7487 | -5.8039 | missed on the schematic |
+| READY rises no earlier than bias and IF common mode settle | at least 0 | 0.2762 | us | ss_cold | 0.2762 | 0.5806 | met on the schematic |
+| Supply current in power-down at every corner, LO inputs held low | at most 10 | 9.4321 | uA | ff_hot | 0.59797 | 9.4321 | met on the schematic |
+| Least V_DS minus V_DSsat of XMC2, XML2 and XMCMFB, mismatch samples | at least 50 | 81.046 | mV | ss_hot sample 6 | 81.046 | 360.03 | met on the schematic |
 | TRIM_BIAS step: ITEST at the chosen code against 25 uA, at 27 C and 1.2 V | at most 3 | 1.3544 | % | ff_hot | 0.0044 | 1.3544 | met on the schematic |
-| AUX step: IFIN over IFIP with GIP high at 100 MHz at the chosen code against the design ratio | at most 4 | 1.0566 | % | tt | 0.4987 | 1.0566 | met on the schematic |
+| AUX step: IFIN over IFIP with GIP high at 100 MHz at the chosen code against the design ratio | at most 4 | 1.0249 | % | tt | 0.0577 | 1.0249 | met on the schematic |
 | Reference current step per TRIM_BIAS LSB at the chosen code, every corner; a residual of half a step stays under 2% | at most 4 | 3.3192 | % | ss_cold | 2.8316 | 3.3192 | met on the schematic (stretch) |
 
 At tt the receiver converts 2.41 GHz to I and Q at 10 MHz with 12.1 dB of
-gain and 0.012 degrees of quadrature error, a noise figure of 4.38 dB after
-trim, S11 of -7.6 dB and 16.9 mW. Conversion gain, static S11 except at
-ff_hot, S11 with the LO running, the noise figure at 105 C, the noise figure
-in two of the 8 tt mismatch samples and the CMFB saturation margin in five
-ss_hot mismatch samples are not met. The CMFB margin at ss_hot is met with 0.7
-mV to spare (signoff/pending lists it). The receiver model's gain agrees with
-the transistors to within 0.70 dB at every corner, and it gives an IIP3 of 9.8
-dBm or more (an estimate) and 3.6 dB or more of noise figure gained by the AUX
+gain and 0.014 degrees of quadrature error, a noise figure of 4.34 dB after
+trim, S11 of -8.22 dB and 16.8 mW. Conversion gain and the noise figure at 105 C
+are out of reach (below). Static S11 at ss_hot and ss_cold, S11 with the LO
+running, the noise figure in three of the 8 tt mismatch samples and V_DS of M_CG
+in the AUX search's state in the same three samples are not met. The receiver
+model's gain agrees with the transistors to within 0.99 dB at every corner,
+which holds its 1 dB row by 0.008 dB at ss_hot, and it gives an IIP3 of 9.7
+dBm or more (an estimate) and 3.4 dB or more of noise figure gained by the AUX
 path. The datasheet explains the misses under Known limitations.
 
-Against the table of the CI run of ff3c072, which simulated the drawn blocks
-finger by finger, every figure of the receiver rows is within 0.2 dB, 0.2 mW
-or 2%, but for these:
+Against the table of the CI run of 1b6fb58 (the README of 0acff7f), the input
+match change folded the six AUX slices onto the CS gate nets, switched at
+their sources, with 6 pF coupling capacitors, and widened the VCMREF switch
+replica (doc/failures/s11-input-capacitance.md). Every row met there is still
+met. What moved:
 
-- The noise figure over mismatch: 4.757 dB worst against 4.495 dB, and the row
-  is no longer met. The merged netlist draws the kit's width and length
-  mismatch once per device, as the schematic does, where the fingers drew it
-  once per finger and averaged it (doc/failures/nf-mismatch-merged.md). The
-  CMFB margin over the ss_hot samples moved for the same reason (-32.7 mV
-  worst against -31.9 mV; five samples under the row against three), and so
-  did the mismatch samples of the CMFB OTA's rail distance (401 mV worst
-  against 420 mV, met).
-- The quadrature error at tt: 0.012 degrees against 0.0022 degrees (0.0087
-  against 0.0022 at the best corner), all far
-  inside the 10-degree row; the finger-by-finger conv run at tt of 32cbd46
-  gave 0.0022 degrees beside 0.012 merged (doc/ci-time.md).
-- lo_phase_balance is a new row of our own (doc/model.md).
+- S11: -6.90 dB at ss_hot (was -6.06), -7.36 at ss_cold (-6.77), -8.22 at tt
+  (-7.61) and -8.67 at ff_hot (-8.06).
+- The CMFB saturation margin: 99.6 mV at ss_hot (50.7) and 81.0 mV in the
+  worst of 8 ss_hot samples (-32.7), so cmfb_ota_margin_mismatch is met.
+- Conversion gain: 9.87 dB at ss_cold (9.76), 12.08 at tt (12.07), 13.16 at
+  ss_hot (12.99) and 12.26 at ff_hot (12.55). At ff_hot the AUX trim fuses code
+  2 where it fused 3, and the 0.29 dB is inside the 0.3 dB that a change may
+  trade.
+- The noise figure: 4.34 dB at tt (4.38), 5.72 at ss_hot (5.78); over the 8 tt
+  samples 4.755 dB at worst (4.757), in new draws.
+- cg_headroom_trim is a new row of our own (doc/trim.md), and model_agreement
+  reads 0.992 dB at ss_hot (0.34).
 
 Minutes of each bench per corner in that run, from `tools/bench_minutes.py`
 on its run folder: the span of each run folder's files, a run's time on one
 core (every run is single-threaded, and signoff ran eight at a time on eight
 cores). A cell with runs sums the run at the corner and its mismatch samples
 or supply points. The spans add up to a little more than the CPU time that
-`.ci/run` printed, which also holds the build, pytest and the drawn blocks'
-own configurations.
+`.ci/run` printed less the build, pytest and the drawn blocks' own
+configurations.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | All runs |
 |---|---|---|---|---|---|
-| cmfb | 0.6; 5.7 in 9 runs | 0.7; 6.4 in 9 runs | 0.7; 6.5 in 9 runs | 0.5 | 19.1 |
-| conv | 10.9 | 9.8 | 9.1 | 10.8 | 40.6 |
-| ipd | 1.7 | 2.1 | 1.4 | 1.8 | 7.0 |
-| iref | 0.1; 2.1 in 25 runs | 0.1; 2.6 in 25 runs | 0.1 | 0.1; 2.2 in 25 runs | 7.0 |
-| model | 3.7 | 3.8 | 3.3 | 3.9 | 14.8 |
-| model_blocks | 1.1 | 1.3 | 1.2 | 1.0 | 4.5 |
-| nf | 0.6; 5.2 in 9 runs | 0.7 | 0.6 | 0.5 | 7.0 |
-| s11 | 0.6 | 0.7 | 0.6 | 0.5 | 2.4 |
-| seq_flow | 1.9 |  |  |  | 1.9 |
+| cmfb | 0.5; 5.2 in 9 runs | 0.6; 5.2 in 9 runs | 0.6; 4.4 in 9 runs | 0.4 | 15.2 |
+| conv | 10.3 | 8.3 | 8.0 | 9.8 | 36.4 |
+| ipd | 1.6 | 2.0 | 1.4 | 1.8 | 6.8 |
+| iref | 0.1; 2.6 in 25 runs | 0.1; 2.7 in 25 runs | 0.1 | 0.1; 1.8 in 25 runs | 7.2 |
+| model | 3.6 | 3.5 | 3.4 | 3.6 | 14.0 |
+| model_blocks | 1.1 | 1.3 | 1.2 | 1.0 | 4.6 |
+| nf | 0.6; 5.1 in 9 runs | 0.7 | 0.7 | 0.5 | 6.9 |
+| s11 | 0.4 | 0.5 | 0.5 | 0.3 | 1.7 |
+| seq_flow | 2.3 |  |  |  | 2.3 |
 | seq_tb | 0.4 |  |  |  | 0.4 |
-| startup | 0.2 | 0.1 | 0.2 | 0.2 | 0.6 |
-| trim | 0.6 | 0.7 |  | 0.5 | 1.8 |
-| wake | 1.4 | 1.4 | 1.4 | 1.3 | 5.6 |
-| all benches |  |  |  |  | 112.6 |
+| startup | 0.2 | 0.1 | 0.1 | 0.2 | 0.6 |
+| trim | 0.4 | 0.5 |  | 0.3 | 1.3 |
+| wake | 0.9 | 1.0 | 1.1 | 0.9 | 3.9 |
+| all benches |  |  |  |  | 101.3 |
 
 The planted faults rerun short benches in a copy:
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | All runs |
 |---|---|---|---|---|---|
-| fault cmfb_pmos_width_slip, cmfb | 1.1 | 0.7 | 1.0 | 1.0 | 3.8 |
-| fault lobuf_pmos_width_slip, model_blocks | 2.2 | 1.3 | 1.9 | 1.7 | 7.1 |
-| fault rb_width_slip, trim | 1.1 | 0.6 |  | 1.0 | 2.8 |
-| fault ready_count_early, seq_tb | 0.3 |  |  |  | 0.3 |
-| fault rl_length_slip, cmfb | 0.7 | 1.5 | 1.5 | 1.2 | 4.8 |
-| all faults |  |  |  |  | 18.8 |
+| fault cmfb_pmos_width_slip, cmfb | 0.3 | 0.7 | 0.8 | 0.7 | 2.4 |
+| fault lobuf_pmos_width_slip, model_blocks | 1.5 | 0.8 | 1.3 | 1.4 | 5.0 |
+| fault rb_width_slip, trim | 0.3 | 0.8 |  | 0.8 | 2.0 |
+| fault ready_count_early, seq_tb | 0.2 |  |  |  | 0.2 |
+| fault rl_length_slip, cmfb | 0.4 | 0.8 | 0.9 | 0.7 | 2.8 |
+| all faults |  |  |  |  | 12.5 |
 
 doc/ci-time.md has the earlier CI runs and their times, and the comparison of
 the merged netlist with the finger-by-finger one.
 
 ## Rows out of reach
 
-Conversion gain (at least 16 dB; 9.76 dB at ss_cold as built, 15.2 dB at tt at
-best on the schematic) and the noise figure at 105 C (at most 4.5 dB; 5.78 dB at
+Conversion gain (at least 16 dB; 9.87 dB at ss_cold as built, 15.2 dB at tt at
+best on the schematic) and the noise figure at 105 C (at most 4.5 dB; 5.72 dB at
 ss_hot as built, 4.90 dB at best on the schematic) cannot be met by this topology
 at 1.08 V, and the locked limits mark both out of reach with their records. With
 almost no DC through them the passive quads pass the IF voltage back to XCG and
@@ -227,13 +232,16 @@ default the last `signoff run signoff/umara.toml` in `build/signoff/`:
 
     make model-plot
 
-Three longer runs stay outside CI. `make -j2 s11-lo` runs conv at tt with the LO
+Some longer runs stay outside CI. `make -j2 s11-lo` runs conv at tt with the LO
 at 0.5 and 1.5 GHz, for S11 with the LO running across the band,
 `make crossed` runs the shortest bench of each block at crossings of process,
 passives, supply and temperature that the locked corners leave out
 (doc/crossed-corners.md), and `make -j8 interface` runs the variants of the
 transconductor-to-quad interface at the four corners, about 15 minutes on 8
-cores (doc/failures/transconductor-isolation.md).
+cores (doc/failures/transconductor-isolation.md). `python3
+benches/blocks/s11_breakdown.py CORNER` breaks the input capacitance at 2.5 GHz
+into its contributors, about 45 s of one core a corner
+(doc/failures/s11-input-capacitance.md).
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, with ngspice 45, Verilator, Icarus Verilog, Yosys, KLayout, the IHP SG13G2 kit under

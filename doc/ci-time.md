@@ -24,9 +24,10 @@ reran the whole model bench, with its own receiver transient, at every corner.
 | CI of the landing | c3d9c85 | 7075 s | signoff's time-outs doubled (`patience = 2`); exit 0, 125 s inside the 7200 s landing limit |
 | CI, clean clone, empty HOME | b40b0a3 | 1178 s | fingers merged, the model bench split; 7118 s of CPU time (118 CPU-minutes) on 8 cores; SIGNOFF OPEN, exit 0 |
 | CI, clean clone, empty HOME | 32f9835 | 1168 s | no circuit changed, 8 more tests; 7135 s of CPU time (118 CPU-minutes) on 8 cores; SIGNOFF OPEN, exit 0 |
-| CI, clean clone, empty HOME | 1b6fb58 | 1263 s | the nf bench's noise figure through a shared helper, same figures; 7623 s of CPU time (127 CPU-minutes) on 8 cores; SIGNOFF OPEN, exit 0 (README, Results) |
+| CI, clean clone, empty HOME | 1b6fb58 | 1263 s | the nf bench's noise figure through a shared helper, same figures; 7623 s of CPU time (127 CPU-minutes) on 8 cores; SIGNOFF OPEN, exit 0 |
+| CI, clean clone, empty HOME | d5a3189 | 1091 s | the AUX slices folded onto the CS gate nets, fewer devices in the merged umara_gm; 6670 s of CPU time (111 CPU-minutes) on 8 cores; SIGNOFF OPEN, exit 0 (README, Results) |
 
-On a 2-core machine the 118 to 127 CPU-minutes of these runs would take at least 59 to 64
+On a 2-core machine the 111 to 127 CPU-minutes of these runs would take at least 56 to 64
 minutes, inside the 120-minute landing limit. The longest single runs are conv's, 9.1 to 10.9
 minutes of one core a corner in the run of 1b6fb58.
 

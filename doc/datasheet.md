@@ -62,7 +62,7 @@ The trims are fixed at production test, at 27 C and 1.2 V, in this order.
    within 3% of 25 uA.
 2. AUX: with GIP held high and a 100 MHz tone at RFIN, IFIP carries the CG path
    and IFIN the CS path. The code whose IFIN over IFIP ratio is nearest the
-   design value (3.02, the ratio at tt with code 4) is fused. A part passes
+   design value (2.93, the ratio at tt with code 4) is fused. A part passes
    within 4% of it.
 
 A part that fails a step is a reject, and nothing is fused. The procedure as the
@@ -78,7 +78,7 @@ designed balance against process and mismatch.
 ## Results
 
 The figures come from `signoff run signoff/umara.toml` in the CI run of commit
-b40b0a3 on a clean clone (SIGNOFF OPEN; README, Results). The From column says
+d5a3189 on a clean clone (SIGNOFF OPEN; README, Results). The From column says
 what each figure was simulated on: extracted is the receiver with the switching
 quads and the transconductor from their extracted layouts (capacitance only,
 the parallel fingers of each device merged into one instance) and every other
@@ -91,31 +91,31 @@ transient, extracted). Each figure is the worst over the corners tt (1.2 V,
 
 | Figure | From | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Conversion gain (dB) | extracted | 12.1 | 9.8 | 13.0 | 12.5 | at least 16 |
-| Noise figure after trim (dB) | extracted | 4.38 | 3.90 | 5.78 | 5.14 | at most 4.5 |
-| S11, all LO phases high (dB) | extracted | -7.6 | -6.8 | -6.1 | -8.1 | at most -8 |
-| S11 at 2.41 GHz, LO running (dB) | extracted | -5.8 | -6.3 | -5.8 | -5.4 | at most -8 |
-| Quadrature error (deg) | extracted | 0.012 | 0.0087 | 1.6 | 0.013 | at most 10 |
+| Conversion gain (dB) | extracted | 12.1 | 9.9 | 13.2 | 12.3 | at least 16 |
+| Noise figure after trim (dB) | extracted | 4.34 | 3.90 | 5.72 | 5.16 | at most 4.5 |
+| S11, all LO phases high (dB) | extracted | -8.2 | -7.4 | -6.9 | -8.7 | at most -8 |
+| S11 at 2.41 GHz, LO running (dB) | extracted | -6.2 | -6.7 | -6.2 | -5.8 | at most -8 |
+| Quadrature error (deg) | extracted | 0.014 | 0.0029 | 0.99 | 0.0069 | at most 10 |
 | Wake-up to settled and READY (us) | extracted | 1.70 | 1.70 | 1.70 | 1.70 | at most 2 |
 | Power-down current (uA) | extracted | 0.8 | 0.6 | 1.0 | 9.4 | at most 10 at ff_hot |
-| Active power (mW) | extracted | 16.9 |  |  |  | at most 20 at tt |
-| CMFB phase margin (deg) | extracted | 96 | 95 | 130 | 96 | at least 45 |
-| CMFB saturation margin (mV) | extracted | 286.4 | 336.5 | 50.7 | 168.5 | at least 50 |
-| Trim AUX step error (%) | extracted | 1.06 | 0.86 |  | 0.50 | at most 4 |
+| Active power (mW) | extracted | 16.8 |  |  |  | at most 20 at tt |
+| CMFB phase margin (deg) | extracted | 107 | 107 | 136 | 112 | at least 45 |
+| CMFB saturation margin (mV) | extracted | 290.4 | 330.1 | 99.6 | 167.5 | at least 50 |
+| Trim AUX step error (%) | extracted | 1.02 | 0.27 |  | 0.06 | at most 4 |
 | Trim bias step error (%) | extracted | 0.00 | 0.33 |  | 1.35 | at most 3 |
 | Reference start-up (us) | schematic | 0.17 | 0.19 | 0.25 | 0.17 | at most 2 |
-| Model gain against transistors (dB) | model | 0.12 | 0.70 | 0.34 | 0.06 | at most 1 |
-| LO phase balance in the model's block runs (dB) | model | 0.06 | 0.29 | 0.30 | 0.03 | at most 0.5 (own row) |
-| Input IP3 (dBm) | model | 11.7 | 9.8 | 15.7 | 15.4 | at least -10 (stretch) |
-| Noise figure gained by the AUX path (dB) | model | 4.22 | 5.19 | 7.74 | 3.58 | at least 2 (stretch) |
+| Model gain against transistors (dB) | model | 0.08 | 0.53 | 0.99 | 0.06 | at most 1 |
+| LO phase balance in the model's block runs (dB) | model | 0.06 | 0.27 | 0.29 | 0.03 | at most 0.5 (own row) |
+| Input IP3 (dBm) | model | 11.6 | 9.6 | 15.4 | 15.3 | at least -10 (stretch) |
+| Noise figure gained by the AUX path (dB) | model | 4.06 | 4.92 | 7.09 | 3.37 | at least 2 (stretch) |
 
 The reference current after trim is within 2.13% of 25 uA at 27 C over tt, ss
 and ff, 1.08 to 1.32 V and 8 mismatch samples (limit 4%; schematic). Over 8
-mismatch samples at tt the noise figure ranges from 4.30 to 4.76 dB, over the
-row in two samples (4.70 and 4.76 dB; extracted; doc/failures/nf-mismatch-merged.md).
-The CMFB saturation margin holds 255 mV or more over 8 samples at tt and 295 mV
-or more at ss_cold, but at ss_hot three of 8 samples put the feedback PMOS in
-triode (-32.7, -14.4 and -1.7 mV) and two more hold 23.5 and 45.6 mV. Both trim steps run at 27 C and 1.2 V, so the trim rows have no
+mismatch samples at tt the noise figure ranges from 4.29 to 4.76 dB, over the
+row in three samples (4.67, 4.75 and 4.76 dB; extracted), where the AUX search
+fused codes 0 and 1 with M_CG at 91 to 103 mV of V_DS (doc/failures/trim-state-headroom.md).
+The CMFB saturation margin holds 254 mV or more over 8 samples at tt, 319 mV
+or more at ss_cold and 81 mV or more at ss_hot. Both trim steps run at 27 C and 1.2 V, so the trim rows have no
 ss_hot column. The sequencer's testbench found no failure and no unknown
 output, and the flow routed it with no violation and 0.29 ns and 0.12 ns of
 hold slack at the slow and fast corners (setup slack about 31 ns). The model's
@@ -281,8 +281,8 @@ every run, and are the only rows that may stand at a release.
 
 | Row | Limit | As built, worst | Best on record |
 |---|---|---|---|
-| Conversion gain | at least 16 dB | 9.76 dB at ss_cold (extracted) | 15.2 dB at tt and 12.96 dB at ss_cold, short schematic runs |
-| Noise figure at 105 C | at most 4.5 dB | 5.78 dB at ss_hot (extracted) | 4.90 dB at ss_hot, schematic |
+| Conversion gain | at least 16 dB | 9.87 dB at ss_cold (extracted) | 15.2 dB at tt and 12.96 dB at ss_cold, short schematic runs |
+| Noise figure at 105 C | at most 4.5 dB | 5.72 dB at ss_hot (extracted) | 4.90 dB at ss_hot, schematic |
 
 The gain is capped by the passive quads. With almost no DC through them the
 switches are in triode, so they pass the IF voltage back to XCG and XCS, and the
@@ -318,16 +318,20 @@ and stand on the pending list with their figures.
 
 - Conversion gain and the noise figure at 105 C are out of reach (Rows out of
   reach).
-- Over 8 tt mismatch samples the noise figure misses the row in two (4.76 dB
-  worst), with the kit's width and length mismatch drawn once per device
-  (doc/failures/nf-mismatch-merged.md).
-- Static S11 misses -8 dB at every corner but ff_hot, because the drawn umara_gm
-  adds about 350 fF at RFIN, and S11 with the LO running misses it with a 2.4 GHz
-  LO, because the CS gate-drain capacitance sees the XCS swing. With the LO at
-  0.5 GHz it met the row on the schematics (Results).
-- At ss_hot the CMFB feedback PMOS holds the saturation row by 0.7 mV at the
-  nominal point, and in some mismatch samples it enters triode, because the CS
-  N half runs above the P half there (doc/failures/cmfb-saturation-margin.md).
+- Over 8 tt mismatch samples the noise figure misses the row in three (4.76 dB
+  worst). In those samples the P half of the CS leads, M_CG is starved in the
+  AUX search's state and the search fuses a low code
+  (doc/failures/trim-state-headroom.md).
+- Static S11 misses -8 dB at ss_hot (-6.90 dB) and ss_cold (-7.36 dB). At ss_hot
+  the switches barely conduct, so XCS swings with RFIN and the CS gate-drain
+  capacitance appears at the input, and at ss_cold M_CG's transconductance
+  leaves too little real part (doc/failures/s11-input-capacitance.md). S11 with
+  the LO running misses it with a 2.4 GHz LO, because the CS gate-drain
+  capacitance sees the XCS swing. With the LO at 0.5 GHz it met the row on the
+  schematics (Results).
+- The receiver model meets its 1 dB row at ss_hot by 0.008 dB. Since the AUX
+  slices share the CS gate nets, the transistors' gain at ss_hot rose by about
+  0.7 dB and the model's by about 0.05 dB, for a reason not yet found.
 - The model's IIP3 leaves out the CS output's distortion under the XCS swing,
   and the model reads one LO phase for all four; the own row lo_phase_balance
   bounds what that costs (doc/model.md, What the model leaves out).
