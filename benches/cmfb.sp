@@ -74,10 +74,52 @@ echo "i_cmfb_ma = $&i_cmfb_ma"
 echo "i_sink_ma = $&i_sink_ma"
 let v_ifcm_mv = 250 * (v(ifip) + v(ifin) + v(ifqp) + v(ifqn))
 let v_xcs_mv = 1000 * v(xrx.xcs)
-let v_cmref_mv = 1000 * v(xrx.xifload.vcmref)
+let v_cmref_mv = 1000 * v(xrx.vcmref)
 echo "v_ifcm_mv = $&v_ifcm_mv"
 echo "v_xcs_mv = $&v_xcs_mv"
 echo "v_cmref_mv = $&v_cmref_mv"
+
+* CS balance servo: replica drain against VCMREF, the pairs' shares of their tails and
+* the saturation margins of the pairs, their tails and the P fold
+let v_replica_mv = 1000 * v(xrx.xgm.rd)
+let v_srv_vmid_mv = 1000 * (v(xrx.xgm.srv) - v(xrx.xgm.vmid))
+let share_n_pct = 100 * $IDS(xrx.xgm umara_gm bn srg) / $IDS(xrx.xgm umara_gm qtn tb)
+let share_p_pct = 100 * $IDS(xrx.xgm umara_gm qp srg) / $IDS(xrx.xgm umara_gm qtp tb)
+echo "v_replica_mv = $&v_replica_mv"
+echo "v_srv_vmid_mv = $&v_srv_vmid_mv"
+echo "share_n_pct = $&share_n_pct"
+echo "share_p_pct = $&share_p_pct"
+let share_least_pct = share_n_pct
+if share_p_pct < share_least_pct
+  let share_least_pct = share_p_pct
+end
+let share_most_pct = share_n_pct
+if share_p_pct > share_most_pct
+  let share_most_pct = share_p_pct
+end
+echo "share_least_pct = $&share_least_pct"
+echo "share_most_pct = $&share_most_pct"
+let sat_qc_mv = 1000 * (abs($DEV(xrx.xgm umara_gm bn srg)[vds]) - abs($DEV(xrx.xgm umara_gm bn srg)[vdss]))
+let sat_qd_mv = 1000 * (abs($DEV(xrx.xgm umara_gm vdd vmid qtn)[vds]) - abs($DEV(xrx.xgm umara_gm vdd vmid qtn)[vdss]))
+let sat_qtn_mv = 1000 * (abs($DEV(xrx.xgm umara_gm qtn tb)[vds]) - abs($DEV(xrx.xgm umara_gm qtn tb)[vdss]))
+let sat_qa_mv = 1000 * (abs($DEV(xrx.xgm umara_gm qp srg)[vds]) - abs($DEV(xrx.xgm umara_gm qp srg)[vdss]))
+let sat_qb_mv = 1000 * (abs($DEV(xrx.xgm umara_gm vdd vmid qtp)[vds]) - abs($DEV(xrx.xgm umara_gm vdd vmid qtp)[vdss]))
+let sat_qtp_mv = 1000 * (abs($DEV(xrx.xgm umara_gm qtp tb)[vds]) - abs($DEV(xrx.xgm umara_gm qtp tb)[vdss]))
+let sat_qnm_mv = 1000 * (abs($DEV(xrx.xgm umara_gm bp qn)[vds]) - abs($DEV(xrx.xgm umara_gm bp qn)[vdss]))
+echo "sat_qc_mv = $&sat_qc_mv"
+echo "sat_qd_mv = $&sat_qd_mv"
+echo "sat_qtn_mv = $&sat_qtn_mv"
+echo "sat_qa_mv = $&sat_qa_mv"
+echo "sat_qb_mv = $&sat_qb_mv"
+echo "sat_qtp_mv = $&sat_qtp_mv"
+echo "sat_qnm_mv = $&sat_qnm_mv"
+let servo_sat_margin_mv = sat_qc_mv
+foreach margin sat_qd_mv sat_qtn_mv sat_qa_mv sat_qb_mv sat_qtp_mv sat_qnm_mv
+  if $margin < servo_sat_margin_mv
+    let servo_sat_margin_mv = $margin
+  end
+end
+echo "servo_sat_margin_mv = $&servo_sat_margin_mv"
 
 ac dec 40 1k 20g
 let loop = -v(xrx.xifload.ota) / v(xrx.xifload.gate)

@@ -20,7 +20,7 @@ Cpad rfin 0 0.3p
 * XCG and XCS held at the IF common mode, V(RFIN) + 0.23 V as in the receiver
 Vxcg xcg 0 0.5
 Vxcs xcs 0 0.5
-Xgm rfin xcg xcs ibcg ibcsn ibcsp aux0 aux1 aux2 en vdd 0 umara_gm
+Xgm rfin xcg xcs ibcg ibcsn ibcsp xcs aux0 aux1 aux2 en vdd 0 umara_gm
 
 .control
 set num_threads=1

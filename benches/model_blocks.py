@@ -68,7 +68,7 @@ def ifload_deck(header, netlist, codes):
     body = "\n".join([
         supplies(codes),
         bias_block({"ibcm"}),
-        "Xif ifip ifin ifqp ifqn ibcm en vdd 0 umara_ifload",
+        "Xif ifip ifin ifqp ifqn ibcm vcmref en vdd 0 umara_ifload",
         "* differential current into the I pair, Q pair idle",
         "Iacp 0 ifip dc 0 ac 1",
         "Iacn 0 ifin dc 0 ac 1 180",
@@ -286,7 +286,7 @@ def gm_body(codes, v_xcg, v_xcs):
     return "\n".join([
         supplies(codes),
         bias_block({"ibcg", "ibcsn", "ibcsp"}),
-        "Xgm rfin xcg xcs ibcg ibcsn ibcsp aux0 aux1 aux2 en vdd 0 umara_gm",
+        "Xgm rfin xcg xcs ibcg ibcsn ibcsp xcs aux0 aux1 aux2 en vdd 0 umara_gm",
         "Vrfin rfin_ac 0 dc 0 ac 0",
         "Crfin rfin_ac rfin 1",
         f"Vxcg xcg 0 dc {v_xcg:.6f} ac 0",
@@ -380,7 +380,7 @@ def gm_deck(header, netlist, codes, v_xcg, v_xcs):
 def sweep_deck(header, netlist, codes, v_xcg, v_xcs, v_rfin, gates):
     """DC sweeps of the CS devices at their bias (gates forced about their own voltages) and of the CG (RFIN)."""
     lines = [supplies(codes), bias_block({"ibcg", "ibcsn", "ibcsp"}),
-             "Xgm rfin xcg xcs ibcg ibcsn ibcsp aux0 aux1 aux2 en vdd 0 umara_gm",
+             "Xgm rfin xcg xcs ibcg ibcsn ibcsp xcs aux0 aux1 aux2 en vdd 0 umara_gm",
              f"Vrfin rfin 0 {v_rfin:.6f}",
              f"Vxcg xcg 0 {v_xcg:.6f}",
              f"Vxcs xcs 0 {v_xcs:.6f}",

@@ -25,7 +25,7 @@ from tools import measure, spice  # noqa: E402
 SUMMED_CURRENT = re.compile(r"\$IDS\(([^)]*)\)")
 
 
-def summed_current(netlist, argument):
+def current_terms(netlist, argument):
     path, cell, net, *gates = argument.lower().split()
     terms = []
     for line in spice.cell_lines(netlist, cell):
@@ -34,16 +34,51 @@ def summed_current(netlist, argument):
             continue
         name, drain, gate, source = words[:4]
         if net in (drain, source) and gate in gates:
-            terms.append(f"abs(@n.{path}.{name}.n{words[5]}[ids])")
+            terms.append(f"@n.{path}.{name}.n{words[5]}[ids]")
     if not terms:
         raise spice.SimError(f"no device of {cell} on {net} with its gate on {' '.join(gates)}")
-    return "(" + " + ".join(terms) + ")"
+    return terms
+
+
+def summed_current(netlist, argument):
+    return "(" + " + ".join(f"abs({term})" for term in current_terms(netlist, argument)) + ")"
+
+
+# $SAVE(path cell net gate ...): the same devices' currents as a save list, for a transient
+SAVED_CURRENT = re.compile(r"\$SAVE\(([^)]*)\)")
+
+
+# $DEV(path cell first second [source]) in a deck: the one MOS device of the cell with its drain
+# (or source) on first, its gate on second and, if given, its other end on source, or the one rppd between first and second, as an @n prefix for its
+# parameters (e.g. $DEV(...)[vds]). Found by nets for the same reason as $IDS.
+DEVICE = re.compile(r"\$DEV\(([^)]*)\)")
+
+
+def device_reference(netlist, argument):
+    path, cell, first, second, *source = argument.lower().split()
+    found = []
+    for line in spice.cell_lines(netlist, cell):
+        words = line.lower().split()
+        if len(words) >= 6 and re.fullmatch(r"sg13_(lv|hv)_(nmos|pmos)", words[5]):
+            # extraction may write a device's drain and source either way round
+            drain, gate, other = words[1:4]
+            if gate != second or first not in (drain, other):
+                continue
+            if not source or source[0] == (other if first == drain else drain):
+                found.append(f"@n.{path}.{words[0]}.n{words[5]}")
+        elif len(words) >= 5 and words[4] == "rppd" and {first, second} == set(words[1:3]):
+            found.append(f"@n.{path}.{words[0]}.nr1")
+    if len(found) != 1:
+        raise spice.SimError(f"{len(found)} devices of {cell} between {first} and {second}, expected one")
+    return found[0]
 
 
 def trimmed_deck(deck_text, header, netlist, codes):
     title, body = deck_text.split("\n", 1)
     body = body.replace("$ROOT", str(ROOT))
     body = SUMMED_CURRENT.sub(lambda match: summed_current(netlist, match.group(1)), body)
+    body = SAVED_CURRENT.sub(lambda match: " ".join(current_terms(netlist, match.group(1))), body)
+    body = DEVICE.sub(lambda match: device_reference(netlist, match.group(1)), body)
     fused = f".param trim_code={codes['trim_code']} aux_code={codes['aux_code']}"
     if "\n.include benches/rx_fixture.inc\n" not in "\n" + body:
         raise spice.SimError("deck does not include the receiver fixture")

@@ -34,6 +34,7 @@ Cready ready 0 50f
 .control
 set num_threads=1
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(pad) v(ready) vitest#branch v(xrx.xcg) v(xrx.xgm.gn) v(xrx.xgm.gp)
+save v(xrx.xgm.srv) v(xrx.xgm.vmid) $SAVE(xrx.xgm umara_gm xcs gn g0n g1n g2n) $SAVE(xrx.xgm umara_gm xcs gp g0p g1p g2p)
 tran 1n 6u
 meas tran vcg_end avg v(xrx.xcg) from=5.5u to=6u
 meas tran vrfin_end avg v(pad) from=5.5u to=6u
@@ -43,5 +44,10 @@ echo "v_rfin_mv = $&v_rfin_mv"
 echo "vds_cg_mv = $&vds_cg_mv"
 let if_cm = (v(ifip) + v(ifin) + v(ifqp) + v(ifqn)) / 4
 wrdata wake.dat vitest#branch if_cm v(pad) v(xrx.xgm.gn) v(xrx.xgm.gp) v(ready)
+* CS halves and the servo's correction, for their state at READY
+let i_csn = $IDS(xrx.xgm umara_gm xcs gn g0n g1n g2n)
+let i_csp = $IDS(xrx.xgm umara_gm xcs gp g0p g1p g2p)
+let srv_vmid = v(xrx.xgm.srv) - v(xrx.xgm.vmid)
+wrdata wake_servo.dat i_csn i_csp srv_vmid
 .endc
 .end

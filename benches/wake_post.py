@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tools import measure  # noqa: E402
 
@@ -25,12 +27,33 @@ def figures(path, supply):
     }
 
 
+def servo_figures(path, t_ready):
+    """The CS halves and the servo's SRV - VMID at READY against their final values."""
+    time, i_csn, i_csp, srv_vmid = measure.read_columns(path, 3)
+    at_ready = RELEASE_S + t_ready
+    final = (time >= FINAL_WINDOW_S[0]) & (time <= FINAL_WINDOW_S[1])
+    values = {}
+    for name, signal in (("csn", i_csn), ("csp", i_csp)):
+        end = float(np.mean(signal[final]))
+        ready = float(np.interp(at_ready, time, signal))
+        values[f"i_{name}_ready_ma"] = ready * 1e3
+        values[f"i_{name}_final_ma"] = end * 1e3
+        values[f"i_{name}_ready_error_pct"] = 100 * (ready - end) / end
+    values["cs_half_ready_error_pct"] = max(abs(values["i_csn_ready_error_pct"]),
+                                            abs(values["i_csp_ready_error_pct"]))
+    values["srv_vmid_ready_mv"] = float(np.interp(at_ready, time, srv_vmid)) * 1e3
+    values["srv_vmid_final_mv"] = float(np.mean(srv_vmid[final])) * 1e3
+    return values
+
+
 def main(folder):
     # the READY threshold follows the corner's supply, so it must be given
     if "SIGNOFF_VDD" not in os.environ:
         raise measure.MeasureError("SIGNOFF_VDD is not set")
     supply = float(os.environ["SIGNOFF_VDD"])
-    for name, value in figures(Path(folder) / "wake.dat", supply).items():
+    values = figures(Path(folder) / "wake.dat", supply)
+    values.update(servo_figures(Path(folder) / "wake_servo.dat", values["t_ready_us"] * 1e-6))
+    for name, value in values.items():
         print(f"{name} = {value:.4f}")
 
 

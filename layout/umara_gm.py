@@ -14,7 +14,7 @@ OUTPUT = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/umara_gm.gds")
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1 = (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)
-PORTS = "RFIN XCG XCS IBCG IBCSN IBCSP AUX0 AUX1 AUX2 EN VDD VSS".split()
+PORTS = "RFIN XCG XCS IBCG IBCSN IBCSP VCMREF AUX0 AUX1 AUX2 EN VDD VSS".split()
 
 GAP = 0.7           # between devices; PMOS pSD then keeps its 0.31 um space
 RESISTOR_GAP = 1.0
@@ -72,6 +72,20 @@ CAP_ROW = ["XCCN", "XCCP", "XCDEC", "XCPB"]
 SLICE_CAPS = [["XC2N"], ["XC2P"], ["XC1N", "XC0N"], ["XC1P", "XC0P"]]
 
 
+# CS balance servo
+# The replica halves go beside the bias diodes XMDN and XMDP, the rest of the servo after
+# them in the same rows, its resistors at the end of the resistor row and its capacitor at
+# the end of the cap row.
+SERVO_N = ["XMRN", "XMSPS", "XMSLN", "XMSKR", "XMSKV", "XMSFA", "XMSFD", "XMSFB", "XMSCA", "XMSCB", "XMSMD",
+           "XMQTD", "XMQTN/2", "XMQC", "XMQD", "XMQTN/2", "XMQTP/2", "XMQA", "XMQB", "XMQTP/2", "XMQND", "XMQNM"]
+SERVO_P = ["XMRP", "XMKSL", "XMSLP", "XMSSR", "XMSSV", "XMSTL", "XMSA", "XMSB", "XMSFF", "XMSLA", "XMSLB",
+           "XMSMS", "XMQTF", "XMQPD", "XMQPM"]
+SERVO_RESISTORS = ["XRSHR", "XRSHV", "XRMID", "XRSRV"]
+SERVO_ROWS = {"bias_n": SERVO_N, "bias_p": SERVO_P, "resistors": SERVO_RESISTORS}
+for row_name, _, _, row_tokens in ROWS:
+    row_tokens.extend(SERVO_ROWS.get(row_name, []))
+CAP_ROW.append("XCSRV")
+
 def cuts(cell, layer, x1, x2, y1, y2, size, pitch):
     """As many cuts as fit in the box, centred."""
     nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
@@ -106,7 +120,7 @@ for line in SPICE.read_text().splitlines():
     index = next(i for i, field in enumerate(fields) if field in MODELS)
     params = {key: float(value.rstrip("u")) for key, value in (field.split("=") for field in fields[index + 1:])}
     devices[fields[0]] = dict(kind=MODELS[fields[index]], nets=fields[1:index], **params)
-assert len(devices) == 87, f"expected 87 devices in {SPICE}, found {len(devices)}"
+assert len(devices) == 127, f"expected 127 devices in {SPICE}, found {len(devices)}"
 
 
 # Row items in their own frame: v = 0 at the active edge on the gate side, gates at v < 0.
@@ -495,6 +509,8 @@ for net in PORTS:
     track = max((track for track in landed if track[2] == net), key=lambda track: len(landed[track]))
     x = round(statistics.median(landed[track]), 2)
     y1, y2 = track_y(track)
+    # a port on a short track, such as VCMREF, gets the track widened to enclose its pin
+    rect(top, METAL2, x - 0.55, x + 0.55, y1, y2)
     rect(top, (10, 2), x - 0.5, x + 0.5, y1, y2)
     top.add(gdstk.Label(net, (x, (y1 + y2) / 2), layer=10, texttype=25))
 

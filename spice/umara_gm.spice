@@ -1,5 +1,5 @@
 * umara_gm: common-gate match, current-reuse common-source sense, bleed, AUX slices
-.subckt umara_gm RFIN XCG XCS IBCG IBCSN IBCSP AUX0 AUX1 AUX2 EN VDD VSS
+.subckt umara_gm RFIN XCG XCS IBCG IBCSN IBCSP VCMREF AUX0 AUX1 AUX2 EN VDD VSS
 
 * enable and AUX inverters
 XMENN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic inverter, minimum
@@ -46,13 +46,81 @@ XRB RFIN VSS VSS rppd w=6u l=6.65u $ R_B 300 ohm
 XMLN IBCSN IBCSN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 $ 25 uA line diode, gm/ID 9 at L 1 um, tt table
 XMLNX PX IBCSN VSS VSS sg13_lv_nmos w=32u l=1u ng=8 $ 8 x, 200 uA
 XMPXD PX PX VDD VDD sg13_lv_pmos w=96u l=1u ng=24 $ 200 uA diode, gm/ID 9 at L 1 um
-XMPXS BN PX VDD VDD sg13_lv_pmos w=96u l=1u ng=24 $ 1:1, 200 uA into the N diode
+XMPXS BN PX VDD VDD sg13_lv_pmos w=114u l=1u ng=28 $ 237.5 uA, the N diode's 200 uA with the N pair at 42% of its tail
 XMDN BN BN VSS VSS sg13_lv_nmos w=7.2u l=0.13u ng=4 $ 4 fingers as in an N unit, 50 uA each
 XMLP IBCSP IBCSP VDD VDD sg13_lv_pmos w=8u l=1u ng=2 $ 25 uA line diode, keeps the pin above 0.35 V at ss_hot
 XMLPX NX IBCSP VDD VDD sg13_lv_pmos w=64u l=1u ng=16 $ 8 x, 200 uA
 XMNXD NX NX VSS VSS sg13_lv_nmos w=32u l=1u ng=8 $ 200 uA diode
-XMNXS BP NX VSS VSS sg13_lv_nmos w=32u l=1u ng=8 $ 1:1, 200 uA from the P diode
+XMNXS BP NX VSS VSS sg13_lv_nmos w=26u l=1u ng=8 $ 162.5 uA, the P diode's 200 uA with the P pair at 42% of its tail
 XMDP BP BP VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 $ 4 fingers as in a P unit, 50 uA each
+
+* CS balance servo
+* A replica of 8 N and 8 P fingers on BN and BP sits at the main devices' bias. The
+* OTA holds its drain RD at VCMREF, the IF common mode the CMFB sets, by moving the two
+* diodes' currents in opposite directions through two pairs of limited range. The
+* diodes keep their feed-forward currents, so a railed servo leaves each half within
+* 22.5% of its 200 uA.
+XMRN RD BN VSS VSS sg13_lv_nmos w=14.4u l=0.13u ng=8 $ 8 fingers at the main N density, 400 uA
+XMRP RD BP VDD VDD sg13_lv_pmos w=12u l=0.13u ng=8 $ 8 fingers at the main P density
+
+* servo bias line, all from NX so the shifts match
+XMSLN SL NX VSS VSS sg13_lv_nmos w=2u l=1u ng=1 $ 12.5 uA at the NX diode's density
+XMSLP SL SL VDD VDD sg13_lv_pmos w=12u l=1u ng=4 $ 12.5 uA diode at half the PX diode's density, for the OTA tail's headroom at ss_hot
+
+* input shifts
+* Both OTA inputs sit 0.25 V below RD and VCMREF, as the CMFB compares its own. Each
+* shift current is returned at its top node, so neither the replica nor VCMREF is loaded.
+XMSSR RD SL VDD VDD sg13_lv_pmos w=12u l=1u ng=4 $ 12.5 uA into RD
+XRSHR RD RDS VSS rppd w=0.5u l=39.2u $ 20 kohm, 0.25 V
+XMSKR RDS NX VSS VSS sg13_lv_nmos w=2u l=1u ng=1 $ 12.5 uA
+XMSSV VCMREF SL VDD VDD sg13_lv_pmos w=12u l=1u ng=4 $ 12.5 uA into VCMREF
+XRSHV VCMREF VRS VSS rppd w=0.5u l=39.2u $ 20 kohm, matched to XRSHR
+XMSKV VRS NX VSS VSS sg13_lv_nmos w=2u l=1u ng=1 $ 12.5 uA, matched to XMSKR
+
+* servo OTA, the CMFB's folded cascode at a fifth of its current
+XMSTL ST SL VDD VDD sg13_lv_pmos w=4.8u l=1u ng=2 $ 5 uA tail
+XMSA FA VRS ST VDD sg13_lv_pmos w=8u l=1u ng=2 $ 2.5 uA, weak inversion; 8 um2 for its offset
+XMSB FB RDS ST VDD sg13_lv_pmos w=8u l=1u ng=2 $ matched to XMSA, the inverting input
+XMSFF FD SL VDD VDD sg13_lv_pmos w=3.6u l=1u ng=1 $ 3.75 uA into the fold diode
+XMSFD FD FD VSS VSS sg13_lv_nmos w=2u l=2u ng=1 $ fold diode, long for the sinks' match
+XMSFA FA FD VSS VSS sg13_lv_nmos w=2u l=2u ng=1 $ 3.75 uA fold sink
+XMSFB FB FD VSS VSS sg13_lv_nmos w=2u l=2u ng=1 $ matched to XMSFA
+XMSCA XA VMID FA VSS sg13_lv_nmos w=1.2u l=0.5u ng=1 $ 1.25 uA at the VMID diode's density, so the fold nodes sit near 0.25 V
+XMSCB SRV VMID FB VSS sg13_lv_nmos w=1.2u l=0.5u ng=1 $ matched to XMSCA
+XMSLA XA XA VDD VDD sg13_lv_pmos w=1.6u l=1u ng=1 $ mirror load, long L for the OTA's gain
+XMSLB SRV XA VDD VDD sg13_lv_pmos w=1.6u l=1u ng=1 $ matched to XMSLA
+
+* dominant pole
+* The capacitor goes to VMID rather than VSS: with the preset the pairs then start
+* balanced at wake-up while VMID climbs.
+XCSRV SRV VMID cap_cmim w=57.7u l=57.7u $ 5 pF, the servo crossing at 2 to 5 MHz for 60 degrees of margin at ff_hot
+XRSRV SRV SRG VSS rppd w=1u l=2u $ 580 ohm link, where the servo deck breaks the loop
+XMSPS SRV ENB VMID VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ preset, SRV on VMID in power-down
+
+* mid level of the pairs
+XMSMS VMID SL VDD VDD sg13_lv_pmos w=12u l=1u ng=4 $ 12.5 uA
+XRMID VMID VMR VSS rppd w=0.5u l=39.2u $ 20 kohm, 0.25 V over the diode for the pairs' tails
+XMSMD VMR VMR VSS VSS sg13_lv_nmos w=12u l=0.5u ng=4 $ 12.5 uA at the pairs' density
+
+* correction pairs, 90 uA tails, 45 uA a side at balance
+* The tails mirror a diode of their own at a sixth of the NX density, because at
+* the NX density they need 0.27 V at ss_hot and the pairs' drains then leave saturation.
+XMQTF TB SL VDD VDD sg13_lv_pmos w=12u l=1u ng=4 $ 12.5 uA
+XMQTD TB TB VSS VSS sg13_lv_nmos w=12u l=1u ng=4 $ tail diode, 1.04 uA/um
+XMQTN QTN TB VSS VSS sg13_lv_nmos w=86.4u l=1u ng=24 $ 90 uA tail
+XMQC BN SRG QTN VSS sg13_lv_nmos w=43.2u l=0.5u ng=12 $ takes 0 to 90 uA from the N diode's feed
+XMQD VDD VMID QTN VSS sg13_lv_nmos w=43.2u l=0.5u ng=12 $ matched to XMQC
+XMQTP QTP TB VSS VSS sg13_lv_nmos w=86.4u l=1u ng=24 $ 90 uA tail
+XMQA QP SRG QTP VSS sg13_lv_nmos w=43.2u l=0.5u ng=12 $ 0 to 90 uA, folded into the P diode's sink
+XMQB VDD VMID QTP VSS sg13_lv_nmos w=43.2u l=0.5u ng=12 $ matched to XMQA
+
+* P correction fold
+* BP sits at 0.26 V at ss_hot, too low for a pair's drain, so the P correction comes
+* through a PMOS and an NMOS mirror and reaches BP from a sink at a sixth of XMNXS's density.
+XMQPD QP QP VDD VDD sg13_lv_pmos w=43.2u l=0.5u ng=12 $ 45 uA diode, short and at half the PX density, so QP keeps XMQA saturated at ss_hot
+XMQPM QN QP VDD VDD sg13_lv_pmos w=43.2u l=0.5u ng=12 $ 1:1
+XMQND QN QN VSS VSS sg13_lv_nmos w=43.2u l=1u ng=12 $ 45 uA diode at a sixth of the NX density, about 0.4 V
+XMQNM BP QN VSS VSS sg13_lv_nmos w=43.2u l=1u ng=12 $ 1:1 into BP, saturated at 0.26 V
 
 * CS main pair, 13 units of 5 fingers each side
 * Fingers of 1.8 and 1.5 um keep the drain stubs, and with them the drawn capacitance at XCS, to
@@ -120,4 +188,5 @@ XMKNX NX ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ clamp
 XMKP IBCSP EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ clamp
 XMKPB BP EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ clamp
 XMKPX PX EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ clamp
+XMKSL SL EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ clamp, servo currents off
 .ends umara_gm

@@ -1,5 +1,5 @@
 * umara_ifload: IF loads, common-mode sense and feedback
-.subckt umara_ifload IFIP IFIN IFQP IFQN IBCM EN VDD VSS
+.subckt umara_ifload IFIP IFIN IFQP IFQN IBCM VCMREF EN VDD VSS
 
 * enable inverter
 XMENP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u    ; logic, minimum

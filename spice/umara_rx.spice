@@ -4,9 +4,9 @@
 + TRIM0 TRIM1 TRIM2 TRIM3 AUX0 AUX1 AUX2 ITEST BIAS_EN CORE_EN VDD VSS
 
 xbias BIAS_EN TRIM0 TRIM1 TRIM2 TRIM3 IBCG IBCSN IBCSP IBCM ITEST VDD VSS umara_bias
-xgm RFIN XCG XCS IBCG IBCSN IBCSP AUX0 AUX1 AUX2 CORE_EN VDD VSS umara_gm
+xgm RFIN XCG XCS IBCG IBCSN IBCSP VCMREF AUX0 AUX1 AUX2 CORE_EN VDD VSS umara_gm
 xquad XCG XCS GIP GIN GQP GQN IFIP IFIN IFQP IFQN VSS umara_quad
-xifload IFIP IFIN IFQP IFQN IBCM CORE_EN VDD VSS umara_ifload
+xifload IFIP IFIN IFQP IFQN IBCM VCMREF CORE_EN VDD VSS umara_ifload
 xlobuf LOIP LOIN LOQP LOQN GIP GIN GQP GQN CORE_EN VDD VSS umara_lobuf
 
 * Estimated wire loads until the layout exists. Routes are taken as 2 um Metal3

@@ -359,6 +359,43 @@ X63 XCS g1n cap_cmim l=20u w=20u
         trimmed.summed_current(cells, "xrx.xgm umara_gm xcs g2n")
 
 
+
+def test_saved_currents_and_devices_by_nets():
+    cells = """.subckt umara_gm XCS VDD VSS
+X5 VSS gn XCS VSS sg13_lv_nmos w=1.8e-06 l=1.3e-07 m=65
+X45 XCS g0n VSS VSS sg13_lv_nmos w=1.8e-06 l=1.3e-07 m=5
+X57 qtp vmid VDD VSS sg13_lv_nmos w=3.6e-06 l=5e-07 m=12
+X65 VDD vmid qtn VSS sg13_lv_nmos w=3.6e-06 l=5e-07 m=12
+X70 srg srv VSS rppd l=2u w=1u b=0
+.ends
+"""
+    deck = ("title\n.include benches/rx_fixture.inc\nsave $SAVE(xrx.xgm umara_gm xcs gn g0n)\n"
+            "let a = $DEV(xrx.xgm umara_gm xcs gn)[vds]\nlet b = $DEV(xrx.xgm umara_gm vdd vmid qtp)[vds]\n"
+            "alter $DEV(xrx.xgm umara_gm srv srg)[m] = 1e-9\n.end\n")
+    text = trimmed.trimmed_deck(deck, "* h", cells, {"trim_code": 8, "aux_code": 4})
+    assert "save @n.xrx.xgm.x5.nsg13_lv_nmos[ids] @n.xrx.xgm.x45.nsg13_lv_nmos[ids]\n" in text
+    # drain and source either way round, and the other end picks one of two devices
+    assert "let a = @n.xrx.xgm.x5.nsg13_lv_nmos[vds]" in text
+    assert "let b = @n.xrx.xgm.x57.nsg13_lv_nmos[vds]" in text
+    assert "alter @n.xrx.xgm.x70.nr1[m] = 1e-9" in text
+    with pytest.raises(spice.SimError):
+        trimmed.device_reference(cells, "xrx.xgm umara_gm vdd vmid")
+
+
+def test_wake_servo_figures_at_ready(tmp_path):
+    time = np.linspace(0, 6e-6, 6001)
+    i_n = 4e-3 * (1 - 0.5 * np.exp(-np.maximum(time - 1e-6, 0) / 0.2e-6))
+    i_p = np.full_like(time, 3.9e-3)
+    srv = 0.02 * (1 - np.exp(-np.maximum(time - 1e-6, 0) / 0.2e-6))
+    columns = [i_n, i_p, srv]
+    np.savetxt(tmp_path / "wake_servo.dat", np.column_stack([c for column in columns for c in (time, column)]))
+    values = wake_post.servo_figures(tmp_path / "wake_servo.dat", 1e-6)
+    assert values["i_csn_final_ma"] == pytest.approx(4.0, rel=1e-4)
+    assert values["i_csn_ready_error_pct"] == pytest.approx(-50 * math.exp(-5), rel=0.01)
+    assert values["cs_half_ready_error_pct"] == pytest.approx(50 * math.exp(-5), rel=0.01)
+    assert values["i_csp_ready_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert values["srv_vmid_final_mv"] == pytest.approx(20.0, rel=1e-4)
+
 def test_wake_main_needs_supply(tmp_path, monkeypatch):
     write_wake(tmp_path / "wake.dat", 100e-9, 2.7e-6)
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)

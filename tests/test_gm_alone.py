@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = (ROOT / "benches" / "gm_alone.sp").read_text()
 
 # R_B and an ideal CG transconductance from RFIN into XCG; the bias lines end in resistors
-STUB = """.subckt umara_gm rfin xcg xcs ibcg ibcsn ibcsp aux0 aux1 aux2 en vdd vss
+STUB = """.subckt umara_gm rfin xcg xcs ibcg ibcsn ibcsp vcmref aux0 aux1 aux2 en vdd vss
 Rb rfin vss 300
 Gcg rfin xcg rfin vss {gm}
 Rcg ibcg vss 10k

@@ -32,7 +32,7 @@ Rsource src rfsrc 50
 Cblock rfsrc rfin 100p
 Cpad rfin 0 0.3p
 
-Xgm rfin xcg xcs ibcg ibcsn ibcsp aux0 aux1 aux2 en vdd 0 umara_gm
+Xgm rfin xcg xcs ibcg ibcsn ibcsp xcs aux0 aux1 aux2 en vdd 0 umara_gm
 Xquad xcg xcs lo lo lo lo ifip ifin ifqp ifqn 0 umara_quad
 
 .control

@@ -20,7 +20,7 @@ Cpad rfin 0 0.3p
 * The control block moves both to V(RFIN) + 0.23 V, as VCMREF places them.
 Vxcg xcg 0 dc 0.5 ac 0
 Vxcs xcs 0 dc 0.5 ac 0
-Xgm rfin xcg xcs ibcg ibcsn ibcsp aux0 aux1 aux2 en vdd 0 umara_gm
+Xgm rfin xcg xcs ibcg ibcsn ibcsp xcs aux0 aux1 aux2 en vdd 0 umara_gm
 
 * one switch of each side, gate high, 20 uA through it around the common mode
 Vgate gate 0 {vdd}

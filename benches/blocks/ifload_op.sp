@@ -3,7 +3,7 @@
 
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
-XIF ifip ifin ifqp ifqn ibcm en vdd 0 umara_ifload
+XIF ifip ifin ifqp ifqn ibcm vcmref en vdd 0 umara_ifload
 
 .control
 op
