@@ -46,20 +46,20 @@ XRB RFIN VSS VSS rppd w=6u l=6.65u $ R_B 300 ohm
 XMLN IBCSN IBCSN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 $ 25 uA line diode, gm/ID 9 at L 1 um, tt table
 XMLNX PX IBCSN VSS VSS sg13_lv_nmos w=32u l=1u ng=8 $ 8 x, 200 uA
 XMPXD PX PX VDD VDD sg13_lv_pmos w=96u l=1u ng=24 $ 200 uA diode, gm/ID 9 at L 1 um
-XMPXS BN PX VDD VDD sg13_lv_pmos w=114u l=1u ng=28 $ 237.5 uA, the N diode's 200 uA with the N pair at 42% of its tail
+XMPXS BN PX VDD VDD sg13_lv_pmos w=110.4u l=1u ng=28 $ 230 uA, the N diode's 200 uA with the N pair at a third of its tail
 XMDN BN BN VSS VSS sg13_lv_nmos w=7.2u l=0.13u ng=4 $ 4 fingers as in an N unit, 50 uA each
 XMLP IBCSP IBCSP VDD VDD sg13_lv_pmos w=8u l=1u ng=2 $ 25 uA line diode, keeps the pin above 0.35 V at ss_hot
 XMLPX NX IBCSP VDD VDD sg13_lv_pmos w=64u l=1u ng=16 $ 8 x, 200 uA
 XMNXD NX NX VSS VSS sg13_lv_nmos w=32u l=1u ng=8 $ 200 uA diode
-XMNXS BP NX VSS VSS sg13_lv_nmos w=26u l=1u ng=8 $ 162.5 uA, the P diode's 200 uA with the P pair at 42% of its tail
+XMNXS BP NX VSS VSS sg13_lv_nmos w=27.2u l=1u ng=8 $ 170 uA, the P diode's 200 uA with the P pair at a third of its tail
 XMDP BP BP VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 $ 4 fingers as in a P unit, 50 uA each
 
 * CS balance servo
 * A replica of 8 N and 8 P fingers on BN and BP sits at the main devices' bias. The
 * OTA holds its drain RD at VCMREF, the IF common mode the CMFB sets, by moving the two
 * diodes' currents in opposite directions through two pairs of limited range. The
-* diodes keep their feed-forward currents, so a railed servo leaves each half within
-* 22.5% of its 200 uA.
+* diodes keep their feed-forward currents, so a railed servo leaves each diode between
+* 70 and 130% of its 200 uA.
 XMRN RD BN VSS VSS sg13_lv_nmos w=14.4u l=0.13u ng=8 $ 8 fingers at the main N density, 400 uA
 XMRP RD BP VDD VDD sg13_lv_pmos w=12u l=0.13u ng=8 $ 8 fingers at the main P density
 
@@ -102,7 +102,7 @@ XMSMS VMID SL VDD VDD sg13_lv_pmos w=12u l=1u ng=4 $ 12.5 uA
 XRMID VMID VMR VSS rppd w=0.5u l=39.2u $ 20 kohm, 0.25 V over the diode for the pairs' tails
 XMSMD VMR VMR VSS VSS sg13_lv_nmos w=12u l=0.5u ng=4 $ 12.5 uA at the pairs' density
 
-* correction pairs, 90 uA tails, 45 uA a side at balance
+* correction pairs, 90 uA tails, 30 uA on the SRV side at tt
 * The tails mirror a diode of their own at a sixth of the NX density, because at
 * the NX density they need 0.27 V at ss_hot and the pairs' drains then leave saturation.
 XMQTF TB SL VDD VDD sg13_lv_pmos w=12u l=1u ng=4 $ 12.5 uA
@@ -117,8 +117,8 @@ XMQB VDD VMID QTP VSS sg13_lv_nmos w=43.2u l=0.5u ng=12 $ matched to XMQA
 * P correction fold
 * BP sits at 0.26 V at ss_hot, too low for a pair's drain, so the P correction comes
 * through a PMOS and an NMOS mirror and reaches BP from a sink at a sixth of XMNXS's density.
-XMQPD QP QP VDD VDD sg13_lv_pmos w=43.2u l=0.5u ng=12 $ 45 uA diode, short and at half the PX density, so QP keeps XMQA saturated at ss_hot
-XMQPM QN QP VDD VDD sg13_lv_pmos w=43.2u l=0.5u ng=12 $ 1:1
+XMQPD QP QP VDD VDD sg13_lv_pmos w=86.4u l=0.5u ng=24 $ 45 uA diode, short and at a quarter of the PX density, so QP keeps XMQA saturated at ss_hot
+XMQPM QN QP VDD VDD sg13_lv_pmos w=86.4u l=0.5u ng=24 $ 1:1
 XMQND QN QN VSS VSS sg13_lv_nmos w=43.2u l=1u ng=12 $ 45 uA diode at a sixth of the NX density, about 0.4 V
 XMQNM BP QN VSS VSS sg13_lv_nmos w=43.2u l=1u ng=12 $ 1:1 into BP, saturated at 0.26 V
 
