@@ -105,9 +105,13 @@ XMCG XCG VGC RFIN VSS sg13_lv_nmos w=183.6u l=0.13u ng=36
     assert procedure.cg_device(extracted) == "x11"
 
 
-def test_cg_device_missing_or_swapped_fails():
-    # drain and source swapped, a PMOS, and the device outside umara_gm are none of them M_CG
-    for text in (".subckt umara_gm A\nXMCG RFIN VGC XCG VSS sg13_lv_nmos\n.ends\n",
+def test_cg_device_either_way_round():
+    assert procedure.cg_device(".subckt umara_gm A\nX10 RFIN vgc XCG VSS sg13_lv_nmos\n.ends\n") == "x10"
+
+
+def test_cg_device_missing_fails():
+    # a PMOS, a device with its gate elsewhere, and the device outside umara_gm are none of them M_CG
+    for text in (".subckt umara_gm A\nXMCG XCG RFIN VGC VSS sg13_lv_nmos\n.ends\n",
                  ".subckt umara_gm A\nXMCG XCG VGC RFIN VSS sg13_lv_pmos\n.ends\n",
                  "XMCG XCG VGC RFIN VSS sg13_lv_nmos\n", ""):
         with pytest.raises(spice.SimError):

@@ -114,11 +114,14 @@ set num_threads=1
 
 
 def cg_device(netlist):
-    """Name of M_CG inside umara_gm, schematic or extracted: the NMOS from XCG to RFIN with its gate on VGC."""
+    """Name of M_CG inside umara_gm, schematic or extracted: the NMOS between XCG and RFIN with its gate on VGC.
+
+    Extraction may write its drain and source either way round, so its V_DS is read as a magnitude.
+    """
     for line in spice.cell_lines(netlist, "umara_gm"):
         words = line.lower().split()
-        if len(words) > 5 and words[0].startswith("x") and words[1:4] == ["xcg", "vgc", "rfin"] \
-                and words[5] == "sg13_lv_nmos":
+        if len(words) > 5 and words[0].startswith("x") and words[2] == "vgc" \
+                and {words[1], words[3]} == {"xcg", "rfin"} and words[5] == "sg13_lv_nmos":
             return words[0]
     raise spice.SimError("no M_CG (XCG VGC RFIN sg13_lv_nmos) in umara_gm")
 
@@ -154,7 +157,8 @@ def search_aux(header, netlist, folder, trim_code, design_ratio=None):
                      " + (v(ifip) - v(ifin) + v(ifqp) - v(ifqn)) / 20e3")
         steps.append(f"let cs_imbalance_ma = cs_imbalance * 1000\necho \"imbalance_{code} = $&cs_imbalance_ma\"")
         steps.append(f"let vds_cg_mv = (v(xrx.xcg) - v(pad)) * 1000\necho \"vds_cg_{code} = $&vds_cg_mv\"")
-        steps.append(f"let sat_cg_mv = 1000 * (@n.xrx.xgm.{cg}.nsg13_lv_nmos[vds] - @n.xrx.xgm.{cg}.nsg13_lv_nmos[vdss])"
+        steps.append(f"let sat_cg_mv = 1000 * (abs(@n.xrx.xgm.{cg}.nsg13_lv_nmos[vds])"
+                     f" - abs(@n.xrx.xgm.{cg}.nsg13_lv_nmos[vdss]))"
                      f"\necho \"sat_cg_{code} = $&sat_cg_mv\"")
         steps.append(f"ac lin 1 {AUX_TONE_HZ:g} {AUX_TONE_HZ:g}")
         steps.append(f"let ratio = mag(v(ifin)) / mag(v(ifip))\necho \"ratio_{code} = $&ratio\"")
