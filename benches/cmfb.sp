@@ -100,12 +100,12 @@ end
 echo "share_least_pct = $&share_least_pct"
 echo "share_most_pct = $&share_most_pct"
 let sat_qc_mv = 1000 * (abs($DEV(xrx.xgm umara_gm bn srg)[vds]) - abs($DEV(xrx.xgm umara_gm bn srg)[vdss]))
-let sat_qd_mv = 1000 * (abs($DEV(xrx.xgm umara_gm vdd vmid qtn)[vds]) - abs($DEV(xrx.xgm umara_gm vdd vmid qtn)[vdss]))
+let sat_qd_mv = 1000 * (abs($DEV(xrx.xgm umara_gm qvn vmid qtn)[vds]) - abs($DEV(xrx.xgm umara_gm qvn vmid qtn)[vdss]))
 let sat_qtn_mv = 1000 * (abs($DEV(xrx.xgm umara_gm qtn tb)[vds]) - abs($DEV(xrx.xgm umara_gm qtn tb)[vdss]))
 let sat_qa_mv = 1000 * (abs($DEV(xrx.xgm umara_gm qp srg)[vds]) - abs($DEV(xrx.xgm umara_gm qp srg)[vdss]))
-let sat_qb_mv = 1000 * (abs($DEV(xrx.xgm umara_gm vdd vmid qtp)[vds]) - abs($DEV(xrx.xgm umara_gm vdd vmid qtp)[vdss]))
+let sat_qb_mv = 1000 * (abs($DEV(xrx.xgm umara_gm qvn vmid qtp)[vds]) - abs($DEV(xrx.xgm umara_gm qvn vmid qtp)[vdss]))
 let sat_qtp_mv = 1000 * (abs($DEV(xrx.xgm umara_gm qtp tb)[vds]) - abs($DEV(xrx.xgm umara_gm qtp tb)[vdss]))
-let sat_qnm_mv = 1000 * (abs($DEV(xrx.xgm umara_gm bp qn)[vds]) - abs($DEV(xrx.xgm umara_gm bp qn)[vdss]))
+let sat_qnm_mv = 1000 * (abs($DEV(xrx.xgm umara_gm qm qn)[vds]) - abs($DEV(xrx.xgm umara_gm qm qn)[vdss]))
 echo "sat_qc_mv = $&sat_qc_mv"
 echo "sat_qd_mv = $&sat_qd_mv"
 echo "sat_qtn_mv = $&sat_qtn_mv"

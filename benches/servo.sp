@@ -48,12 +48,12 @@ echo "cs_imbalance_ma = $&cs_imbalance_ma"
 
 * saturation margins: the pairs, their tails, the P fold's sink, the OTA's pair and tail
 let sat_qc_mv = 1000 * (abs($DEV(xrx.xgm umara_gm bn srg)[vds]) - abs($DEV(xrx.xgm umara_gm bn srg)[vdss]))
-let sat_qd_mv = 1000 * (abs($DEV(xrx.xgm umara_gm vdd vmid qtn)[vds]) - abs($DEV(xrx.xgm umara_gm vdd vmid qtn)[vdss]))
+let sat_qd_mv = 1000 * (abs($DEV(xrx.xgm umara_gm qvn vmid qtn)[vds]) - abs($DEV(xrx.xgm umara_gm qvn vmid qtn)[vdss]))
 let sat_qtn_mv = 1000 * (abs($DEV(xrx.xgm umara_gm qtn tb)[vds]) - abs($DEV(xrx.xgm umara_gm qtn tb)[vdss]))
 let sat_qa_mv = 1000 * (abs($DEV(xrx.xgm umara_gm qp srg)[vds]) - abs($DEV(xrx.xgm umara_gm qp srg)[vdss]))
-let sat_qb_mv = 1000 * (abs($DEV(xrx.xgm umara_gm vdd vmid qtp)[vds]) - abs($DEV(xrx.xgm umara_gm vdd vmid qtp)[vdss]))
+let sat_qb_mv = 1000 * (abs($DEV(xrx.xgm umara_gm qvn vmid qtp)[vds]) - abs($DEV(xrx.xgm umara_gm qvn vmid qtp)[vdss]))
 let sat_qtp_mv = 1000 * (abs($DEV(xrx.xgm umara_gm qtp tb)[vds]) - abs($DEV(xrx.xgm umara_gm qtp tb)[vdss]))
-let sat_qnm_mv = 1000 * (abs($DEV(xrx.xgm umara_gm bp qn)[vds]) - abs($DEV(xrx.xgm umara_gm bp qn)[vdss]))
+let sat_qnm_mv = 1000 * (abs($DEV(xrx.xgm umara_gm qm qn)[vds]) - abs($DEV(xrx.xgm umara_gm qm qn)[vdss]))
 let sat_ota_a_mv = 1000 * (abs($DEV(xrx.xgm umara_gm fa vrs)[vds]) - abs($DEV(xrx.xgm umara_gm fa vrs)[vdss]))
 let sat_ota_b_mv = 1000 * (abs($DEV(xrx.xgm umara_gm fb rds)[vds]) - abs($DEV(xrx.xgm umara_gm fb rds)[vdss]))
 let sat_ota_tail_mv = 1000 * (abs($DEV(xrx.xgm umara_gm st sl)[vds]) - abs($DEV(xrx.xgm umara_gm st sl)[vdss]))

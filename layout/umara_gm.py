@@ -76,9 +76,9 @@ SLICE_CAPS = [["XC2N"], ["XC2P"], ["XC1N", "XC0N"], ["XC1P", "XC0P"]]
 # The replica halves go beside the bias diodes XMDN and XMDP, the rest of the servo after
 # them in the same rows, its resistors at the end of the resistor row and its capacitor at
 # the end of the cap row.
-SERVO_N = ["XMRN", "XMSPS", "XMSLN", "XMSKR", "XMSKV", "XMSFA", "XMSFD", "XMSFB", "XMSCA", "XMSCB", "XMSMD",
-           "XMQTD", "XMQTN/2", "XMQC", "XMQD", "XMQTN/2", "XMQTP/2", "XMQA", "XMQB", "XMQTP/2", "XMQND", "XMQNM"]
-SERVO_P = ["XMRP", "XMKSL", "XMSLP", "XMSSR", "XMSSV", "XMSTL", "XMSA", "XMSB", "XMSFF", "XMSLA", "XMSLB",
+SERVO_N = ["XMRN", "XMSPS", "XMKTB", "XMSLN", "XMSKR", "XMSKV", "XMSFA", "XMSFD", "XMSFB", "XMSCA", "XMSCB", "XMSMD",
+           "XMQTD", "XMQTN/2", "XMQC", "XMQD", "XMQTN/2", "XMQTP/2", "XMQA", "XMQB", "XMQTP/2", "XMQND", "XMQNM", "XMQSW"]
+SERVO_P = ["XMRP", "XMKSL", "XMQHN", "XMQHP", "XMSLP", "XMSSR", "XMSSV", "XMSTL", "XMSA", "XMSB", "XMSFF", "XMSLA", "XMSLB",
            "XMSMS", "XMQTF", "XMQPD", "XMQPM"]
 SERVO_RESISTORS = ["XRSHR", "XRSHV", "XRMID", "XRSRV"]
 SERVO_ROWS = {"bias_n": SERVO_N, "bias_p": SERVO_P, "resistors": SERVO_RESISTORS}
@@ -120,7 +120,7 @@ for line in SPICE.read_text().splitlines():
     index = next(i for i, field in enumerate(fields) if field in MODELS)
     params = {key: float(value.rstrip("u")) for key, value in (field.split("=") for field in fields[index + 1:])}
     devices[fields[0]] = dict(kind=MODELS[fields[index]], nets=fields[1:index], **params)
-assert len(devices) == 127, f"expected 127 devices in {SPICE}, found {len(devices)}"
+assert len(devices) == 131, f"expected 131 devices in {SPICE}, found {len(devices)}"
 
 
 # Row items in their own frame: v = 0 at the active edge on the gate side, gates at v < 0.

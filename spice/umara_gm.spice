@@ -46,12 +46,12 @@ XRB RFIN VSS VSS rppd w=6u l=6.65u $ R_B 300 ohm
 XMLN IBCSN IBCSN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 $ 25 uA line diode, gm/ID 9 at L 1 um, tt table
 XMLNX PX IBCSN VSS VSS sg13_lv_nmos w=32u l=1u ng=8 $ 8 x, 200 uA
 XMPXD PX PX VDD VDD sg13_lv_pmos w=96u l=1u ng=24 $ 200 uA diode, gm/ID 9 at L 1 um
-XMPXS BN PX VDD VDD sg13_lv_pmos w=110.4u l=1u ng=28 $ 230 uA, the N diode's 200 uA with the N pair at a third of its tail
+XMPXS BN PX VDD VDD sg13_lv_pmos w=112.84u l=1u ng=28 $ 235 uA, the N diode's 200 uA with the N pair at 39% of its tail
 XMDN BN BN VSS VSS sg13_lv_nmos w=7.2u l=0.13u ng=4 $ 4 fingers as in an N unit, 50 uA each
 XMLP IBCSP IBCSP VDD VDD sg13_lv_pmos w=8u l=1u ng=2 $ 25 uA line diode, keeps the pin above 0.35 V at ss_hot
 XMLPX NX IBCSP VDD VDD sg13_lv_pmos w=64u l=1u ng=16 $ 8 x, 200 uA
 XMNXD NX NX VSS VSS sg13_lv_nmos w=32u l=1u ng=8 $ 200 uA diode
-XMNXS BP NX VSS VSS sg13_lv_nmos w=27.2u l=1u ng=8 $ 170 uA, the P diode's 200 uA with the P pair at a third of its tail
+XMNXS BP NX VSS VSS sg13_lv_nmos w=26.4u l=1u ng=8 $ 165 uA, the P diode's 200 uA with the P pair at 39% of its tail
 XMDP BP BP VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 $ 4 fingers as in a P unit, 50 uA each
 
 * CS balance servo
@@ -102,25 +102,30 @@ XMSMS VMID SL VDD VDD sg13_lv_pmos w=12u l=1u ng=4 $ 12.5 uA
 XRMID VMID VMR VSS rppd w=0.5u l=39.2u $ 20 kohm, 0.25 V over the diode for the pairs' tails
 XMSMD VMR VMR VSS VSS sg13_lv_nmos w=12u l=0.5u ng=4 $ 12.5 uA at the pairs' density
 
-* correction pairs, 90 uA tails, 30 uA on the SRV side at tt
+* correction pairs, 90 uA tails, 35 uA on the SRV side at tt
 * The tails mirror a diode of their own at a sixth of the NX density, because at
 * the NX density they need 0.27 V at ss_hot and the pairs' drains then leave saturation.
+* In power-down the pairs' drains and the P fold lose their supply, because the wide pairs
+* and mirrors leak several uA at ff_hot with VDD across them.
+XMQHN QVN ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ header for the pairs' VDD-side drains, whose level does not matter
+XMQHP QVP ENB VDD VDD sg13_lv_pmos w=14.4u l=0.13u ng=8 $ header for the P fold, about 5 mV at 90 uA
 XMQTF TB SL VDD VDD sg13_lv_pmos w=12u l=1u ng=4 $ 12.5 uA
 XMQTD TB TB VSS VSS sg13_lv_nmos w=12u l=1u ng=4 $ tail diode, 1.04 uA/um
 XMQTN QTN TB VSS VSS sg13_lv_nmos w=86.4u l=1u ng=24 $ 90 uA tail
 XMQC BN SRG QTN VSS sg13_lv_nmos w=43.2u l=0.5u ng=12 $ takes 0 to 90 uA from the N diode's feed
-XMQD VDD VMID QTN VSS sg13_lv_nmos w=43.2u l=0.5u ng=12 $ matched to XMQC
+XMQD QVN VMID QTN VSS sg13_lv_nmos w=43.2u l=0.5u ng=12 $ matched to XMQC
 XMQTP QTP TB VSS VSS sg13_lv_nmos w=86.4u l=1u ng=24 $ 90 uA tail
 XMQA QP SRG QTP VSS sg13_lv_nmos w=43.2u l=0.5u ng=12 $ 0 to 90 uA, folded into the P diode's sink
-XMQB VDD VMID QTP VSS sg13_lv_nmos w=43.2u l=0.5u ng=12 $ matched to XMQA
+XMQB QVN VMID QTP VSS sg13_lv_nmos w=43.2u l=0.5u ng=12 $ matched to XMQA
 
 * P correction fold
 * BP sits at 0.26 V at ss_hot, too low for a pair's drain, so the P correction comes
 * through a PMOS and an NMOS mirror and reaches BP from a sink at a sixth of XMNXS's density.
-XMQPD QP QP VDD VDD sg13_lv_pmos w=86.4u l=0.5u ng=24 $ 45 uA diode, short and at a quarter of the PX density, so QP keeps XMQA saturated at ss_hot
-XMQPM QN QP VDD VDD sg13_lv_pmos w=86.4u l=0.5u ng=24 $ 1:1
+XMQPD QP QP QVP VDD sg13_lv_pmos w=86.4u l=0.5u ng=24 $ 45 uA diode, short and at a quarter of the PX density, so QP keeps XMQA saturated at ss_hot
+XMQPM QN QP QVP VDD sg13_lv_pmos w=86.4u l=0.5u ng=24 $ 1:1
 XMQND QN QN VSS VSS sg13_lv_nmos w=43.2u l=1u ng=12 $ 45 uA diode at a sixth of the NX density, about 0.4 V
-XMQNM BP QN VSS VSS sg13_lv_nmos w=43.2u l=1u ng=12 $ 1:1 into BP, saturated at 0.26 V
+XMQNM QM QN VSS VSS sg13_lv_nmos w=43.2u l=1u ng=12 $ 1:1 into BP, saturated at 0.26 V
+XMQSW BP EN QM VSS sg13_lv_nmos w=14.4u l=0.13u ng=8 $ series switch, about 4 mV at 60 uA; in power-down it stacks XMQNM's leakage from BP at VDD
 
 * CS main pair, 13 units of 5 fingers each side
 * Fingers of 1.8 and 1.5 um keep the drain stubs, and with them the drawn capacitance at XCS, to
@@ -189,4 +194,5 @@ XMKP IBCSP EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ clamp
 XMKPB BP EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ clamp
 XMKPX PX EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ clamp
 XMKSL SL EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ clamp, servo currents off
+XMKTB TB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ clamp; a floating TB mirrors its feed's leakage 7 times into the pairs
 .ends umara_gm
