@@ -47,6 +47,7 @@ echo "share_p_pct = $&share_p_pct"
 echo "cs_imbalance_ma = $&cs_imbalance_ma"
 
 * saturation margins: the pairs, their tails, the P fold's sink, the OTA's pair and tail
+* The OTA's pair is found by its drain and tail, so a netlist with its inputs swapped still runs.
 let sat_qc_mv = 1000 * (abs($DEV(xrx.xgm umara_gm bn srg)[vds]) - abs($DEV(xrx.xgm umara_gm bn srg)[vdss]))
 let sat_qd_mv = 1000 * (abs($DEV(xrx.xgm umara_gm qvn vmid qtn)[vds]) - abs($DEV(xrx.xgm umara_gm qvn vmid qtn)[vdss]))
 let sat_qtn_mv = 1000 * (abs($DEV(xrx.xgm umara_gm qtn tb)[vds]) - abs($DEV(xrx.xgm umara_gm qtn tb)[vdss]))
@@ -54,8 +55,8 @@ let sat_qa_mv = 1000 * (abs($DEV(xrx.xgm umara_gm qp srg)[vds]) - abs($DEV(xrx.x
 let sat_qb_mv = 1000 * (abs($DEV(xrx.xgm umara_gm qvn vmid qtp)[vds]) - abs($DEV(xrx.xgm umara_gm qvn vmid qtp)[vdss]))
 let sat_qtp_mv = 1000 * (abs($DEV(xrx.xgm umara_gm qtp tb)[vds]) - abs($DEV(xrx.xgm umara_gm qtp tb)[vdss]))
 let sat_qnm_mv = 1000 * (abs($DEV(xrx.xgm umara_gm qm qn)[vds]) - abs($DEV(xrx.xgm umara_gm qm qn)[vdss]))
-let sat_ota_a_mv = 1000 * (abs($DEV(xrx.xgm umara_gm fa vrs)[vds]) - abs($DEV(xrx.xgm umara_gm fa vrs)[vdss]))
-let sat_ota_b_mv = 1000 * (abs($DEV(xrx.xgm umara_gm fb rds)[vds]) - abs($DEV(xrx.xgm umara_gm fb rds)[vdss]))
+let sat_ota_a_mv = 1000 * (abs($DEV(xrx.xgm umara_gm fa * st)[vds]) - abs($DEV(xrx.xgm umara_gm fa * st)[vdss]))
+let sat_ota_b_mv = 1000 * (abs($DEV(xrx.xgm umara_gm fb * st)[vds]) - abs($DEV(xrx.xgm umara_gm fb * st)[vdss]))
 let sat_ota_tail_mv = 1000 * (abs($DEV(xrx.xgm umara_gm st sl)[vds]) - abs($DEV(xrx.xgm umara_gm st sl)[vdss]))
 let sat_ota_out_n_mv = 1000 * (abs($DEV(xrx.xgm umara_gm srv vmid)[vds]) - abs($DEV(xrx.xgm umara_gm srv vmid)[vdss]))
 let sat_ota_out_p_mv = 1000 * (abs($DEV(xrx.xgm umara_gm srv xa)[vds]) - abs($DEV(xrx.xgm umara_gm srv xa)[vdss]))
@@ -112,8 +113,10 @@ let servo_phase_1khz_deg = phase[0]
 let servo_loop_gain_1khz_db = db(mag[0])
 echo "servo_phase_1khz_deg = $&servo_phase_1khz_deg"
 echo "servo_loop_gain_1khz_db = $&servo_loop_gain_1khz_db"
+* With no crossing the margin is left unprinted, and its row fails, but the phase at 1 kHz
+* is still printed, so a loop railed by swapped inputs shows on the sense row.
 if crossing < 0
-  echo "Error: the servo loop gain never crosses 0 dB"
+  echo "no crossing: the servo loop gain stays below 0 dB"
 else
   let share = ln(mag[crossing]) / (ln(mag[crossing]) - ln(mag[crossing+1]))
   let f_unity = exp(ln(frequency[crossing]) + share * (ln(frequency[crossing+1]) - ln(frequency[crossing])))

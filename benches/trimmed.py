@@ -49,7 +49,7 @@ SAVED_CURRENT = re.compile(r"\$SAVE\(([^)]*)\)")
 
 
 # $DEV(path cell first second [source]) in a deck: the one MOS device of the cell with its drain
-# (or source) on first, its gate on second and, if given, its other end on source, or the one rppd between first and second, as an @n prefix for its
+# (or source) on first, its gate on second (* for any) and, if given, its other end on source, or the one rppd between first and second, as an @n prefix for its
 # parameters (e.g. $DEV(...)[vds]). Found by nets for the same reason as $IDS.
 DEVICE = re.compile(r"\$DEV\(([^)]*)\)")
 
@@ -62,7 +62,7 @@ def device_reference(netlist, argument):
         if len(words) >= 6 and re.fullmatch(r"sg13_(lv|hv)_(nmos|pmos)", words[5]):
             # extraction may write a device's drain and source either way round
             drain, gate, other = words[1:4]
-            if gate != second or first not in (drain, other):
+            if second not in ("*", gate) or first not in (drain, other):
                 continue
             if not source or source[0] == (other if first == drain else drain):
                 found.append(f"@n.{path}.{words[0]}.n{words[5]}")

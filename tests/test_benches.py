@@ -382,6 +382,7 @@ X70 srg srv VSS rppd l=2u w=1u b=0
     assert "let a = @n.xrx.xgm.x5.nsg13_lv_nmos[vds]" in text
     assert "let b = @n.xrx.xgm.x57.nsg13_lv_nmos[vds]" in text
     assert "alter @n.xrx.xgm.x70.nr1[m] = 1e-9" in text
+    assert trimmed.device_reference(cells, "xrx.xgm umara_gm qtp * vdd") == "@n.xrx.xgm.x57.nsg13_lv_nmos"
     with pytest.raises(spice.SimError):
         trimmed.device_reference(cells, "xrx.xgm umara_gm vdd vmid")
 
