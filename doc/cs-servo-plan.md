@@ -1,4 +1,4 @@
-# P-bias servo for the CS balance (plan, not built)
+# P-bias servo for the CS balance (plan, reviewed and built with the five fixes of its review)
 
 A replica of the CS halves sits beside the bias diodes in umara_gm, biased from BN and BP like the main
 devices. A small OTA holds the replica's drain node at the IF common mode reference by trimming the two
@@ -110,3 +110,25 @@ the pairs (the halves of each tail that do not pass through a diode, and the N f
 is about 0.65 mW, so the power at tt goes from 16.93 to about 17.6 mW. In umara_gm the replica's 16 fingers go beside XMDN and XMDP, the
 OTA's 14 small devices into the bias rows, and the 3 pF (about 45 um square) into the capacitor row.
 umara_gm, umara_ifload and umara_rx each gain the port VREFS.
+
+## As built
+
+The review found five faults, and the servo was built with each fix. The record "CS N to P balance
+against the CMFB margin" gives the figures.
+
+| Fix | As built |
+|---|---|
+| Start-up | XCSRV goes from SRV to VMID, and the preset XMSPS holds SRV on VMID in power-down, so the pairs start balanced |
+| P correction in triode | XMQA feeds a PMOS diode (XMQPD), mirrored into an NMOS diode (XMQND) at about 0.4 V, mirrored 1:1 into BP (XMQNM) |
+| Range | 90 uA tails, 45 uA a side at balance; the feed-forward mirrors are 237.5 uA (XMPXS) and 162.5 uA (XMNXS) |
+| Residual | VCMREF is the port, and both OTA inputs are shifted inside umara_gm by matched 20 kohm resistors and sinks from NX, each shift current returned at its top node |
+| Decks | the servo deck at the fused codes, the shares and saturation margins in the cmfb deck, both pair gates in the dummy load |
+
+Further departures from the table above came out of the runs. The pairs' tails mirror a diode of
+their own at a sixth of the NX density (XMQTD), because at the NX density they had 8 to 42 mV of
+saturation margin. The capacitor is 5 pF, as 3 pF left 59 degrees of margin at ff_hot. The pairs
+sit near 39% of their tails at tt, with feed-forward mirrors of 235 uA (XMPXS) and 165 uA (XMNXS),
+because ss_hot needs about 25% more of each tail than tt. The wide pairs and mirrors leaked 4 uA at
+ff_hot in power-down, so the pairs' VDD-side drains and the P fold sit on headers that open with EN
+low, and XMQNM reaches BP through a series switch. The loop gain is taken between SRG - VMID and
+SRV - VMID, because VMID carries the OTA's current through its own resistance.

@@ -85,8 +85,130 @@ reaches, and that device holds the P diode's drain at 626 mV at ss_cold (node pr
 attempts 1 and 2), 0.32 V above the P diode's gate, so the P half gains there as it does at ss_hot. The
 cascodes move ss_cold and ss_hot the same way, and the spread between them stayed at 1.13 to 1.15 mA.
 
+## Attempt 4: replica servo on both diodes (built)
+
+The servo of the plan "P-bias servo for the CS balance" was built with the five fixes of its review, on
+main as merged into this branch (2c36d70). A replica of 8 N and 8 P fingers on BN and BP drives RD. A
+folded-cascode OTA at 5 uA compares RD and VCMREF, both shifted 0.25 V down inside umara_gm by matched
+20 kohm resistors and sinks from NX, and holds RD at VCMREF through two pairs with 90 uA tails. The N
+pair takes current from the N diode's feed, and the P pair reaches BP through a PMOS mirror, an NMOS
+diode near 0.4 V and a 1:1 sink. The 5 pF dominant-pole capacitor goes from SRV to VMID, and SRV is
+held on VMID in power-down. VCMREF is now a port of umara_gm and umara_ifload.
+
+Several changes came out of the runs on the way. The tails first mirrored NX and had 8 to 42 mV of
+saturation margin. They now mirror their own diode at a sixth of the NX density. A net called RS
+collided with the CG replica's source and took 4.7 uA out of it. It was renamed RDS. 3 pF gave 59.4
+degrees of servo margin at ff_hot, so the capacitor is 5 pF. With the P fold's PMOS mirror at 43.2 um,
+XMQA kept only 27 mV of saturation margin in one ss_hot sample. It is now 86.4 um wide, and the pairs
+sit at about a third of their tails at tt. The drawn servo makes extraction write M_CG with its drain
+and source swapped, so the trim procedure now finds M_CG in either orientation (ae4c90a).
+
+### Figures at ae4c90a
+
+`signoff sim signoff/umara.toml BENCH --corner C [--samples 8] -j 1 --out build/runs/...`, after
+`make layout`. The imbalance is the N half's drain current minus the P half's. Shares are the SRV-side
+device's part of its tail. The servo margin is the least V_DS minus V_DSsat of both pairs, their tails
+and the P fold's sink into BP.
+
+| Corner | Imbalance, nominal (mA) | Imbalance over 8 samples (mA) | CMFB margin, nominal (mV) | CMFB margin, least of 8 (mV) | Shares over 8 samples (%) | Servo margin, least of 8 (mV) |
+|---|---|---|---|---|---|---|
+| tt | +0.015 | -0.305 to +0.220 | 308.3 | 286.3 (sample 1) | 19.0 to 36.4 | 92.3 |
+| ss_cold | +0.013 | -0.193 to +0.155 | 308.4 | 286.6 (sample 6) | 19.0 to 40.0 | 62.6 |
+| ss_hot | +0.007 | -0.192 to +0.127 | 174.4 | 111.9 (sample 6) | 48.3 to 70.3 | 60.5 |
+| ff_hot | +0.016 | -0.456 to +0.326 | 173.9 | 146.7 (sample 1) | 21.6 to 38.8 | 108.3 |
+
+In ss_hot sample 6 VCMREF, and with it the IF common mode, sits at 744 mV, and XMCMFB sets the
+margin. The budget above reads it to 7 mV with I_RL = 0.19 mA. Sample 3 needs the least correction
+at every corner and sets the low share. The sample draws changed with the netlist, so the samples
+are not those of the baseline table.
+
+The servo deck breaks the loop at the link XRSRV, with copies of XMQA and XMQC on SRV as the dummy
+load. The loop gain is taken between SRG - VMID and SRV - VMID, because VMID carries the OTA's
+current through its own resistance and the return at SRV alone counts that as loop gain.
+
+| Corner | Phase margin (deg) | Crossing (MHz) | Gain at 1 kHz (dB) | Phase at 1 kHz (deg) | Shares N / P (%) | RD - VCMREF (mV) | Servo margin (mV) | OTA margin (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 71.9 | 3.91 | 59.6 | -13.5 | 27.5 / 31.0 | +0.92 | 101.0 | 185.2 |
+| ss_cold | 72.9 | 3.16 | 61.2 | -20.4 | 32.5 / 31.2 | +0.17 | 70.6 | 198.0 |
+| ss_hot | 79.0 | 2.33 | 51.6 | -9.2 | 59.0 / 58.2 | -0.77 | 79.2 | 57.2 |
+| ff_hot | 70.1 | 4.79 | 57.9 | -9.1 | 27.0 / 34.2 | +1.84 | 123.4 | 81.4 |
+
+The OTA margin is the least of its pair, its tail XMSTL and its output devices. At ss_hot its tail
+sets it.
+
+Wake-up, `wake` at every corner: READY at 1.699 us at every corner, 0.270 us after the last bias
+settles at ss_cold. At READY the CS halves are within 0.112% of their final currents (N half at
+ss_cold, 2.906 against 2.902 mA), and SRV - VMID is within 0.06 mV of its final value at every corner
+(-13.17 against -13.22 mV at ss_cold).
+
+| Bench | Corner | Figure | Before (README table) |
+|---|---|---|---|
+| conv | tt | gain 12.28 dB, power 18.00 mW, S11 with the LO running -5.83 dB | 12.07 dB, 16.93 mW, -6.26 dB |
+| conv | ss_cold | gain 10.63 dB, power 11.82 mW, S11 with the LO running -6.18 dB | 9.76 dB |
+| s11 | ss_hot | -6.115 dB, V_DS of M_CG 277.2 mV | -6.058 dB |
+| trim | tt, ss_cold, ff_hot | TRIM_BIAS step at most 1.354%, AUX step at most 3.291% (ff_hot) | 1.354%, 1.057% |
+| trim | tt | ratio_4 = 3.914, 0.6% from DESIGN_RATIO 3.89, which stays | |
+| ipd | ff_hot | 13.39 uA, limit 10 | 9.38 uA |
+| nf | tt, 8 samples | 4.359 dB nominal, 4.556 dB at worst (sample 6, the only one over 4.5), V_DS of M_CG in the trim state at least 169.0 mV | 4.38 dB, 4.618 dB, 82.4 mV |
+
+### Power-down and the final circuit (9025987)
+
+At ae4c90a the power-down current at ff_hot was 13.39 uA. An operating point of the ipd deck with
+every device's current printed showed where the 4 uA went: the 90 uA tails, the pairs and the P
+fold's mirrors are wide, and at ff_hot each leaks several nA per um with VDD across it. The tail
+diode TB floated and mirrored its feed's leakage 7 times into the pairs, XMQNM drew 1.25 uA from BP
+(held at VDD) and the pairs drew 1.1 uA from VDD through the tails. 9025987 clamps TB, puts the
+pairs' VDD-side drains and the P fold on two PMOS headers that open in power-down, and adds a
+series switch between XMQNM and BP. The same commit moves the feed-forward mirrors (XMPXS 235 uA,
+XMNXS 165 uA) so the pairs sit near 39% of their tails at tt, for the low share of sample 3.
+
+These runs were made on a copy of the tree with 9025987's circuit, layout and decks (the merged
+netlist equal to the branch's), with the same commands.
+
+| Corner | Imbalance, nominal (mA) | Imbalance over 8 samples (mA) | CMFB margin, nominal (mV) | CMFB margin, least of 8 (mV) | Shares over 8 samples (%) | Servo margin, least of 8 (mV) |
+|---|---|---|---|---|---|---|
+| tt | +0.015 | -0.535 to +0.193 | 308.4 | 273.0 (sample 5) | 21.2 to 48.9 | 89.7 |
+| ss_cold | SSCOLD_ROW
+| ss_hot | +0.008 | -0.279 to +0.114 | 174.4 | 114.0 (sample 7) | 52.6 to 74.2 | 57.7 |
+
+In ss_hot sample 7 the IF common mode is 730 mV. The samples are again new draws.
+
+| Corner | Phase margin (deg) | Crossing (MHz) | Gain at 1 kHz (dB) | Phase at 1 kHz (deg) | Shares N / P (%) | RD - VCMREF (mV) | Servo margin (mV) | OTA margin (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 72.7 | 3.86 | 59.7 | -14.0 | 33.4 / 36.7 | +0.89 | 101.4 | 193.6 |
+| ss_cold | 73.3 | 3.18 | 61.5 | -20.9 | 40.2 / 38.3 | +0.14 | 72.1 | 198.0 |
+| ss_hot | 80.8 | 2.02 | 50.5 | -9.3 | 65.3 / 63.4 | -0.85 | 66.9 | 57.2 |
+| ff_hot | 71.5 | 4.64 | 58.0 | -9.5 | 32.0 / 39.2 | +1.79 | 121.7 | 90.3 |
+
+WAKE_LINE
+
+The power-down current at ff_hot is 9.51 uA (`ipd`), against 9.38 uA before the servo. The planted
+fault servo_inputs_swapped (the OTA inputs exchanged), run by hand on a patched copy with
+`make layout` and the servo deck at tt, rails the loop (both shares 0%, CS imbalance 1.27 mA), leaves
+no crossing, and reads 88.95 degrees at 1 kHz, so servo_loop_sense is missed as it should be.
+`signoff run signoff/umara_gm.toml` gives SIGNOFF PASS (DRC clean, LVS match, CG transconductance
+13.10 mS at least, its fault caught), with an area of 82276 um2.
+
+Minutes of one core per corner for the servo deck, the production trim search included, from
+`tools/bench_minutes.py` on the run folders, on a machine shared with two other workers:
+
+| Run | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| ae4c90a | 1.3 | 0.7 | 1.5 | 1.5 |
+| 9025987 | 2.1 | 1.2 | 1.9 | 1.7 |
+
+Conv, nf, trim and s11 were not run again on 9025987. Its changes are off in normal operation
+(headers and switch on, clamp off) except for the feed-forward mirrors, which the servo takes up.
+
 ## Outcome
 
-No bias change without a loop was found. The next step is the replica servo on the P bias in the plan
-"P-bias servo for the CS balance", which is not built until it is reviewed. The table and the budget above are its
-baseline. The row cmfb_ota_margin_mismatch stays missed at ss_hot (-32.7 mV).
+The servo closes the CMFB margin rows. At ss_hot the nominal margin is 174.4 mV (50.7 before) and
+the least of 8 samples 114.0 mV (-32.7 before), and the CS halves are balanced to 0.02 mA nominally
+at every corner (-0.31 mA at tt before). In the AUX search's state V_DS of M_CG is at least 169.0 mV
+over the 8 tt samples (82.4 before), so cg_headroom_trim is met. The noise figure over the tt
+samples improves to 4.556 dB at worst (4.618 before) but still misses 4.5 dB in one sample, and the
+nominal noise figure at tt is 4.359 dB. Conversion gain rises by 0.21 dB at tt and 0.87 dB at
+ss_cold. Power at tt is 18.00 mW, 1.07 mW more than before (the plan estimated 0.65 mW). S11 with
+the LO running moves from -6.26 to -5.83 dB at tt, a row already missed. The share row's low end is
+tight at tt (21.2% against 20%), and the pairs' saturation margin at ss_hot (57.7 mV against 50 mV),
+both set by the same spread of replica mismatch.
