@@ -168,7 +168,7 @@ netlist equal to the branch's), with the same commands.
 | Corner | Imbalance, nominal (mA) | Imbalance over 8 samples (mA) | CMFB margin, nominal (mV) | CMFB margin, least of 8 (mV) | Shares over 8 samples (%) | Servo margin, least of 8 (mV) |
 |---|---|---|---|---|---|---|
 | tt | +0.015 | -0.535 to +0.193 | 308.4 | 273.0 (sample 5) | 21.2 to 48.9 | 89.7 |
-| ss_cold | SSCOLD_ROW
+| ss_cold | +0.013 | -0.358 to +0.117 | 308.4 | 281.3 (sample 8) | 23.6 to 47.8 | 58.4 |
 | ss_hot | +0.008 | -0.279 to +0.114 | 174.4 | 114.0 (sample 7) | 52.6 to 74.2 | 57.7 |
 
 In ss_hot sample 7 the IF common mode is 730 mV. The samples are again new draws.
@@ -180,7 +180,14 @@ In ss_hot sample 7 the IF common mode is 730 mV. The samples are again new draws
 | ss_hot | 80.8 | 2.02 | 50.5 | -9.3 | 65.3 / 63.4 | -0.85 | 66.9 | 57.2 |
 | ff_hot | 71.5 | 4.64 | 58.0 | -9.5 | 32.0 / 39.2 | +1.79 | 121.7 | 90.3 |
 
-WAKE_LINE
+Wake-up, with READY at 1.699 us after the release at every corner:
+
+| Corner | N half at READY / final (mA) | P half at READY / final (mA) | Worse error at READY (%) | SRV - VMID at READY / final (mV) | READY after settling (us) |
+|---|---|---|---|---|---|
+| tt | 4.3303 / 4.3297 | 4.3140 / 4.3143 | 0.013 | -15.62 / -15.63 | 0.442 |
+| ss_cold | 2.8961 / 2.8929 | 2.8786 / 2.8797 | 0.112 | -4.36 / -4.41 | 0.269 |
+| ss_hot | 5.2105 / 5.2092 | 5.2017 / 5.2016 | 0.024 | 55.67 / 55.63 | 0.391 |
+| ff_hot | 6.4184 / 6.4183 | 6.4018 / 6.4019 | 0.001 | -21.65 / -21.65 | 0.576 |
 
 The power-down current at ff_hot is 9.51 uA (`ipd`), against 9.38 uA before the servo. The planted
 fault servo_inputs_swapped (the OTA inputs exchanged), run by hand on a patched copy with
@@ -210,5 +217,5 @@ samples improves to 4.556 dB at worst (4.618 before) but still misses 4.5 dB in 
 nominal noise figure at tt is 4.359 dB. Conversion gain rises by 0.21 dB at tt and 0.87 dB at
 ss_cold. Power at tt is 18.00 mW, 1.07 mW more than before (the plan estimated 0.65 mW). S11 with
 the LO running moves from -6.26 to -5.83 dB at tt, a row already missed. The share row's low end is
-tight at tt (21.2% against 20%), and the pairs' saturation margin at ss_hot (57.7 mV against 50 mV),
-both set by the same spread of replica mismatch.
+tight at tt (21.2% against 20%), and the pairs' saturation margin at ss_hot and ss_cold (57.7 and
+58.4 mV against 50 mV), both set by the same spread of replica mismatch.
