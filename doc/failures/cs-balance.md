@@ -162,8 +162,8 @@ pairs' VDD-side drains and the P fold on two PMOS headers that open in power-dow
 series switch between XMQNM and BP. The same commit moves the feed-forward mirrors (XMPXS 235 uA,
 XMNXS 165 uA) so the pairs sit near 39% of their tails at tt, for the low share of sample 3.
 
-These runs were made on a copy of the tree with 9025987's circuit, layout and decks (the merged
-netlist equal to the branch's), with the same commands.
+These runs were made on a copy of the tree with 9025987's circuit and layout and the decks of
+efeeb15 (the merged netlist equal to the branch's), with the same commands.
 
 | Corner | Imbalance, nominal (mA) | Imbalance over 8 samples (mA) | CMFB margin, nominal (mV) | CMFB margin, least of 8 (mV) | Shares over 8 samples (%) | Servo margin, least of 8 (mV) |
 |---|---|---|---|---|---|---|
