@@ -90,6 +90,22 @@ def test_trim_rows_hold_the_procedure_limits():
     assert rows["trim_aux_step"]["max"] == procedure.AUX_LIMIT_PCT
 
 
+def test_cs_side_current_follows_the_phases_held_high():
+    # VL 0.5 V; IFIN 0.42 V takes 0.1 mA from its R_L and 1 uA from IFIP at 0.44 V, IFQN 0.46 V
+    # takes 0.05 mA and -1 uA from IFQP at 0.44 V
+    volts = {"xrx.xifload.vl": 0.5, "ifip": 0.44, "ifin": 0.42, "ifqp": 0.44, "ifqn": 0.46}
+
+    def evaluate(expression):
+        return eval(re.sub(r"v\(([\w.]+)\)", lambda m: repr(volts[m.group(1)]), expression))
+
+    assert evaluate(procedure.cs_side_current(("loip",))) == pytest.approx(0.101e-3)
+    assert evaluate(procedure.cs_side_current(("loip", "loqp"))) == pytest.approx(0.150e-3)
+    # GIN ties XCS to IFIP instead: 0.075 mA from R_L and -1 uA towards IFIN
+    assert evaluate(procedure.cs_side_current(("loin",))) == pytest.approx(0.074e-3)
+    with pytest.raises(KeyError):
+        procedure.cs_side_current(("lo",))
+
+
 def test_cg_device_schematic_and_extracted():
     schematic = """.subckt umara_quad XCG XCS
 XM1 XCG VGC RFIN VSS sg13_lv_nmos w=1u l=0.13u

@@ -127,6 +127,20 @@ def cg_device(netlist):
     raise spice.SimError("no M_CG (XCG VGC RFIN sg13_lv_nmos) in umara_gm")
 
 
+# per LO phase, the IF node that its switch ties to XCS and the other end of that IF pair
+CS_SIDE = {"loip": ("ifin", "ifip"), "loin": ("ifip", "ifin"), "loqp": ("ifqn", "ifqp"), "loqn": ("ifqp", "ifqn")}
+
+
+def cs_side_current(high):
+    """ngspice expression for the DC current that the IF nodes tied to XCS by the phases in `high` give it.
+
+    Each node takes its R_L from VL and the 20 kohm load from the other end of its pair.
+    """
+    terms = [f"(v(xrx.xifload.vl) - v({node})) / {RL_NOMINAL} + (v({other}) - v({node})) / 20e3"
+             for node, other in (CS_SIDE[phase] for phase in high)]
+    return " + ".join(terms)
+
+
 def search_trim_bias(header, netlist, folder):
     """ITEST current in uA for every TRIM_BIAS code, at 27 C and 1.2 V."""
     head = at_conditions(header, TRIM_TEMP_C, TRIM_VDD_V)
@@ -154,8 +168,7 @@ def search_aux(header, netlist, folder, trim_code, design_ratio=None):
         steps.append(alter_codes("aux", code, 3, TRIM_VDD_V))
         steps.append("op")
         # DC current the quads carry out of the CS-side IF nodes into XCS: the CS imbalance
-        steps.append(f"let cs_imbalance = (2 * v(xrx.xifload.vl) - v(ifin) - v(ifqn)) / {RL_NOMINAL}"
-                     " + (v(ifip) - v(ifin) + v(ifqp) - v(ifqn)) / 20e3")
+        steps.append(f"let cs_imbalance = {cs_side_current(TRIM_STATE)}")
         steps.append(f"let cs_imbalance_ma = cs_imbalance * 1000\necho \"imbalance_{code} = $&cs_imbalance_ma\"")
         steps.append(f"let vds_cg_mv = (v(xrx.xcg) - v(pad)) * 1000\necho \"vds_cg_{code} = $&vds_cg_mv\"")
         steps.append(f"let sat_cg_mv = 1000 * (abs(@n.xrx.xgm.{cg}.nsg13_lv_nmos[vds])"

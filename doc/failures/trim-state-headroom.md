@@ -95,6 +95,12 @@ Per sample in attempt 5 (GIP alone, AUX search at 27 C and 1.2 V, imbalance N le
 | 7 | 3 | 140.0 | -0.037 | 4.372 |
 | 8 | 4 | 180.4 | -0.135 | 4.333 |
 
+The imbalance column of attempt 5 was read by the search's CS-side sum of attempts 2 to 4,
+which also counted IFQN. With GIP alone IFQN carries only the current that the CMFB sense
+draws, so each figure is about 0.003 mA above what the search now reads from IFIN alone (at tt
+on the nominal part -0.0570 mA before, -0.0598 mA after, `signoff sim` of trim at tt); the
+codes, the ratios and V_DS of M_CG did not move.
+
 ## Status
 
 Not fixed. noise_figure_mismatch and cg_headroom_trim stand on the pending list with
