@@ -67,7 +67,6 @@ ROWS = [
 ]
 # the caps in a row over everything
 CAP_ROW = ["XCCN", "XCCP", "XCDEC", "XCPB"]
-SLICE_CAPS = []
 
 
 def cuts(cell, layer, x1, x2, y1, y2, size, pitch):
@@ -315,30 +314,11 @@ x, y = 0.0, top_of_rows + MARGIN + 1.2 + STACK + 1.2
 for name in CAP_ROW:
     x, _ = place_cap(name, x, y)
 
-resistors = rows[-1]
-band = (resistors["zero"] - resistors["reach"] + 0.6, resistors["zero"] + resistors["high"] - 0.6)
-x = 0.0
-for column in SLICE_CAPS:
-    y = band[0]
-    for name in column:
-        _, y = place_cap(name, x, y)
-    assert y - CAP_GAP <= band[1], f"the {column} column is taller than the resistor row"
-    x += max(devices[name]["w"] for name in column) + CAP_GAP
-assert x - CAP_GAP + 2 <= resistors["left"], "the slice caps reach the resistors"
-
-# Every RFIN top plate on one TopMetal1 net: a bar along the bottom of the cap row, and from
-# each slice cap a bar up to the cap row
+# Every RFIN top plate on one TopMetal1 net: a bar along the bottom of the cap row
 rfin_caps = [name for name in caps if devices[name]["nets"][0] == "RFIN"]
 group = [caps[name] for name in CAP_ROW if name in rfin_caps]
 (x1, row_y, _, _), (x2, _, w2, _) = group[0], group[-1]
 rect(top, TOPMETAL1, x1 + 0.17, x2 + w2 - 0.17, row_y + 0.17, row_y + 3.17)
-rfin_bars = []
-for column in SLICE_CAPS:
-    for name in column:
-        x, y, w, _ = caps[name]
-        assert name in rfin_caps and any(cx + 2 <= x + w / 2 <= cx + cw - 2 for cx, _, cw, _ in group)
-        rect(top, TOPMETAL1, x + w / 2 - 1.5, x + w / 2 + 1.5, y + 1.0, row_y + 3.0)
-        rfin_bars.append(x + w / 2)
 
 # pin positions by net, and the cap plates that spines must reach
 pins_x = {}
@@ -357,9 +337,6 @@ def top_pad(net, name):
     """TopMetal1 from the top plate down to a Metal5 pad, and vias down to a Metal3 spine."""
     x, y, w, _ = caps[name]
     centre = clamp(statistics.median(pins_x[net]), x + STACK / 2 + 0.5, x + w - STACK / 2 - 0.5)
-    # RFIN comes down inside a slice cap's bar rather than leave a notch beside it
-    if net == "RFIN":
-        centre = next((bar for bar in rfin_bars if abs(bar - centre) < 1.5 + STACK / 2 + 1.64), centre)
     pad = (centre - STACK / 2, centre + STACK / 2, y - 1.2 - STACK, y - 1.2)
     fixed[net] = pad
     via_stack(top, *pad, [METAL3, VIA3, METAL4, VIA4, METAL5])
