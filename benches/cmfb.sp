@@ -62,8 +62,8 @@ echo "sat_margin_cmfb_mv = $&sat_margin_cmfb_mv"
 echo "ota_sat_margin_mv = $&ota_sat_margin_mv"
 
 * CS balance and the currents at VL
-let i_csn_ma = 1000 * $IDS(xrx.xgm umara_gm xcs gn g0n g1n g2n)
-let i_csp_ma = 1000 * $IDS(xrx.xgm umara_gm xcs gp g0p g1p g2p)
+let i_csn_ma = 1000 * $IDS(xrx.xgm umara_gm xcs gn)
+let i_csp_ma = 1000 * $IDS(xrx.xgm umara_gm xcs gp)
 let cs_imbalance_ma = i_csn_ma - i_csp_ma
 let i_cmfb_ma = 1000 * abs(@n.xrx.xifload.xmcmfb.nsg13_lv_pmos[ids])
 let i_sink_ma = 1000 * abs(@n.xrx.xifload.xmsink.nsg13_lv_nmos[ids])
