@@ -51,7 +51,12 @@ against its own receiver transient. In that run:
   CPU-minutes.
 
 The commits after d5a3189 change records, the design review and the layout
-plot only.
+plot, and three mends that leave the rows as they were: the AUX search sums the
+CS imbalance over the nodes its state ties to XCS (a printed figure moves by
+0.003 mA), the layout script loses its empty slice-capacitor code (the GDS is
+identical), and the cmfb deck reads the CS halves on GN and GP alone. A second
+clean-clone CI run, of 3b02f4b, exited 0 with the same table in 1020 s and 97
+CPU-minutes (SIGNOFF OPEN, the drawn blocks PASS, pytest 195 passed).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -194,10 +199,10 @@ It draws both drawn blocks into `build/layout/`, extracts them with Magic
 through `signoff extract` and merges the parallel fingers of each device into
 one instance (`build/merged/`, about 10 s), then runs `signoff sim` of conv at
 tt: the production trim search and a 140 ns transient with the LO running, 10
-to 12 minutes of one core. On a fresh clone of commit 1b6fb58 with an empty
+to 12 minutes of one core. On a fresh clone of commit 3b02f4b with an empty
 HOME and a new Python environment with none of the packages, `make sim` took
-600 s, pip included, and printed 12.075 dB of gain, 0.012 degrees of
-quadrature error and 16.933 mW. `signoff sim` exits with status 1 when any row
+607 s, after `make test` had installed them, and printed 12.075 dB of gain,
+0.0142 degrees of quadrature error and 16.847 mW. `signoff sim` exits with status 1 when any row
 misses its limit, whether or not it is pending, so make ends with "Error 1" as
 long as the conversion gain and S11 with the LO running are missed at tt. The
 kit's PCell library warns there that the Python package psutil is missing; it
@@ -208,8 +213,8 @@ Run the tests:
 
     make test
 
-On a fresh clone of commit 1b6fb58 with an empty HOME and a new Python
-environment, it took 116 s, pip included, and pytest passed 187 tests in 72 s.
+On a fresh clone of commit 3b02f4b with an empty HOME and a new Python
+environment, it took 76 s, pip included, and pytest passed 195 tests in 48 s.
 
 Draw the switching quads and the transconductor into `build/layout/` (`make
 gds`), and with `make layout` extract and merge them for the receiver benches;

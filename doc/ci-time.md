@@ -26,8 +26,9 @@ reran the whole model bench, with its own receiver transient, at every corner.
 | CI, clean clone, empty HOME | 32f9835 | 1168 s | no circuit changed, 8 more tests; 7135 s of CPU time (118 CPU-minutes) on 8 cores; SIGNOFF OPEN, exit 0 |
 | CI, clean clone, empty HOME | 1b6fb58 | 1263 s | the nf bench's noise figure through a shared helper, same figures; 7623 s of CPU time (127 CPU-minutes) on 8 cores; SIGNOFF OPEN, exit 0 |
 | CI, clean clone, empty HOME | d5a3189 | 1091 s | the AUX slices folded onto the CS gate nets, fewer devices in the merged umara_gm; 6670 s of CPU time (111 CPU-minutes) on 8 cores; SIGNOFF OPEN, exit 0 (README, Results) |
+| CI, clean clone, empty HOME | 3b02f4b | 1020 s | three mends that leave the rows as they were, same table; 5839 s of CPU time (97 CPU-minutes) on 8 cores; SIGNOFF OPEN, exit 0 |
 
-On a 2-core machine the 111 to 127 CPU-minutes of these runs would take at least 56 to 64
+On a 2-core machine the 97 to 127 CPU-minutes of these runs would take at least 49 to 64
 minutes, inside the 120-minute landing limit. The longest single runs are conv's, 9.1 to 10.9
 minutes of one core a corner in the run of 1b6fb58.
 
