@@ -149,7 +149,7 @@ def allowed_capacitance(conductance, omega, limit_db=-8.0):
     return math.sqrt(max(-c / a, 0)) / omega
 
 
-def table(values, omega, gm):
+def table(values, omega):
     rows = []
 
     def add(label, y_built, y_grounded=None):
@@ -200,7 +200,7 @@ def main(argv):
     values = spice.run(trimmed.trimmed_deck(deck, header, netlist, codes), folder, "s11_breakdown")
 
     omega = 2 * math.pi * args.freq
-    rows = table(values, omega, args.gm)
+    rows = table(values, omega)
     y_in = admittance(values, "yin_built")
     print(f"{args.gm} umara_gm at {args.corner}, {args.freq / 1e9:g} GHz, trim {codes['trim_code']}, "
           f"AUX {codes['aux_code']}: S11 {values['s11_db_built']:.2f} dB, "
