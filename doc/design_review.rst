@@ -11,7 +11,7 @@ built. DR35 to DR42 come from the review of the second interface. Its short
 runs found no way that clears the bar to build, so none was built, and those
 rows are covered by the runs and tables in
 doc/failures/transconductor-isolation.md (`make interface` on commit 00220eb).
-DR43, DR46 and DR47 come from a review of the as-built receiver and of the
+DR43, DR44, DR46 and DR47 come from a review of the as-built receiver and of the
 records of its missed rows. SA1 to SA4 come from the review of a balance servo
 sensed at the IF loads, which was not built (doc/failures/cs-balance-servo.md),
 and SR1 to SR5 from the review of the replica servo on the CS bias diodes, which
@@ -384,6 +384,13 @@ use.
      - own row cg_headroom_trim (V_DS of M_CG in the search's state at the
        fused code, at least 120 mV over 8 tt samples, pending) and
        noise_figure_mismatch; doc/failures/trim-state-headroom.md
+   * - DR44
+     - Review: PD alone clears the sequencer, so a power-up with PD low can
+       leave READY high with the core off.
+     - serious
+     - The datasheet requires PD high while VDD comes up. No power-on clear
+       is built.
+     - none; the bench from every register state is not built
    * - DR46
      - Review: with the CG matched, the channel noise gives F - 1 of gamma
        T/T0 whatever the CS to CG ratio, and the passive quads cap the gain

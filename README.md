@@ -98,16 +98,17 @@ CPU-minutes (SIGNOFF OPEN, the drawn blocks PASS, pytest 195 passed).
 | AUX step: IFIN over IFIP with GIP high at 100 MHz at the chosen code against the design ratio | at most 4 | 1.0249 | % | tt | 0.0577 | 1.0249 | met on the schematic |
 | Reference current step per TRIM_BIAS LSB at the chosen code, every corner; a residual of half a step stays under 2% | at most 4 | 3.3192 | % | ss_cold | 2.8316 | 3.3192 | met on the schematic (stretch) |
 
-At tt the receiver converts 2.41 GHz to I and Q at 10 MHz with 12.1 dB of
-gain and 0.014 degrees of quadrature error, a noise figure of 4.34 dB after
-trim, S11 of -8.22 dB and 16.8 mW. Conversion gain and the noise figure at 105 C
-are out of reach (below). Static S11 at ss_hot and ss_cold, S11 with the LO
-running, the noise figure in three of the 8 tt mismatch samples and V_DS of M_CG
-in the AUX search's state in the same three samples are not met. The receiver
-model's gain agrees with the transistors to within 0.99 dB at every corner,
-which holds its 1 dB row by 0.008 dB at ss_hot, and it gives an IIP3 of 9.7
-dBm or more (an estimate) and 3.4 dB or more of noise figure gained by the AUX
-path. The datasheet explains the misses under Known limitations.
+At tt the receiver converts 2.41 GHz to I and Q at 10 MHz with 12.1 dB of gain
+and 0.014 degrees of quadrature error, a noise figure of 4.34 dB after trim,
+S11 of -8.22 dB and 16.8 mW. Conversion gain and the noise figure at 105 C are
+out of reach (below). Static S11 at ss_hot and ss_cold, S11 with the LO
+running, the noise figure in three of the 8 tt mismatch samples and V_DS of
+M_CG in the AUX search's state in the same three samples are not met. The
+receiver model's gain agrees with the transistors to within 0.99 dB at every
+corner, which holds its 1 dB row by 0.008 dB at ss_hot, and its IIP3 of 9.7
+dBm or more lies far above a transistor two-tone run, and it gives 3.4 dB or
+more of noise figure gained by the AUX path. The datasheet explains the misses
+under Known limitations.
 
 Against the table of the CI run of 1b6fb58 (the README of 0acff7f), the input
 match change folded the six AUX slices onto the CS gate nets, switched at

@@ -18,7 +18,7 @@ of each IF pair in phase and cancels in the differential output.
 | TRIM3..TRIM0 | input | TRIM_BIAS, static from fuses, code 8 nominal |
 | AUX2..AUX0 | input | CS gain trim, static from fuses, code 4 nominal |
 | ITEST | output | 1:1 copy of the reference current, held at 0.6 V by the tester |
-| PD | input | power-down, active high, asynchronous |
+| PD | input | power-down, active high, asynchronous; must be high while VDD comes up |
 | CLK | input | 16 MHz sequencer clock, runs in power-down |
 | READY | output | high once the receiver has settled after PD falls |
 | VDD, VSS | supply | 1.08 to 1.32 V |
@@ -45,7 +45,9 @@ current stops, the switch gates are held low and the IF outputs are pulled to
 VSS. When PD falls, two flip-flops synchronise the release to CLK, BIAS_EN
 rises, CORE_EN follows 8 cycles later and READY 18 cycles after that, 28
 cycles (1.75 us) after release. The wake bench checks that bias currents and
-the IF common mode are within 1% of final no later than READY.
+the IF common mode are within 1% of final no later than READY. PD must be high
+while VDD comes up. A power-up with PD low can leave READY high with the core
+off until PD is pulsed.
 
 The sequencer testbench (`python3 tb/run.py`) runs the RTL in Verilator against
 a cycle model of this sequence. It checks the outputs at every clock edge and
@@ -161,7 +163,8 @@ Its figures in the results table are labelled model. The noise figure with the L
 an estimate (it leaves out the noise that the switches fold down from the LO harmonics) and is
 printed beside the static one, not judged. IIP3 takes the CS stage's own third order at its
 operating point, without the distortion of the CS output under the XCS swing, so it is an
-estimate too.
+estimate too. A transistor two-tone run of the receiver gives an IIP3 far below the model's,
+so the model's IIP3 is not a figure of the macro.
 
 The first plot shows the model's gain and noise figure at tt against the AUX code and
 against g_CS off the trimmed value. Each AUX step moves the gain by 0.24 to 0.36 dB and
@@ -332,6 +335,7 @@ and stand on the pending list with their figures.
 - The receiver model meets its 1 dB row at ss_hot by 0.008 dB. Since the AUX
   slices share the CS gate nets, the transistors' gain at ss_hot rose by about
   0.7 dB and the model's by about 0.05 dB, for a reason not yet found.
-- The model's IIP3 leaves out the CS output's distortion under the XCS swing,
+- The model's IIP3 leaves out the CS output's distortion under the XCS swing
+  and lies far above a transistor two-tone run of the receiver,
   and the model reads one LO phase for all four; the own row lo_phase_balance
   bounds what that costs (doc/model.md, What the model leaves out).
