@@ -1,34 +1,25 @@
-cmfb: IF common-mode loop gain of the whole receiver, broken at the OTA output
+cmfb: IF common-mode loop of the whole receiver, margins and loop gain by double injection
 .include benches/rx_fixture.inc
 
 Vrf src 0 dc 0
 Vbias_en bias_en 0 {vdd}
 Vcore_en core_en 0 {vdd}
 
-* all four phases high, the running average
-Vlo lo 0 {vdd}
-Rloip lo loip 100
-Rloin lo loin 100
-Rloqp lo loqp 100
-Rloqn lo loqn 100
+* LO inputs, GIP's and the other three; all four high for the operating point
+Vlo_gip lo_gip 0 {vdd}
+Vlo_rest lo_rest 0 {vdd}
+Rloip lo_gip loip 100
+Rloin lo_rest loin 100
+Rloqp lo_rest loqp 100
+Rloqn lo_rest loqn 100
 
-* loop break
-* The link between the OTA output and the feedback PMOS gate is opened with
-* m = 1e-9 below. The inductor keeps the DC path and the capacitor drives the
-* gate from the AC source. XDUMMY, a copy of XMCMFB (keep the sizes equal)
-* whose drain follows VL, gives the OTA back its real load, Miller part
-* included (within 1.5 degrees of a two-injection measurement at tt and ff_hot).
-LBREAK xrx.xifload.ota xrx.xifload.gate 1e6
-CBREAK xrx.xifload.gate inject 1
-VINJECT inject 0 dc 0 ac 1
-XDUMMY dummy xrx.xifload.ota vdd vdd sg13_lv_pmos w=720u l=0.18u ng=480
-EDUMMY dummy 0 xrx.xifload.vl 0 1
+* loop probe
+* benches/cmfb.py moves the feedback PMOS gate onto gate_probe, so the probe
+* sits between the link (the loop's return) and the gate (its input).
+Vprobe xrx.xifload.gate xrx.xifload.gate_probe dc 0 ac 0
+Iprobe 0 xrx.xifload.gate dc 0 ac 0
 
 .control
-* The kit scales resistor mismatch with 1/sqrt(m), so at m = 1e-9 a mismatch
-* sample draws a negative length. We switch the link's own mismatch off first.
-alter @n.xrx.xifload.xrlink.nr1[sw_mman] = 0
-alter @n.xrx.xifload.xrlink.nr1[m] = 1e-9
 op
 
 * OTA output distance from the nearer rail
@@ -79,37 +70,27 @@ echo "v_ifcm_mv = $&v_ifcm_mv"
 echo "v_xcs_mv = $&v_xcs_mv"
 echo "v_cmref_mv = $&v_cmref_mv"
 
-ac dec 40 1k 20g
-let loop = -v(xrx.xifload.ota) / v(xrx.xifload.gate)
-let mag = abs(loop)
-let phase = cph(loop) * 180 / pi
-let points = length(mag)
-let k = 0
-let crossing = -1
-while k < points - 1
-  if mag[k] >= 1
-    if mag[k+1] < 1
-      let crossing = k
-      break
-    end
-  end
-  let k = k + 1
-end
-
-* no crossing means a loop that is railed, open or unstable, so no figure is printed
-if crossing < 0
-  let low_gain = mag[0]
-  echo "Error: the CMFB loop gain never crosses 0 dB (gain $&low_gain at 1 kHz)"
-else
-  let share = ln(mag[crossing]) / (ln(mag[crossing]) - ln(mag[crossing+1]))
-  let f_unity = exp(ln(frequency[crossing]) + share * (ln(frequency[crossing+1]) - ln(frequency[crossing])))
-  let phase_unity = phase[crossing] + share * (phase[crossing+1] - phase[crossing])
-  let phase_margin_deg = 180 + phase_unity
-  let f_unity_mhz = real(f_unity) / 1e6
-  let loop_gain_1khz_db = db(mag[0])
-  echo "phase_margin_deg = $&phase_margin_deg"
-  echo "f_unity_mhz = $&f_unity_mhz"
-  echo "loop_gain_1khz_db = $&loop_gain_1khz_db"
+* loop gain in three LO states
+* A voltage injection, then a current injection at the probe; benches/cmfb.py
+* combines the two. The LO inputs stay low at every wake-up until the LO starts,
+* and with every switch open the IF common mode loses the transconductor's low
+* impedance, so that state has the most loop gain.
+set supply = "$&supply"
+set states = ( high gip low )
+set gip_levels = ( $supply $supply 0 )
+set rest_levels = ( $supply 0 0 )
+foreach k 1 2 3
+  set state = $states[$k]
+  alter @vlo_gip[dc] = $gip_levels[$k]
+  alter @vlo_rest[dc] = $rest_levels[$k]
+  alter @vprobe[acmag] = 1
+  alter @iprobe[acmag] = 0
+  ac dec 40 1k 10g
+  wrdata cmfb_{$state}_v.dat real(v(xrx.xifload.gate)) imag(v(xrx.xifload.gate)) real(v(xrx.xifload.gate_probe)) imag(v(xrx.xifload.gate_probe))
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 40 1k 10g
+  wrdata cmfb_{$state}_i.dat real(vprobe#branch) imag(vprobe#branch)
 end
 .endc
 

@@ -30,7 +30,7 @@ def summed_current(netlist, argument):
     terms = []
     for line in spice.cell_lines(netlist, cell):
         words = line.lower().split()
-        if len(words) < 6 or not re.fullmatch(r"sg13_(lv|hv)_(nmos|pmos)", words[5]):
+        if len(words) < 6 or not spice.MOS.fullmatch(words[5]):
             continue
         name, drain, gate, source = words[:4]
         if net in (drain, source) and gate in gates:

@@ -81,7 +81,7 @@ XCC OTA CZ cap_cmim w=36.6u l=36.6u                        ; 2 pF
 XRZ CZ VDD VSS rppd w=0.5u l=15.5u                         ; 8 kohm
 
 * feedback PMOS
-* The cmfb bench opens the loop here by scaling the link's m to 1e-9.
+* The cmfb bench probes the loop between the link and the gate.
 XRLINK OTA GATE VSS rppd w=1u l=2u                         ; 580 ohm link
 XMCMFB VL GATE VDD VDD sg13_lv_pmos w=720u l=0.18u ng=480  ; wide for its V_DSsat: at ss_hot it carries about 2 mA with 0.26 V across it, where 576 um left 49 mV of margin
 

@@ -379,6 +379,27 @@ X63 XCS g1n cap_cmim l=20u w=20u
         trimmed.summed_current(cells, "xrx.xgm umara_gm xcs g2n")
 
 
+def test_move_gate_moves_only_the_cell_gates_on_the_net():
+    cells = """.subckt other VL GATE VDD
+XMA VL GATE VDD VDD sg13_lv_pmos w=1u l=0.13u
+.ends
+.subckt umara_ifload VL GATE OTA VDD VSS
+XRLINK OTA GATE VSS rppd w=1u l=2u
+XMCMFB VL GATE VDD VDD sg13_lv_pmos w=720u l=0.18u ng=480  ; wide
+XMGATE GATE OTA VDD VDD sg13_lv_pmos w=1u l=1u
+.ends
+"""
+    moved = spice.move_gate(cells, "umara_ifload", "gate", "gate_probe")
+    assert "XMCMFB VL gate_probe VDD VDD sg13_lv_pmos w=720u l=0.18u ng=480  ; wide" in moved
+    assert "XMA VL GATE VDD VDD" in moved
+    assert "XRLINK OTA GATE VSS" in moved
+    assert "XMGATE GATE OTA VDD" in moved
+    with pytest.raises(spice.SimError):
+        spice.move_gate(cells, "umara_ifload", "vl", "vl_probe")
+    with pytest.raises(spice.SimError):
+        spice.move_gate(cells, "umara_bias", "gate", "gate_probe")
+
+
 def test_wake_main_needs_supply(tmp_path, monkeypatch):
     write_wake(tmp_path / "wake.dat", 100e-9, 2.7e-6)
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)

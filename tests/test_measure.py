@@ -226,3 +226,115 @@ def test_rising_crossing_ignores_falling_and_missing():
         measure.rising_crossing(time, falling, 0.6, 1e-6)
     with pytest.raises(measure.MeasureError):
         measure.rising_crossing(time, np.zeros_like(time), 0.6, 1e-6)
+
+
+# loop gain and phase margin
+
+def two_pole_loop(frequency, gain=1000.0, first=1e4, second=1e7):
+    s = 2j * math.pi * np.asarray(frequency)
+    return gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
+
+
+def two_pole_margin(gain=1000.0, first=1e4, second=1e7):
+    # |T| = 1 solved for f^2 in closed form, then the phase of both poles there
+    a, b = 1 / first ** 2, 1 / second ** 2
+    square = (-(a + b) + math.sqrt((a + b) ** 2 - 4 * a * b * (1 - gain ** 2))) / (2 * a * b)
+    crossing = math.sqrt(square)
+    return 180 - math.degrees(math.atan(crossing / first) + math.atan(crossing / second)), crossing
+
+
+def test_phase_margin_two_pole_known_answer():
+    frequency = np.logspace(3, 10, 281)
+    margin, crossing = measure.phase_margin(frequency, two_pole_loop(frequency))
+    expected_margin, expected_crossing = two_pole_margin()
+    assert margin == pytest.approx(expected_margin, abs=0.3)
+    assert crossing == pytest.approx(expected_crossing, rel=0.01)
+    assert 50 < margin < 54
+
+
+def test_phase_margin_reads_the_second_pole():
+    frequency = np.logspace(3, 10, 281)
+    close, _ = measure.phase_margin(frequency, two_pole_loop(frequency, second=2e6))
+    assert close == pytest.approx(two_pole_margin(second=2e6)[0], abs=0.3)
+    assert close < 30
+
+
+def test_phase_margin_rejects_positive_feedback():
+    frequency = np.logspace(3, 10, 281)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, -two_pole_loop(frequency))
+
+
+def test_phase_margin_rejects_loop_without_gain():
+    frequency = np.logspace(3, 10, 281)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, 1 / two_pole_loop(frequency))
+
+
+def plateau_loop(frequency, rising_phase, falling_phase):
+    """A loop that falls through 0 dB near 55 kHz, rises through it near 316 kHz and
+    falls again near 1.7 MHz, with its phase flat around each crossing."""
+    log_frequency = np.log10(frequency)
+    gain_db = np.interp(log_frequency, [3, 5, 6, 7, 9], [40, -6, 6, -20, -40])
+    phase = np.where(log_frequency < 5, -60.0, np.where(log_frequency < 6, rising_phase, falling_phase))
+    return 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase))
+
+
+def test_phase_margin_least_of_three_crossings_both_orders():
+    frequency = np.logspace(3, 9, 601)
+    margin, crossing = measure.phase_margin(frequency, plateau_loop(frequency, -150.0, -130.0))
+    assert margin == pytest.approx(30.0, abs=1e-6)
+    assert crossing == pytest.approx(10 ** 5.5, rel=0.01)
+    margin, crossing = measure.phase_margin(frequency, plateau_loop(frequency, -130.0, -150.0))
+    assert margin == pytest.approx(30.0, abs=1e-6)
+    assert crossing == pytest.approx(10 ** (6 + 6 / 26), rel=0.01)
+
+
+def test_phase_margin_needs_a_crossing():
+    frequency = np.logspace(3, 5, 81)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, two_pole_loop(frequency))
+
+
+def test_phase_margin_rejects_garbled_input():
+    frequency = np.logspace(3, 10, 281)
+    loop = two_pole_loop(frequency)
+    loop[100] = complex("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, loop)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency[::-1], two_pole_loop(frequency))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency[:-1], two_pole_loop(frequency))
+
+
+def test_double_injection_unilateral_known_answer():
+    # a return side of open-circuit gain -H behind Z_S, a forward side of input impedance Z_L
+    gain, source, load = 40.0 * np.exp(-0.3j), 1200 + 300j, 800 - 2500j
+    forward_voltage = 1.0
+    return_voltage = -gain * forward_voltage - source / load * forward_voltage
+    node = 1 / (1 / source + 1 / load + gain / source)
+    forward_current = node / load
+    loop = measure.double_injection([return_voltage], [forward_voltage], [forward_current])
+    assert loop[0] == pytest.approx(gain * load / (source + load), rel=1e-9)
+
+
+def test_double_injection_rejects_uneven_runs():
+    with pytest.raises(measure.MeasureError):
+        measure.double_injection([1.0, 2.0], [1.0], [0.5])
+    with pytest.raises(measure.MeasureError):
+        measure.double_injection([1.0], [0.0], [0.5])
+
+
+def test_least_both_orders():
+    assert measure.least({"high": 70.0, "low": 25.0}) == ("low", 25.0)
+    assert measure.least({"low": 25.0, "high": 70.0}) == ("low", 25.0)
+    assert measure.least({"gip": 52.0, "high": 71.0, "low": 48.0}) == ("low", 48.0)
+    assert measure.least({"gip": 41.0, "high": 71.0, "low": 48.0}) == ("gip", 41.0)
+
+
+def test_least_rejects_missing_value():
+    with pytest.raises(measure.MeasureError):
+        measure.least({"high": 70.0, "low": float("nan")})
+    with pytest.raises(measure.MeasureError):
+        measure.least({})

@@ -62,7 +62,8 @@ BLOCK_DECKS = {"lobuf": ("benches/blocks/lobuf.sp", ["umara_lobuf", "umara_quad"
 SHOWN = {
     "startup": ["t_start_us", "t_start_en_us", "t_start_ramp_us", "itest_final_a_ua"],
     "iref": ["trim_code", "itest_ua", "error_pct", "step_pct"],
-    "cmfb": ["phase_margin_deg", "f_unity_mhz", "loop_gain_1khz_db", "ota_sat_margin_mv", "vdd_minus_vl_mv"],
+    "cmfb": ["phase_margin_deg", "phase_margin_high_deg", "phase_margin_low_deg", "ota_sat_margin_mv",
+             "vdd_minus_vl_mv"],
     "s11": ["s11_max_db", "vds_cg_mv", "trim_code", "aux_code"],
     "lobuf": ["duty_pct", "on_time_ps", "overlap_ps", "rise_ps", "fall_ps", "power_mw", "ipd_ua"],
 }

@@ -161,3 +161,72 @@ def rising_crossing(time, signal, level, start):
             share = (level - signal[k - 1]) / (signal[k] - signal[k - 1])
             return float(time[k - 1] + share * (time[k] - time[k - 1]))
     raise MeasureError(f"no rising crossing of {level:g} after {start:g}")
+
+
+def double_injection(v_return, v_forward, i_forward, i_injected=1.0):
+    """Loop gain at a break from a voltage and a current injection (Middlebrook).
+
+    In the first run a series source at the break sets the two sides apart:
+    v_return is the side the loop drives (the OTA's link), v_forward the side
+    that drives the loop (the gate). In the second run the source is shorted and
+    i_injected flows into the return side, of which i_forward crosses to the
+    forward side. T_v = -v_return/v_forward and T_i = i_return/i_forward combine
+    to the loop gain with both sides loaded as in the closed loop.
+    """
+    v_return, v_forward, i_forward = (np.asarray(x, dtype=complex) for x in (v_return, v_forward, i_forward))
+    if not (v_return.shape == v_forward.shape == i_forward.shape):
+        raise MeasureError("injection runs have different lengths")
+    if np.any(v_forward == 0) or np.any(i_forward == 0):
+        raise MeasureError("no signal on the forward side of the break")
+    t_voltage = -v_return / v_forward
+    t_current = (i_injected - i_forward) / i_forward
+    denominator = t_voltage + t_current + 2
+    if np.any(denominator == 0):
+        raise MeasureError("injection runs do not combine")
+    loop = (t_voltage * t_current - 1) / denominator
+    if not np.all(np.isfinite(loop)):
+        raise MeasureError("non-finite loop gain")
+    return loop
+
+
+def phase_margin(frequency, loop):
+    """Least phase margin over the 0 dB crossings of a loop gain, and where it is.
+
+    The loop must be negative feedback with gain at its lowest frequency (real
+    part above 1 there), or it raises, so a reversed probe or a positive loop
+    is never read as a margin. Returns (margin in degrees, crossing frequency).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if frequency.shape != loop.shape or frequency.size < 2:
+        raise MeasureError("frequency and loop gain counts differ or are too few")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop))):
+        raise MeasureError("non-finite frequency or loop gain")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency is not positive and increasing")
+    if loop[0].real <= 1:
+        raise MeasureError(f"loop gain {loop[0]:.3g} at {frequency[0]:g} Hz: not a negative-feedback loop with gain")
+
+    magnitude = np.log(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    log_frequency = np.log(frequency)
+    margins = []
+    for k in range(len(loop) - 1):
+        if (magnitude[k] >= 0) != (magnitude[k + 1] >= 0):
+            share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+            crossing = math.exp(log_frequency[k] + share * (log_frequency[k + 1] - log_frequency[k]))
+            margins.append((180.0 + phase[k] + share * (phase[k + 1] - phase[k]), crossing))
+    if not margins:
+        raise MeasureError("the loop gain never crosses 0 dB")
+    return min(margins)
+
+
+def least(values):
+    """The key and value of the smallest entry of a dict of figures."""
+    if not values:
+        raise MeasureError("no figures")
+    for key, value in values.items():
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"{key} has no value")
+    key = min(sorted(values), key=lambda name: values[name])
+    return key, values[key]

@@ -122,6 +122,32 @@ def cell_lines(netlist, cell):
     return lines
 
 
+MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)")
+
+
+def move_gate(netlist, cell, net, new_net):
+    """The netlist with the gate of every MOS device of cell on net moved onto new_net.
+
+    A bench uses it to put a probe between a gate and what drives it. A cell
+    with no such device raises.
+    """
+    lines, inside, moved = [], False, 0
+    for raw in netlist.splitlines():
+        words = raw.lower().split()
+        if words[:2] == [".subckt", cell.lower()]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        elif (inside and len(words) >= 6 and words[0].startswith("x") and MOS.fullmatch(words[5])
+              and words[2] == net.lower()):
+            raw = re.sub(r"^(\s*\S+\s+\S+\s+)\S+", lambda match: match.group(1) + new_net, raw, count=1)
+            moved += 1
+        lines.append(raw)
+    if not moved:
+        raise SimError(f"no MOS gate of {cell} on {net}")
+    return "\n".join(lines) + "\n"
+
+
 def context():
     """Header and netlist paths: signoff's when it runs us, else None."""
     head = os.environ.get("SIGNOFF_HEADER")
