@@ -25,6 +25,12 @@ XCSIN IFIN VCM cap_cmim w=7u l=7u       ; 75 fF
 XCSQP IFQP VCM cap_cmim w=7u l=7u       ; 75 fF
 XCSQN IFQN VCM cap_cmim w=7u l=7u       ; 75 fF
 
+* VCM follows the IF nodes below about 6 MHz and VL above it. With every LO
+* input low the IF common mode lags VL by the pole of R_L/4 with the IF
+* capacitance (about 33 MHz), which falls at the loop's crossover. The bottom
+* plate is on VL, so the sense node takes no substrate capacitance.
+XCFV VCM VL cap_cmim w=25.8u l=25.8u    ; 1 pF, 6 MHz with the sense resistors' 20 kohm
+
 * bias mirrors from IBCM
 XMBIAS IBCM IBCM VSS VSS sg13_lv_nmos w=4u l=1u ng=2      ; 25 uA diode, gm/ID 9 at L 1 um, tt table; pin at 0.44 V
 XMSINK VL IBCM VSS VSS sg13_lv_nmos w=192u l=1u ng=96     ; 1.2 mA sink, 48 x the diode; the CS P half runs 0.43 mA above the N half at ss_cold, and at 40 x one mismatch sample there opened the loop
@@ -73,10 +79,9 @@ XML1 X1 X1 VDD VDD sg13_lv_pmos w=8u l=1u ng=4            ; mirror load, gm/ID 1
 XML2 OTA X1 VDD VDD sg13_lv_pmos w=8u l=1u ng=4           ; long L, its gds sets the OTA gain, 43 to 48 dB
 
 * compensation
-* The OTA output is the dominant pole. XRZ puts a zero near 10 MHz over the
-* IF common-mode pole (4 x 6 pF against the CS output), so ss_hot, where the
-* path from the gate to the sense node has 17 dB more gain than at ss_cold,
-* keeps its phase margin.
+* The OTA output is the dominant pole, and XRZ puts a zero near 10 MHz. Above
+* it the loop sees VL through XCFV, so it crosses over at 30 to 40 MHz with
+* about 60 degrees in every LO state.
 XCC OTA CZ cap_cmim w=36.6u l=36.6u                        ; 2 pF
 XRZ CZ VDD VSS rppd w=0.5u l=15.5u                         ; 8 kohm
 
@@ -93,5 +98,14 @@ XMPDIP IFIP ENB VSS VSS sg13_lv_nmos w=1u l=0.13u          ; IF pull-down
 XMPDIN IFIN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u          ; IF pull-down
 XMPDQP IFQP ENB VSS VSS sg13_lv_nmos w=1u l=0.13u          ; IF pull-down
 XMPDQN IFQN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u          ; IF pull-down
+
+* Estimated wire loads of the loop until the layout exists, 2 um Metal3 at
+* 0.13 fF/um as in umara_rx: VL 200 um across the feedback PMOS, the loads and
+* the sink, VCM 120 um over the sense network, GATE 100 um along the feedback
+* PMOS, OTA 60 um
+Cwire_vl VL VSS 26f
+Cwire_vcm VCM VSS 16f
+Cwire_gate GATE VSS 13f
+Cwire_ota OTA VSS 8f
 
 .ends umara_ifload
