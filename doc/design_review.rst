@@ -485,6 +485,12 @@ use.
        after the input-match change (DR47).
      - conv at ss_hot on a trial merge: 5.41 dB against 13.16 dB without
        the servo
+   * - CM1
+     - With every LO input low the IF common mode lags VL at crossover:
+       24 to 30 degrees, which a copy-loaded break missed.
+     - serious
+     - 0.6 pF from VL to VCM; reviewed once.
+     - cmfb_stability, least of three LO states
 
 Changes from the plan
 ---------------------
