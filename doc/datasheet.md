@@ -80,7 +80,7 @@ designed balance against process and mismatch.
 ## Results
 
 The figures come from `signoff run signoff/umara.toml` in the CI run of commit
-d5a3189 on a clean clone (SIGNOFF OPEN; README, Results). The From column says
+a587c78 on a clean clone (SIGNOFF OPEN; README, Results). The From column says
 what each figure was simulated on: extracted is the receiver with the switching
 quads and the transconductor from their extracted layouts (capacitance only,
 the parallel fingers of each device merged into one instance) and every other
@@ -93,35 +93,52 @@ transient, extracted). Each figure is the worst over the corners tt (1.2 V,
 
 | Figure | From | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Conversion gain (dB) | extracted | 12.1 | 9.9 | 13.2 | 12.3 | at least 16 |
+| Conversion gain (dB) | extracted | 12.1 | 9.9 | 13.1 | 12.3 | at least 16 |
 | Noise figure after trim (dB) | extracted | 4.34 | 3.90 | 5.72 | 5.16 | at most 4.5 |
 | S11, all LO phases high (dB) | extracted | -8.2 | -7.4 | -6.9 | -8.7 | at most -8 |
 | S11 at 2.41 GHz, LO running (dB) | extracted | -6.2 | -6.7 | -6.2 | -5.8 | at most -8 |
-| Quadrature error (deg) | extracted | 0.014 | 0.0029 | 0.99 | 0.0069 | at most 10 |
+| Quadrature error (deg) | extracted | 0.0063 | 0.039 | 0.21 | 0.0064 | at most 10 |
 | Wake-up to settled and READY (us) | extracted | 1.70 | 1.70 | 1.70 | 1.70 | at most 2 |
 | Power-down current (uA) | extracted | 0.8 | 0.6 | 1.0 | 9.4 | at most 10 at ff_hot |
 | Active power (mW) | extracted | 16.8 |  |  |  | at most 20 at tt |
-| CMFB phase margin (deg) | extracted | 107 | 107 | 136 | 112 | at least 45 |
+| CMFB phase margin, least of three LO states (deg) | extracted | 59.3 | 59.5 | 64.5 | 58.0 | at least 45 |
 | CMFB saturation margin (mV) | extracted | 290.4 | 330.1 | 99.6 | 167.5 | at least 50 |
-| Trim AUX step error (%) | extracted | 1.02 | 0.27 |  | 0.06 | at most 4 |
+| Trim AUX step error (%) | extracted | 0.29 | 1.05 |  | 0.54 | at most 4 |
 | Trim bias step error (%) | extracted | 0.00 | 0.33 |  | 1.35 | at most 3 |
 | Reference start-up (us) | schematic | 0.17 | 0.19 | 0.25 | 0.17 | at most 2 |
-| Model gain against transistors (dB) | model | 0.08 | 0.53 | 0.99 | 0.06 | at most 1 |
+| Model gain against transistors (dB) | model | 0.08 | 0.51 | 0.92 | 0.06 | at most 1 |
 | LO phase balance in the model's block runs (dB) | model | 0.06 | 0.27 | 0.29 | 0.03 | at most 0.5 (own row) |
 | Input IP3 (dBm) | model | 11.6 | 9.6 | 15.4 | 15.3 | at least -10 (stretch) |
 | Noise figure gained by the AUX path (dB) | model | 4.06 | 4.92 | 7.09 | 3.37 | at least 2 (stretch) |
 
 The reference current after trim is within 2.13% of 25 uA at 27 C over tt, ss
 and ff, 1.08 to 1.32 V and 8 mismatch samples (limit 4%; schematic). Over 8
-mismatch samples at tt the noise figure ranges from 4.29 to 4.76 dB, over the
-row in three samples (4.67, 4.75 and 4.76 dB; extracted), where the AUX search
-fused codes 0 and 1 with M_CG at 91 to 103 mV of V_DS (doc/failures/trim-state-headroom.md).
-The CMFB saturation margin holds 254 mV or more over 8 samples at tt, 319 mV
-or more at ss_cold and 81 mV or more at ss_hot. Both trim steps run at 27 C and 1.2 V, so the trim rows have no
+mismatch samples at tt the noise figure ranges from 4.26 to 4.77 dB, over the
+row in two samples (4.54 and 4.77 dB; extracted), where the AUX search fused
+codes 2 and 0 with M_CG at 111 and 94 mV of V_DS (doc/failures/trim-state-headroom.md).
+The CMFB saturation margin holds 266 mV or more over 8 samples at tt, 328 mV
+or more at ss_cold and 88 mV or more at ss_hot. Both trim steps run at 27 C and 1.2 V, so the trim rows have no
 ss_hot column. The sequencer's testbench found no failure and no unknown
 output, and the flow routed it with no violation and 0.29 ns and 0.12 ns of
 hold slack at the slow and fast corners (setup slack about 31 ns). The model's
 IIP3 is an estimate (Model).
+
+The IF common-mode loop is measured by a voltage and a current injection at
+the feedback PMOS gate (the cmfb bench) in three LO states. The receiver runs
+with CORE_EN high and the LO inputs held low at every wake-up until the LO
+starts, and the trim and the noise run hold GIP alone high. With every switch
+open the IF common mode has only C_L behind the loads, and a 0.6 pF capacitor
+from VL to the sense node keeps the loop's margin in that state. Phase margin
+in degrees and crossover in MHz, from the same run:
+
+| LO inputs | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| all four high | 89.7 / 29.9 | 87.6 / 25.8 | 80.8 / 33.8 | 89.1 / 34.6 |
+| GIP alone high | 78.0 / 30.8 | 75.2 / 27.6 | 75.3 / 33.1 | 79.2 / 34.2 |
+| all four low | 59.3 / 31.9 | 59.5 / 28.7 | 64.5 / 32.2 | 58.0 / 35.9 |
+
+Over the mismatch samples the least margin is 58.7 degrees at tt, 58.6 at
+ss_cold and 63.7 at ss_hot.
 
 Drawn, the quads cost 1.1 dB of gain at tt against their schematic (14.4 dB from
 `signoff sim` of conv at tt on the same circuit with the quads as schematics),
@@ -284,7 +301,7 @@ every run, and are the only rows that may stand at a release.
 
 | Row | Limit | As built, worst | Best on record |
 |---|---|---|---|
-| Conversion gain | at least 16 dB | 9.87 dB at ss_cold (extracted) | 15.2 dB at tt and 12.96 dB at ss_cold, short schematic runs |
+| Conversion gain | at least 16 dB | 9.89 dB at ss_cold (extracted) | 15.2 dB at tt and 12.96 dB at ss_cold, short schematic runs |
 | Noise figure at 105 C | at most 4.5 dB | 5.72 dB at ss_hot (extracted) | 4.90 dB at ss_hot, schematic |
 
 The gain is capped by the passive quads. With almost no DC through them the
@@ -321,7 +338,7 @@ and stand on the pending list with their figures.
 
 - Conversion gain and the noise figure at 105 C are out of reach (Rows out of
   reach).
-- Over 8 tt mismatch samples the noise figure misses the row in three (4.76 dB
+- Over 8 tt mismatch samples the noise figure misses the row in two (4.77 dB
   worst). In those samples the P half of the CS leads, M_CG is starved in the
   AUX search's state and the search fuses a low code
   (doc/failures/trim-state-headroom.md).
@@ -332,9 +349,14 @@ and stand on the pending list with their figures.
   the LO running misses it with a 2.4 GHz LO, because the CS gate-drain
   capacitance sees the XCS swing. With the LO at 0.5 GHz it met the row on the
   schematics (Results).
-- The receiver model meets its 1 dB row at ss_hot by 0.008 dB. Since the AUX
+- The receiver model meets its 1 dB row at ss_hot by 0.08 dB. Since the AUX
   slices share the CS gate nets, the transistors' gain at ss_hot rose by about
   0.7 dB and the model's by about 0.05 dB, for a reason not yet found.
+- The wake bench holds all four LO inputs high. With them held low through
+  the wake-up the IF common mode settles in 0.70 to 0.85 us, but the CG
+  current, read at RFIN, settles 2.04 to 2.34 us after PD falls, after READY
+  (the wake deck with its LO source at 0 V, run by hand at the four corners on
+  the circuit of a587c78). The cause is not found yet.
 - The model's IIP3 leaves out the CS output's distortion under the XCS swing
   and lies far above a transistor two-tone run of the receiver,
   and the model reads one LO phase for all four; the own row lo_phase_balance
