@@ -28,7 +28,7 @@ XCSQN IFQN VCM cap_cmim w=7u l=7u       ; 75 fF
 * VCM follows the IF nodes below about 9 MHz and VL above it. With every LO
 * input low the IF common mode lags VL by the pole of R_L/4 with the IF
 * capacitance (about 33 MHz), which falls at the loop's crossover. The bottom
-* plate is on VL, so the sense node takes no substrate capacitance.
+* plate's substrate capacitance sits on VL rather than on the sense node.
 XCFV VCM VL cap_cmim w=20u l=20u        ; 0.6 pF, 9 MHz with the sense resistors' 20 kohm; a larger one slows the common mode's tail after the LO starts
 
 * bias mirrors from IBCM
@@ -80,8 +80,8 @@ XML2 OTA X1 VDD VDD sg13_lv_pmos w=8u l=1u ng=4           ; long L, its gds sets
 
 * compensation
 * The OTA output is the dominant pole, and XRZ puts a zero near 10 MHz. Above
-* it the loop sees VL through XCFV, so it crosses over at 25 to 40 MHz with
-* about 60 degrees in every LO state.
+* it the loop sees VL through XCFV, so it crosses over at 25 to 36 MHz with
+* 58 degrees or more in every LO state.
 XCC OTA CZ cap_cmim w=36.6u l=36.6u                        ; 2 pF
 XRZ CZ VDD VSS rppd w=0.5u l=15.5u                         ; 8 kohm
 
