@@ -126,7 +126,9 @@ What moved:
   88.0 mV (81.0).
 - model_agreement: 0.919 dB at ss_hot (0.992) and 0.509 at ss_cold (0.53).
 - Conversion gain: 12.07 dB at tt (12.08), 9.89 at ss_cold (9.87), 13.07 at
-  ss_hot (13.16) and 12.25 at ff_hot (12.26).
+  ss_hot (13.16) and 12.25 at ff_hot (12.26). At ss_hot the conv bench read
+  13.27 dB in I and 13.07 in Q, and the 0.09 dB that the weaker lost is inside
+  the 0.3 dB that a change may trade.
 
 Minutes of each bench per corner in that run, from `tools/bench_minutes.py`
 on its run folder: the span of each run folder's files, a run's time on one
