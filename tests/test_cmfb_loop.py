@@ -121,27 +121,21 @@ def test_copy_loaded_break_misreads_known_loop(known):
     assert abs(cmfb.loop_figures(known)["phase_margin_deg"] - copy_margin) > 15
 
 
-def test_positive_loop_is_no_margin(tmp_path):
-    run_known(tmp_path, forward_sign=-1)
+@pytest.mark.parametrize("circuit", [{"forward_sign": -1}, {"probe_reversed": True}, {"probe_detached": True}],
+                         ids=["positive loop", "reversed probe", "probe off the loop"])
+def test_broken_loop_is_no_margin(tmp_path, circuit):
+    run_known(tmp_path, **circuit)
     with pytest.raises(measure.MeasureError):
         cmfb.loop_figures(tmp_path)
 
 
-def test_reversed_probe_is_no_margin(tmp_path):
-    run_known(tmp_path, probe_reversed=True)
-    with pytest.raises(measure.MeasureError):
-        cmfb.loop_figures(tmp_path)
-
-
-def test_probe_off_the_loop_is_no_margin(tmp_path):
-    run_known(tmp_path, probe_detached=True)
-    with pytest.raises(measure.MeasureError):
-        cmfb.loop_figures(tmp_path)
+def copy_runs(known, folder, pattern="cmfb_*.dat"):
+    for path in known.glob(pattern):
+        (folder / path.name).write_text(path.read_text())
 
 
 def test_garbled_injection_file_fails(known, tmp_path):
-    for path in known.glob("cmfb_*.dat"):
-        (tmp_path / path.name).write_text(path.read_text())
+    copy_runs(known, tmp_path)
     lines = (tmp_path / "cmfb_gip_i.dat").read_text().splitlines()
     lines[40] = lines[40].replace("e", "x", 1)
     (tmp_path / "cmfb_gip_i.dat").write_text("\n".join(lines) + "\n")
@@ -150,15 +144,13 @@ def test_garbled_injection_file_fails(known, tmp_path):
 
 
 def test_missing_injection_run_fails(known, tmp_path):
-    for path in known.glob("cmfb_*_v.dat"):
-        (tmp_path / path.name).write_text(path.read_text())
+    copy_runs(known, tmp_path, "cmfb_*_v.dat")
     with pytest.raises(measure.MeasureError):
         cmfb.loop_figures(tmp_path)
 
 
 def test_injection_runs_must_share_frequencies(known, tmp_path):
-    for path in known.glob("cmfb_*.dat"):
-        (tmp_path / path.name).write_text(path.read_text())
+    copy_runs(known, tmp_path)
     lines = (tmp_path / "cmfb_high_i.dat").read_text().splitlines()
     (tmp_path / "cmfb_high_i.dat").write_text("\n".join(lines[1:]) + "\n")
     with pytest.raises(measure.MeasureError):
